@@ -1,0 +1,37 @@
+PYTHON ?= python3
+VENV := .venv
+BIN := $(VENV)/bin
+KELPAIR := $(BIN)/kelpair
+STAMP := $(VENV)/.installed
+
+PRIM := build/prim
+
+all: prims
+
+$(STAMP): pyproject.toml
+	test -x $(BIN)/python || $(PYTHON) -m venv $(VENV)
+	$(BIN)/python -m pip install --quiet --upgrade pip
+	$(BIN)/python -m pip install --quiet -e '.[test]'
+	touch $@
+
+venv: $(STAMP)
+
+# PRIMITIVES SIGNED OFF IN signoff/ia.toml
+prims: $(STAMP)
+	$(KELPAIR) prim diffpair --dev sg13_lv_pmos --w 8u --l 2u --nf 4 --order ABBA --dummies 2 --ring ntap -o $(PRIM)
+	$(KELPAIR) prim diffpair --dev sg13_lv_nmos --w 40u --l 4u --nf 8 --order ABBA --dummies 2 --ring ptap -o $(PRIM)
+
+unit: $(STAMP)
+	$(BIN)/python -m pytest -q tests
+
+signoff: prims
+	signoff run signoff/ia.toml
+
+test: prims
+	$(BIN)/python -m pytest -q tests
+	signoff run signoff/ia.toml
+
+clean:
+	rm -rf build
+
+.PHONY: all venv prims unit signoff test clean

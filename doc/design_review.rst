@@ -1,0 +1,109 @@
+Design review
+=============
+
+The plan for the primitives and the amplifier went through a review before any design work began. We keep each finding here with its failing case and severity, the fix or the reason there is none, and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 1
+     - With R3 at one unit (about 4 kohm), A1's open-loop gain falls to 100 to 150 and the first-stage gain to 21.5 to 25.9 instead of 29.5. That is 1.1 to 2.8 dB low, with a spread of 1.2 to 1.6 dB across corners.
+     - high
+     - R3 and R4 are 32 and 256 units, so A1 and A2 drive 100 kohm or more. A1, A2 and A3 must reach 75 dB of loaded open-loop gain at every crossing.
+     - Op-amp bench, loaded open-loop gain at every crossing (A1/A2 op-amp part), and the gain row (IA schematic part).
+     - open
+   * - 2
+     - The plan took the first-stage offset sigma as Avt/sqrt(WL) instead of 2 Avt/sqrt(WL). At about 380 um2 a device, 3 sigma gives 0.28 V of output ripple against 0.14 V of room at 1.08 V, and the yield row fails with a probability of about 90 %.
+     - high
+     - Each input device is 1,600 um2 or more, and its 3 to 6 pF of gate capacitance is carried into the gain-bandwidth, chopper RC and feedback-pole budgets. Offset is a sizing target.
+     - A 40-sample run of the first stage's raw offset at mos_ss and 1.08 V (A1/A2 op-amp part), and the yield row (IA schematic part).
+     - open
+   * - 3
+     - A long, low-gm PMOS load needs Vsg = 0.70 V at mos_ss, 125 C and 1.08 V, which leaves the input pair 50 mV of Vds. The first-stage gain then falls to 11.8 instead of 29.5.
+     - high
+     - The loads run in weak inversion with Vsg of 0.4 V or less at that corner. The pair's Vds there must be 0.2 V or more.
+     - Op-amp bench printing the pair's Vds at every crossing, and a sizing unit test holding the 0.2 V limit (A1/A2 op-amp part).
+     - open
+   * - 4
+     - The plan needed 304 chop runs, four 20 ms chopnoise runs and three re-extractions. At 39 to 68 s a chop run on a netlist of the IA's size, that is 3 to 6 CPU hours against the 60-minute limit.
+     - high
+     - The chopper-short fault is held against offset_nominal, which reruns 12 runs instead of 120. Stretch rows run at tt only, chopnoise runs a short form in CI, and the chop bench aims at 20 s a run. The budget is about 110 CPU minutes (about 60 minutes on 2 cores), and no row, sample count or corner is dropped.
+     - Every issue records the sign-off run's time from signoff's log. The op-amp part times one chop run on a netlist of the IA's size.
+     - open
+   * - 5
+     - About 4 pF of gate capacitance at the inverting input meets tap resistances of 26 kohm at code 01 and 44 kohm at code 00, giving feedback poles at 1.6 and 1.0 MHz. With an otherwise ideal 20 MHz op-amp the loop peaks by 6.4 dB at code 01 and 15.9 dB at code 00.
+     - medium
+     - The compensation follows the gain code (a switched lead capacitor across R2, or a switched Miller capacitor). The peaking row holds every code to 1 dB, and a stretch row holds the lower codes' gain error.
+     - Codes bench, peaking row at every crossing (IA schematic part).
+     - open
+   * - 6
+     - Halving A1's tail raises its mostly thermal noise by 1.27 times (23.7 to 30.1 nV/rtHz at mos_ss and 125 C). The budgeted total becomes 47.8 nV/rtHz and still meets the 50 nV/rtHz row.
+     - medium
+     - None to the design, which is not moved toward the limit to catch a fault. tail_halved is listed as an expected miss with these figures, and tail_halved_bias plants the same patch against our operating-point check (every branch current of A1, A2 and A3 within 10 % of the sizing record).
+     - Faults tail_halved and tail_halved_bias, with the faulted noise figure printed beside its limit (IA schematic part).
+     - open
+   * - 7
+     - A unit 20 % longer has 19.5 % more resistance. In any of the 114 R2 units it moves the gain by only +0.014 dB and passes, while in one of the four R1 units between the top-code taps it drops the gain by 0.39 dB to about 46.95 dB.
+     - low
+     - The patch lengthens a unit between the top-code taps, and its comment names that unit.
+     - Fault gain_rppd_longer (IA schematic part).
+     - open
+   * - 8
+     - With the arm stepped on a chopper edge, or a window that starts at 0 us, one window holds a half period with no settling loss. A single-pole chain with tau = 0.35 us and no offset then reads 9.4 uV at 1.08 V and about 11.5 uV at 1.32 V.
+     - medium
+     - The arm steps at 175 us in mid-phase, and the outputs are averaged over 50 to 150 us and 200 to 300 us. The measured bridge mean is subtracted, because it is -13.5 uV at 1.08 V rather than the nominal value.
+     - Single-pole stand-in run through the chop deck, with its offset within 1 uV of zero and its gain and settling matching the closed form (IA schematic part).
+     - open
+   * - 9
+     - ``kelpair prim mirror --dev sg13_lv_nmos --ratio 1:4 --order ABAB`` is refused if the order is a seed to be repeated and mirrored, because every tiling of ABAB has equal A and B counts. BBABB and BBABBBBABB are both common-centroid.
+     - medium
+     - The order names the interleave style (ABAB interdigitated, ABBA mirrored) and is applied to the ratio's unit counts. A request is refused only when neither the 1+N nor the 2+2N form has coincident centroids.
+     - Unit test that runs the specification's mirror command as written (mirror part).
+     - open
+   * - 10
+     - The input pair is NMOS in the substrate and carries a ptap ring, so a patch that opens its ntap ring has nothing to remove. The fault build fails, and signoff counts that as no catch.
+     - medium
+     - The fault opens the ntap ring of A1's PMOS load pair, which is listed as a cell. The same closure test holds the input pair's ptap ring.
+     - Fault ntap_ring_opened (layout checker part).
+     - open
+   * - 11
+     - The ring's diffusion, contacts and Metal1 were merged before the test for one polygon with one hole. A ring whose diffusion is cut under continuous Metal1 then passes, although that side no longer ties the well.
+     - medium
+     - Closure is tested layer by layer. The diffusion with its implant must be closed on its own, and so must the Metal1.
+     - Layout checker case with a diffusion gap under continuous Metal1, which must fail (layout checker part).
+     - open
+
+Second review of the plan
+-------------------------
+
+These cases were found by reading the plan and the specification, and nothing was simulated. Each is kept with the rule it sets for the part that is not built yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - S1
+     - R1 carries no current for a common-mode signal, so A1 and A2 act as unity-gain followers fed back through R2 (57 units, about 215 kohm at about 3.8 kohm a unit) into the 3 to 6 pF gate of the input device. That pole lies at 120 to 250 kHz, and with 20 MHz of gain-bandwidth the loop crosses near 2 MHz with under 7 degrees of margin. The codes and chop benches read differential gain and A3 rejects common mode, which lets a ringing first stage meet every row.
+     - high
+     - Common-mode phase margin of A1 and A2 is a design target at every gain code. The codes bench gets a common-mode drive and prints the peaking at the A1 and A2 outputs (``codes.cm_peaking_db``), and our own binding row cm_peaking holds it to 1 dB.
+     - The codes bench's cm_peaking row (IA schematic part).
+     - open (not built yet, listed in signoff/pending as ``ia:spec:cm_peaking``)
+   * - S2
+     - The offset row applies mismatch only at tt, ss and ff, and at ss_hot (mos_ss, 1.08 V and 125 C) only the yield row does. A residual offset there with zero mean and 8 uV sigma is 24 uV at 3 sigma and misses 20 uV. Yet about 98.8 % of samples lie within 20 uV, which typically meets the yield row (38 of 40), and offset_nominal sees no mismatch.
+     - medium
+     - Our own binding row offset_ss_hot holds ``chop.vos_uv``, 3 sigma over 40 samples, within plus or minus 20 uV at ss_hot. It reuses the yield row's samples there.
+     - The offset_ss_hot row in signoff/ia.toml (IA schematic part).
+     - open (row written, bench not built, listed in signoff/pending as ``ia:spec:offset_ss_hot``)
+
+A row is marked covered only once its covering test exists and runs in CI.

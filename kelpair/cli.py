@@ -1,0 +1,44 @@
+import argparse
+import sys
+
+from . import grid, prim
+
+
+def _diffpair(args):
+    return prim.diff_pair(grid.sg13g2(), dev=args.dev, w=args.w, l=args.l, nf=args.nf, order=args.order,
+                          dummies=args.dummies, ring=args.ring, out=args.o)
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="kelpair", description="Matched-layout primitives for IHP SG13G2.")
+    groups = top.add_subparsers(dest="group", required=True)
+    prim_parser = groups.add_parser("prim", help="draw a primitive")
+    kinds = prim_parser.add_subparsers(dest="kind", required=True)
+
+    pair = kinds.add_parser("diffpair", help="common-centroid differential pair")
+    pair.add_argument("--dev", required=True, help="sg13_lv_nmos or sg13_lv_pmos")
+    pair.add_argument("--w", required=True, help="width of each device, as 8u")
+    pair.add_argument("--l", required=True, help="gate length, as 2u")
+    pair.add_argument("--nf", required=True, help="fingers of each device")
+    pair.add_argument("--order", default="ABBA", help="ABBA or ABAB")
+    pair.add_argument("--dummies", default="2", help="dummy gates at each row end")
+    pair.add_argument("--ring", default="none", help="ntap, ptap or none")
+    pair.add_argument("-o", default="build/dp", help="output folder")
+    pair.set_defaults(run=_diffpair)
+    return top
+
+
+def main(argv=None):
+    args = parser().parse_args(argv)
+    try:
+        result = args.run(args)
+    except prim.Refused as refusal:
+        print("kelpair: refused: %s" % refusal, file=sys.stderr)
+        return 2
+    for path in result["files"]:
+        print(path)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

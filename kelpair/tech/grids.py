@@ -1,0 +1,96 @@
+import numpy as np
+from laygo2.object.grid import CircularMapping as CM
+from laygo2.object.grid import CircularMappingArray as CMA
+from laygo2.object.grid import OneDimGrid, PlacementGrid, RoutingGrid
+from laygo2.object.physical import Rect, VirtualInstance
+from laygo2.object.template import UserDefinedTemplate
+
+from . import rules as r
+from . import templates as t
+
+M2_WIDTH = 240
+M3_WIDTH = 240
+M3_PITCH = 480
+
+
+def _via_template(cut, lower, upper, lower_box, upper_box):
+    half = r.V1_A // 2
+
+    def rects():
+        return {
+            "cut": Rect(xy=np.array([[-half, -half], [half, half]]), layer=[cut, "drawing"]),
+            "lower": Rect(xy=np.array(lower_box), layer=[lower, "drawing"]),
+            "upper": Rect(xy=np.array(upper_box), layer=[upper, "drawing"]),
+        }
+
+    def generate_func(name=None, shape=None, pitch=None, transform="R0", params=None):
+        return VirtualInstance(name=name, libname=t.LIBNAME, cellname=cut.lower(), xy=np.array([0, 0]),
+                               native_elements=rects(), unit_size=np.array([0, 0]), pins={},
+                               transform=transform, params=params)
+
+    return UserDefinedTemplate(name=cut.lower(), bbox_func=lambda params: np.array([[0, 0], [0, 0]]),
+                               pins_func=lambda params: {}, generate_func=generate_func)
+
+
+# Via1 lands on a vertical Metal1 strip and a horizontal Metal2 track
+VIA1 = _via_template("Via1", "Metal1", "Metal2",
+                     [[-t.SD_WIDTH // 2, -95 - r.V1_C1], [t.SD_WIDTH // 2, 95 + r.V1_C1]],
+                     [[-95 - r.M2_C1, -M2_WIDTH // 2], [95 + r.M2_C1, M2_WIDTH // 2]])
+# Via2 lands on a horizontal Metal2 track and a vertical Metal3 track
+VIA2 = _via_template("Via2", "Metal2", "Metal3",
+                     [[-95 - r.M2_C1, -M2_WIDTH // 2], [95 + r.M2_C1, M2_WIDTH // 2]],
+                     [[-M3_WIDTH // 2, -95 - r.M2_C1], [M3_WIDTH // 2, 95 + r.M2_C1]])
+
+
+class SG13G2Grids:
+    """Placement and routing grids of the SG13G2 technology module, in nm."""
+
+    unit = 1e-9
+    track_pitch = t.TRACK_PITCH
+
+    def __init__(self):
+        self.templates = t.load_templates()
+
+    def placement(self, w, l, tracks=3):
+        """One gate pitch by one device row, for fingers of width w and length l."""
+        pitch = t.gate_pitch(w, l)
+        height = t.row_height(t.sd_zone_height(w, tracks))
+        return PlacementGrid(name="pg_%d_%d" % (w, l),
+                             vgrid=OneDimGrid(name="pgx", scope=[0, pitch], elements=[0]),
+                             hgrid=OneDimGrid(name="pgy", scope=[0, height], elements=[0]))
+
+    def m1m2(self, pitch):
+        """Metal1 on the source/drain strips, Metal2 tracks at 240 + 480 n."""
+        return RoutingGrid(
+            name="m1m2_%d" % pitch,
+            vgrid=OneDimGrid(name="m1x", scope=[0, pitch], elements=[0]),
+            hgrid=OneDimGrid(name="m2y", scope=[0, self.track_pitch], elements=[self.track_pitch // 2]),
+            vwidth=CM([t.SD_WIDTH]), hwidth=CM([M2_WIDTH]),
+            vextension=CM([95 + r.V1_C1]), hextension=CM([95 + r.M2_C1]),
+            vlayer=CM(elements=[["Metal1", "drawing"]], dtype=object),
+            hlayer=CM(elements=[["Metal2", "drawing"]], dtype=object),
+            pin_vlayer=CM(elements=[["Metal1", "pin"]], dtype=object),
+            pin_hlayer=CM(elements=[["Metal2", "pin"]], dtype=object),
+            viamap=CMA(elements=[[VIA1]], dtype=object),
+            primary_grid="horizontal",
+            vextension0=CM([95 + r.V1_C1]), hextension0=CM([95 + r.M2_C1]))
+
+    def m2m3(self):
+        """Metal2 tracks at 240 + 480 n, Metal3 tracks at 240 + 480 m."""
+        return RoutingGrid(
+            name="m2m3",
+            vgrid=OneDimGrid(name="m3x", scope=[0, M3_PITCH], elements=[M3_PITCH // 2]),
+            hgrid=OneDimGrid(name="m2y", scope=[0, self.track_pitch], elements=[self.track_pitch // 2]),
+            vwidth=CM([M3_WIDTH]), hwidth=CM([M2_WIDTH]),
+            vextension=CM([95 + r.M2_C1]), hextension=CM([95 + r.M2_C1]),
+            vlayer=CM(elements=[["Metal3", "drawing"]], dtype=object),
+            hlayer=CM(elements=[["Metal2", "drawing"]], dtype=object),
+            pin_vlayer=CM(elements=[["Metal3", "pin"]], dtype=object),
+            pin_hlayer=CM(elements=[["Metal2", "pin"]], dtype=object),
+            viamap=CMA(elements=[[VIA2]], dtype=object),
+            primary_grid="vertical",
+            vextension0=CM([95 + r.M2_C1]), hextension0=CM([95 + r.M2_C1]))
+
+
+def sg13g2():
+    return SG13G2Grids()

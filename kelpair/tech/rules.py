@@ -1,0 +1,53 @@
+# SG13G2 layout rules in nm, named as in the kit's layout rules document
+GRID = 5                # manufacturing grid
+
+ACT_A = 150             # Act.a  Activ width
+ACT_B = 210             # Act.b  Activ space
+GAT_A = 130             # Gat.a  GatPoly width (minimum L)
+GAT_B = 180             # Gat.b  GatPoly space
+GAT_C = 180             # Gat.c  GatPoly extension over Activ (endcap)
+GAT_D = 70              # Gat.d  Activ extension over GatPoly
+CNT_A = 160             # Cnt.a  Cont size
+CNT_B = 180             # Cnt.b  Cont space
+CNT_C = 70              # Cnt.c  Activ enclosure of Cont
+CNT_D = 70              # Cnt.d  GatPoly enclosure of Cont
+CNT_E = 140             # Cnt.e  Cont on GatPoly space to Activ
+CNT_F = 110             # Cnt.f  Cont on Activ space to GatPoly
+M1_A = 160              # M1.a   Metal1 width
+M1_B = 180              # M1.b   Metal1 space
+M1_C1 = 50              # M1.c1  Metal1 endcap enclosure of Cont
+M1_E = 220              # M1.e   Metal1 space beside a line wider than 0.3 um
+V1_A = 190              # V1.a   Via1 size
+V1_B = 220              # V1.b   Via1 space
+V1_C = 10               # V1.c   Metal1 enclosure of Via1
+V1_C1 = 50              # V1.c1  Metal1 endcap enclosure of Via1
+M2_A = 200              # M2.a   Metal2 width
+M2_B = 210              # M2.b   Metal2 space
+M2_C = 5                # M2.c   Metal2 enclosure of Via1
+M2_C1 = 50              # M2.c1  Metal2 endcap enclosure of Via1
+MN_E = 240              # Mn.e   Metal(n) space beside a line wider than 0.3 um
+V2_A = 190              # V2.a   Via2 size
+V2_B = 220              # V2.b   Via2 space
+M3_A = 200              # M3.a   Metal3 width
+M3_B = 210              # M3.b   Metal3 space
+PSD_C = 180             # pSD.c  pSD enclosure of p+Activ in NWell
+PSD_C1 = 30             # pSD.c1 pSD enclosure of p+Activ in PWell
+PSD_D = 180             # pSD.d  pSD space to unrelated n+Activ in PWell
+PSD_I = 300             # pSD.i  pSD enclosure of PFET gate
+PSD_J = 300             # pSD.j  pSD space to NFET gate
+NW_C = 310              # NW.c   NWell enclosure of p+Activ
+NW_E = 240              # NW.e   NWell enclosure of a well tie
+NW_F = 240              # NW.f   NWell space to a substrate tie
+NW_D = 310              # NW.d   NWell space to external n+Activ
+LU_A = 20000            # LU.a   p+Activ in NWell to the nearest ntap
+
+# minimum finger width and length of the lv devices
+W_MIN = 150
+L_MIN = 130
+L_MAX = 10000           # the kit's model range
+W_FINGER_MAX = 10000
+
+
+def snap(value):
+    """Round a length in nm down to the manufacturing grid."""
+    return int(value) // GRID * GRID

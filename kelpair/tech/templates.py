@@ -1,0 +1,221 @@
+import numpy as np
+from laygo2.object.physical import Pin, Rect, VirtualInstance
+from laygo2.object.template import UserDefinedTemplate
+
+from . import rules as r
+
+LIBNAME = "kelpair"
+
+DEVICES = {
+    "sg13_lv_nmos": {"kind": "n", "implant": None},
+    "sg13_lv_pmos": {"kind": "p", "implant": ("pSD", "drawing")},
+}
+
+# vertical zones of a MOS row, in nm
+HEAD = 300              # gate contact pads, Metal1 over a GatPoly head
+GAP = 180               # head Metal1 to source/drain Metal1 (M1.b)
+TRACK_PITCH = 480       # Metal2 track pitch
+SD_WIDTH = 210          # source/drain Metal1 strip, holds Via1 with V1.c
+CONT_PITCH = r.CNT_A + r.CNT_B
+TIE_WIDTH = 400         # ring diffusion and Metal1
+
+
+def contact_gate_space(w):
+    """Cont to gate space; narrow fingers get a dog-bone pad and need Gat.d clearance."""
+    if w >= r.CNT_A + 2 * r.CNT_C:
+        return r.CNT_F
+    return r.CNT_C + r.GAT_D
+
+
+def gate_pitch(w, l):
+    return l + 2 * contact_gate_space(w) + r.CNT_A
+
+
+def sd_zone_height(w, tracks=3):
+    """Height of the source/drain zone: holds the finger and the Metal2 tracks.
+
+    It is 480 + 960 j nm, so that the zone centre falls on a Metal2 track of a
+    grid whose tracks sit at 240 + 480 n from the row's bottom.
+    """
+    need = max(w, (tracks - 1) * TRACK_PITCH + 2 * (r.V1_A // 2 + r.V1_C1) + 2 * r.M2_A)
+    j = 0
+    while TRACK_PITCH + 2 * TRACK_PITCH * j < need:
+        j += 1
+    return TRACK_PITCH + 2 * TRACK_PITCH * j
+
+
+def row_height(sd_height):
+    return sd_height + 2 * (HEAD + GAP)
+
+
+def _contact_column(xc, y0, y1):
+    """Cont squares centred on xc, filling y0..y1 with Cnt.c enclosure."""
+    span = y1 - y0 - 2 * r.CNT_C
+    count = max(1, (span + r.CNT_B) // CONT_PITCH)
+    used = count * r.CNT_A + (count - 1) * r.CNT_B
+    start = y0 + r.snap((y1 - y0 - used) // 2)
+    x0 = xc - r.CNT_A // 2
+    return [((x0, start + k * CONT_PITCH), (x0 + r.CNT_A, start + k * CONT_PITCH + r.CNT_A)) for k in range(count)]
+
+
+def _contact_row(x0, x1, yc):
+    return [((a[1], a[0]), (b[1], b[0])) for a, b in _contact_column(yc, x0, x1)]
+
+
+# MOS ROW
+
+def mos_geometry(params):
+    """Rectangles of one row of nf fingers, strips at 0, pitch, ... nf*pitch.
+
+    params: dev, w (finger width, nm), l (nm), nf, gate ('top' or 'bottom'),
+    sd_height (nm). Returns (rects, pins, bbox) in the row's own frame.
+    """
+    dev = DEVICES[params["dev"]]
+    w, l, nf = params["w"], params["l"], params["nf"]
+    gate_side = params.get("gate", "top")
+    sd_height = params["sd_height"]
+    pitch = gate_pitch(w, l)
+    cg = contact_gate_space(w)
+    height = row_height(sd_height)
+    y_sd0 = HEAD + GAP
+    y_sd1 = y_sd0 + sd_height
+    ya0 = y_sd0 + r.snap((sd_height - w) // 2)
+    ya1 = ya0 + w
+    half_pad = r.CNT_A // 2 + r.CNT_C
+    rects = []
+
+    def add(layer, xy, net=None):
+        rects.append((layer, xy, net))
+
+    # diffusion
+    add("Activ", ((-half_pad, ya0), (nf * pitch + half_pad, ya1)))
+    pad0, pad1 = ya0, ya1
+    if w < 2 * half_pad:
+        yc = ya0 + r.snap(w // 2)
+        pad0, pad1 = yc - half_pad, yc + half_pad
+    pins = {}
+    for i in range(nf + 1):
+        xc = i * pitch
+        net = "S" if i % 2 == 0 else "D"
+        if pad0 != ya0:
+            add("Activ", ((xc - half_pad, pad0), (xc + half_pad, pad1)))
+        for box in _contact_column(xc, pad0, pad1):
+            add("Cont", box)
+        strip = ((xc - SD_WIDTH // 2, y_sd0), (xc + SD_WIDTH // 2, y_sd1))
+        add("Metal1", strip, net)
+        pins.setdefault(net, []).append(strip)
+
+    # gates and their heads
+    head_w = max(l, r.CNT_A + 2 * r.CNT_D)
+    for j in range(nf):
+        gx0 = j * pitch + r.CNT_A // 2 + cg
+        hx0 = gx0 + (l - head_w) // r.GRID // 2 * r.GRID
+        cx0 = gx0 + (l - r.CNT_A) // r.GRID // 2 * r.GRID
+        if gate_side == "top":
+            hy0 = y_sd1 + GAP
+            poly = ((gx0, ya0 - r.GAT_C), (gx0 + l, hy0))
+        else:
+            hy0 = 0
+            poly = ((gx0, HEAD), (gx0 + l, ya1 + r.GAT_C))
+        head = ((hx0, hy0), (hx0 + head_w, hy0 + HEAD))
+        add("GatPoly", poly, "G")
+        add("GatPoly", head, "G")
+        cy0 = hy0 + (HEAD - r.CNT_A) // 2
+        add("Cont", ((cx0, cy0), (cx0 + r.CNT_A, cy0 + r.CNT_A)))
+        add("Metal1", head, "G")
+        pins.setdefault("G", []).append(head)
+
+    # implant over the whole row; pSD.i wants 0.3 um around the PFET gate
+    if dev["implant"]:
+        add(dev["implant"][0], ((-half_pad - r.PSD_I, min(pad0, ya0) - r.PSD_I),
+                                (nf * pitch + half_pad + r.PSD_I, max(pad1, ya1) + r.PSD_I)))
+    bbox = ((0, 0), (nf * pitch, height))
+    return rects, pins, bbox
+
+
+def _to_instance(name, cellname, rects, pins, bbox, params, transform="R0"):
+    elements = {}
+    for k, (layer, xy, net) in enumerate(rects):
+        elements["r%d" % k] = Rect(xy=np.array(xy), layer=[layer, "drawing"], netname=net)
+    inst_pins = {}
+    for net, boxes in pins.items():
+        for k, xy in enumerate(boxes):
+            inst_pins["%s%d" % (net, k)] = Pin(xy=np.array(xy), layer=["Metal1", "pin"], netname=net)
+    width = bbox[1][0] - bbox[0][0]
+    height = bbox[1][1] - bbox[0][1]
+    return VirtualInstance(name=name, libname=LIBNAME, cellname=cellname, xy=np.array([0, 0]),
+                           native_elements=elements, unit_size=np.array([width, height]),
+                           pins=inst_pins, transform=transform, params=params)
+
+
+def _mos_template(dev):
+    def bbox_func(params):
+        return np.array(mos_geometry(dict(params, dev=dev))[2])
+
+    def pins_func(params):
+        _, pins, _ = mos_geometry(dict(params, dev=dev))
+        return {"%s%d" % (n, k): Pin(xy=np.array(xy), layer=["Metal1", "pin"], netname=n)
+                for n, boxes in pins.items() for k, xy in enumerate(boxes)}
+
+    def generate_func(name=None, shape=None, pitch=None, transform="R0", params=None):
+        params = dict(params, dev=dev)
+        rects, pins, bbox = mos_geometry(params)
+        return _to_instance(name, dev, rects, pins, bbox, params, transform)
+
+    return UserDefinedTemplate(name=dev, bbox_func=bbox_func, pins_func=pins_func,
+                               generate_func=generate_func)
+
+
+# TAP RING SEGMENTS
+
+def tap_geometry(params):
+    """One straight tie segment: diffusion and Metal1 of TIE_WIDTH, a Cont row.
+
+    params: kind ('ptap' or 'ntap'), length (nm), orient ('h' or 'v'),
+    margin (nm kept free of Cont at each end, where segments meet).
+    """
+    kind, length = params["kind"], params["length"]
+    margin = params.get("margin", 0)
+    width = params.get("width", TIE_WIDTH)
+    rects = []
+    box = ((0, 0), (length, width))
+    rects.append(("Activ", box, None))
+    rects.append(("Metal1", box, "B"))
+    for c in _contact_row(margin, length - margin, width // 2):
+        rects.append(("Cont", c, None))
+    if kind == "ptap":
+        enc = 100
+        rects.append(("pSD", ((-enc, -enc), (length + enc, width + enc)), None))
+    else:
+        enc = r.NW_E + 60
+        rects.append(("NWell", ((-enc, -enc), (length + enc, width + enc)), None))
+    if params.get("orient", "h") == "v":
+        rects = [(layer, ((a[1], a[0]), (b[1], b[0])), net) for layer, (a, b), net in rects]
+        box = ((0, 0), (width, length))
+    return rects, {"B": [box]}, box
+
+
+def _tap_template(kind):
+    def bbox_func(params):
+        return np.array(tap_geometry(dict(params, kind=kind))[2])
+
+    def pins_func(params):
+        _, pins, _ = tap_geometry(dict(params, kind=kind))
+        return {"B0": Pin(xy=np.array(pins["B"][0]), layer=["Metal1", "pin"], netname="B")}
+
+    def generate_func(name=None, shape=None, pitch=None, transform="R0", params=None):
+        params = dict(params, kind=kind)
+        rects, pins, bbox = tap_geometry(params)
+        return _to_instance(name, kind + "_segment", rects, pins, bbox, params, transform)
+
+    return UserDefinedTemplate(name=kind + "_segment", bbox_func=bbox_func, pins_func=pins_func,
+                               generate_func=generate_func)
+
+
+def load_templates():
+    return {
+        "sg13_lv_nmos": _mos_template("sg13_lv_nmos"),
+        "sg13_lv_pmos": _mos_template("sg13_lv_pmos"),
+        "ptap_segment": _tap_template("ptap"),
+        "ntap_segment": _tap_template("ntap"),
+    }

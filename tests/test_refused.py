@@ -1,0 +1,64 @@
+import subprocess
+
+import pytest
+
+from kelpair import prim
+
+from conftest import kelpair_command
+
+GOOD = dict(dev="sg13_lv_nmos", w="8u", l="2u", nf="4", order="ABBA", dummies="2", ring="ptap")
+
+REFUSED = [
+    ("unknown device", dict(dev="nokit_nmos"), "unknown device 'nokit_nmos'"),
+    ("negative width", dict(w="-8u"), "w=-8u must be positive"),
+    ("zero length", dict(l="0"), "l=0 must be positive"),
+    ("off-grid width", dict(w="8.002u"), "w=8.002u is off the kit's 5 nm grid"),
+    ("off-grid length", dict(l="2.0001u"), "l=2.0001u is off the kit's 5 nm grid"),
+    ("garbled width", dict(w="eight"), "w='eight' is not a size"),
+    ("nf not split for ABBA", dict(nf="6"), "nf=6 cannot be split evenly for ABBA"),
+    ("nf not split for ABAB", dict(nf="2", order="ABAB"), "nf=2 cannot be split evenly for ABAB"),
+    ("unknown order", dict(order="AABB"), "unknown order 'AABB'"),
+    ("finger under minimum", dict(w="0.58u"), "finger width w/nf=0.145u is under the kit's minimum of 0.15u"),
+    ("length under minimum", dict(l="0.125u"), "l=0.125u is under the kit's minimum length of 0.13u"),
+    ("ring of the wrong kind", dict(ring="ntap"), "a ntap ring cannot tie the body of sg13_lv_nmos"),
+    ("negative dummies", dict(dummies="-1"), "dummies=-1 must be at least 0"),
+]
+
+
+def argv(request, out):
+    args = ["prim", "diffpair"]
+    for key, value in request.items():
+        args.append("--%s=%s" % (key, value))
+    return args + ["-o", str(out)]
+
+
+@pytest.mark.parametrize("label,change,message", REFUSED, ids=[case[0] for case in REFUSED])
+def test_cli_refuses(tmp_path, label, change, message):
+    out = tmp_path / "out"
+    run = subprocess.run(kelpair_command() + argv(dict(GOOD, **change), out), capture_output=True, text=True)
+    assert run.returncode != 0
+    assert message in run.stderr
+    assert run.stderr.count("\n") == 1
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("label,change,message", REFUSED, ids=[case[0] for case in REFUSED])
+def test_python_refuses(tmp_path, g, label, change, message):
+    out = tmp_path / "out"
+    request = dict(GOOD, **change)
+    request["nf"] = int(request["nf"]) if request["nf"].lstrip("-").isdigit() else request["nf"]
+    with pytest.raises(prim.Refused, match=message.replace("(", r"\(").replace(".", r"\.")):
+        prim.diff_pair(g, out=out, **request)
+    assert not out.exists()
+
+
+def test_limits_just_inside_are_drawn(tmp_path, g):
+    prim.diff_pair(g, dev="sg13_lv_nmos", w="0.6u", l="0.13u", nf=4, out=tmp_path)
+    assert len(list(tmp_path.iterdir())) == 3
+
+
+def test_nearest_nf_is_named(g, tmp_path):
+    with pytest.raises(prim.Refused, match="use nf=4 or nf=8"):
+        prim.diff_pair(g, nf=6, out=tmp_path / "x")
+    with pytest.raises(prim.Refused, match="use nf=4$"):
+        prim.diff_pair(g, nf=3, out=tmp_path / "x")

@@ -1,0 +1,47 @@
+# kelpair
+
+kelpair is a Python library of matched-layout primitives for IHP SG13G2 1.2 V CMOS (sg13_lv_nmos, sg13_lv_pmos), drawn with our own laygo2 technology module, and of the blocks built from them. The first block is a chopper-stabilised three-op-amp instrumentation amplifier for a hot-wire air-flow bridge.
+
+## Set-up
+
+```
+make
+make test
+```
+
+`make` creates the virtual environment in `.venv` when it is missing, installs kelpair into it and builds every layout and netlist into `build/`. `make test` does the same set-up, then runs the unit tests and the whole sign-off, `signoff run signoff/ia.toml`.
+
+## Tools
+
+The sign-off command `signoff` is a tool the project needs. It runs the kit's DRC and LVS, extracts parasitics and holds every figure against the specification. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, the list of work not done yet.
+
+| Tool | Used for |
+|---|---|
+| signoff | DRC, LVS, extraction and the specification's rows |
+| KLayout (the `klayout` Python module) | writing and reading GDS, the kit's DRC deck through signoff |
+| Magic and netgen | extraction and LVS through signoff |
+| ngspice | the benches through signoff |
+| the IHP SG13G2 kit in `$PDK_ROOT` (`/opt/pdk`) | rules, layer numbers, models and decks |
+
+Every Python package is served from PyPI: laygo2, gdspy, numpy, pyyaml, klayout and matplotlib, which laygo2 imports when it loads. laygo2's own GDS writer (through gdspy) puts pin labels on layer 0 and ignores instance transforms, so kelpair writes every cell through one klayout.db exporter of its own (`kelpair/tech/export.py`).
+
+## Primitives
+
+```
+kelpair prim diffpair --dev sg13_lv_pmos --w 8u --l 2u --nf 4 --order ABBA --dummies 2 --ring ntap -o build/dp
+```
+
+```python
+from kelpair import grid, prim
+g = grid.sg13g2()
+prim.diff_pair(g, w=8e-6, order='ABBA')
+```
+
+Each call writes CELL.gds, CELL.spice and CELL.json (the placement record) into the output folder, and the cell name encodes every parameter. `w` is the width of each device and is split into `nf` equal fingers. The fingers are drawn as two-finger units that share their source, so each device needs an even number of units about the centre and `nf` must be a multiple of 4. ABBA repeats ABBA, and ABAB interdigitates the first half and mirrors it in the second (ABABBABA for nf 8). The dummies stand on their own diffusion at both row ends, with gate, source and drain tied to the body. The ring is ptap for NMOS and ntap for PMOS, or none.
+
+| Port | Description |
+|---|---|
+| DA, DB | drains of devices A and B (Metal2) |
+| GA, GB | gates (Metal1 straps, A on top, B at the bottom) |
+| S | common source (Metal2) |
+| B | body, on the ring's Metal1 |
