@@ -20,6 +20,8 @@ venv: $(STAMP)
 prims: $(STAMP)
 	$(KELPAIR) prim diffpair --dev sg13_lv_pmos --w 8u --l 2u --nf 4 --order ABBA --dummies 2 --ring ntap -o $(PRIM)
 	$(KELPAIR) prim diffpair --dev sg13_lv_nmos --w 40u --l 4u --nf 8 --order ABBA --dummies 2 --ring ptap -o $(PRIM)
+	$(KELPAIR) prim mos --dev sg13_lv_nmos --w 2u --l 0.13u --nf 2 -o $(PRIM)
+	$(KELPAIR) prim mos --dev sg13_lv_pmos --w 0.3u --l 0.135u --nf 2 -o $(PRIM)
 
 unit: $(STAMP)
 	$(BIN)/python -m pytest -q tests

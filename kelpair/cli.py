@@ -9,6 +9,10 @@ def _diffpair(args):
                           dummies=args.dummies, ring=args.ring, out=args.o)
 
 
+def _mos(args):
+    return prim.transistor(grid.sg13g2(), dev=args.dev, w=args.w, l=args.l, nf=args.nf, out=args.o)
+
+
 def parser():
     top = argparse.ArgumentParser(prog="kelpair", description="Matched-layout primitives for IHP SG13G2.")
     groups = top.add_subparsers(dest="group", required=True)
@@ -25,6 +29,14 @@ def parser():
     pair.add_argument("--ring", default="none", help="ntap, ptap or none")
     pair.add_argument("-o", default="build/dp", help="output folder")
     pair.set_defaults(run=_diffpair)
+
+    mos = kinds.add_parser("mos", help="one transistor on its own body tie")
+    mos.add_argument("--dev", required=True, help="sg13_lv_nmos or sg13_lv_pmos")
+    mos.add_argument("--w", required=True, help="total width, as 2u")
+    mos.add_argument("--l", required=True, help="gate length, as 0.13u")
+    mos.add_argument("--nf", default="1", help="fingers")
+    mos.add_argument("-o", default="build/mos", help="output folder")
+    mos.set_defaults(run=_mos)
     return top
 
 

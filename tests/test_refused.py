@@ -21,7 +21,10 @@ REFUSED = [
     ("finger under minimum", dict(w="0.58u"), "finger width w/nf=0.145u is under the kit's minimum of 0.15u"),
     ("length under minimum", dict(l="0.125u"), "l=0.125u is under the kit's minimum length of 0.13u"),
     ("ring of the wrong kind", dict(ring="ntap"), "a ntap ring cannot tie the body of sg13_lv_nmos"),
+    ("length over maximum", dict(l="10.005u"), "l=10.005u is over the model's maximum length of 10u"),
     ("negative dummies", dict(dummies="-1"), "dummies=-1 must be at least 0"),
+    ("garbled fingers", dict(nf="four"), "nf='four' is not a whole number"),
+    ("unknown ring", dict(ring="guard"), "unknown ring 'guard'"),
 ]
 
 
@@ -53,8 +56,9 @@ def test_python_refuses(tmp_path, g, label, change, message):
 
 
 def test_limits_just_inside_are_drawn(tmp_path, g):
-    prim.diff_pair(g, dev="sg13_lv_nmos", w="0.6u", l="0.13u", nf=4, out=tmp_path)
-    assert len(list(tmp_path.iterdir())) == 3
+    prim.diff_pair(g, dev="sg13_lv_nmos", w="0.6u", l="0.13u", nf=4, dummies=0, out=tmp_path)
+    prim.diff_pair(g, dev="sg13_lv_nmos", w="8u", l="10u", nf=4, out=tmp_path)
+    assert len(list(tmp_path.iterdir())) == 6
 
 
 def test_nearest_nf_is_named(g, tmp_path):

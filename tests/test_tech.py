@@ -56,3 +56,45 @@ def test_gate_pitch_and_rows_are_on_grid():
 def test_narrow_fingers_get_gat_d_clearance():
     assert templates.contact_gate_space(299) == rules.CNT_C + rules.GAT_D
     assert templates.contact_gate_space(300) == rules.CNT_F
+
+
+@pytest.mark.parametrize("l", ["0.13u", "0.135u", "0.345u", "2u"])
+@pytest.mark.parametrize("w", ["0.6u", "1.16u", "8u"])
+def test_every_shape_on_the_grid(tmp_path, g, w, l):
+    import klayout.db as kdb
+    from kelpair import prim
+
+    result = prim.diff_pair(g, dev="sg13_lv_pmos", w=w, l=l, nf=4, dummies=1, ring="ntap", out=tmp_path)
+    layout = kdb.Layout()
+    layout.read(str(result["files"][0]))
+    top = layout.top_cell()
+    for index in layout.layer_indexes():
+        for shape in top.shapes(index).each():
+            if shape.is_box():
+                box = shape.box
+                assert all(v % rules.GRID == 0 for v in (box.left, box.bottom, box.right, box.top)), \
+                    (layout.get_info(index), box)
+
+
+def test_routing_grids_draw_on_their_layers(g):
+    from laygo2.object.database import Design
+
+    from kelpair.tech import export
+
+    design = Design(name="grids", libname="test")
+    m1m2 = g.m1m2(2380)
+    m2m3 = g.m2m3()
+    design.route(grid=m1m2, mn=[[0, 3], [2, 3]])
+    design.via(grid=m1m2, mn=[1, 3])
+    design.route(grid=m2m3, mn=[[1, 0], [1, 4]])
+    design.via(grid=m2m3, mn=[1, 3])
+    shapes = {}
+    for layer, _, box, _ in export.flatten(design):
+        shapes.setdefault(layer, []).append(box)
+    track_y = 240 + 3 * 480
+    (metal2,) = [b for b in shapes["Metal2"] if b[1][0] - b[0][0] > 1000]
+    assert metal2 == ((-145, track_y - 120), (2 * 2380 + 145, track_y + 120))
+    assert shapes["Via1"] == [((2380 - 95, track_y - 95), (2380 + 95, track_y + 95))]
+    (metal3,) = [b for b in shapes["Metal3"] if b[1][1] - b[0][1] > 1000]
+    assert metal3 == ((720 - 120, 240 - 145), (720 + 120, 240 + 4 * 480 + 145))
+    assert shapes["Via2"] == [((720 - 95, track_y - 95), (720 + 95, track_y + 95))]

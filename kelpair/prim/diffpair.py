@@ -146,15 +146,13 @@ def _draw(g, name, dev, finger, l_nm, nf, order, dummies, ring):
 
     # gate straps on Metal1 across the heads
     def heads(role):
-        boxes = [xy for u in units if u["role"] == role for xy in u["gates"]]
-        return min(b[0] for b in boxes), max(b[2] for b in boxes)
+        starts = [xy[0] for u in units if u["role"] == role for xy in u["gates"]]
+        return t.head_span(min(starts), l_nm)[0], t.head_span(max(starts), l_nm)[1]
 
-    head_w = max(l_nm, r.CNT_A + 2 * r.CNT_D)
     straps = {}
     for role, y0 in (("A", height - t.HEAD), ("B", 0)):
         x0, x1 = heads(role)
-        pad = (head_w - l_nm) // 2 + r.GRID
-        box = [[x0 - pad, y0], [x1 + pad, y0 + t.HEAD]]
+        box = [[x0, y0], [x1, y0 + t.HEAD]]
         design.append(Rect(xy=np.array(box), layer=["Metal1", "drawing"], netname="G" + role))
         straps["G" + role] = box
 

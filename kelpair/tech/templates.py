@@ -18,6 +18,7 @@ TRACK_PITCH = 480       # Metal2 track pitch
 SD_WIDTH = 210          # source/drain Metal1 strip, holds Via1 with V1.c
 CONT_PITCH = r.CNT_A + r.CNT_B
 TIE_WIDTH = 400         # ring diffusion and Metal1
+TIE_BAND = 960          # height added below a row by its own body tie
 
 
 def contact_gate_space(w):
@@ -44,6 +45,13 @@ def sd_zone_height(w, tracks=3):
     return TRACK_PITCH + 2 * TRACK_PITCH * j
 
 
+def head_span(gate_x0, l):
+    """Horizontal extent of the gate head over a gate that starts at gate_x0."""
+    width = max(l, r.CNT_A + 2 * r.CNT_D)
+    x0 = gate_x0 + (l - width) // r.GRID // 2 * r.GRID
+    return x0, x0 + width
+
+
 def row_height(sd_height):
     return sd_height + 2 * (HEAD + GAP)
 
@@ -68,7 +76,9 @@ def mos_geometry(params):
     """Rectangles of one row of nf fingers, strips at 0, pitch, ... nf*pitch.
 
     params: dev, w (finger width, nm), l (nm), nf, gate ('top' or 'bottom'),
-    sd_height (nm). Returns (rects, pins, bbox) in the row's own frame.
+    sd_height (nm), tie ('none' or 'bottom'). Returns (rects, pins, bbox) in
+    the row's own frame. With a tie the row stands on its own body tie
+    (ptap for NMOS, ntap in NWell for PMOS), which holds the B pin.
     """
     dev = DEVICES[params["dev"]]
     w, l, nf = params["w"], params["l"], params["nf"]
@@ -106,10 +116,9 @@ def mos_geometry(params):
         pins.setdefault(net, []).append(strip)
 
     # gates and their heads
-    head_w = max(l, r.CNT_A + 2 * r.CNT_D)
     for j in range(nf):
         gx0 = j * pitch + r.CNT_A // 2 + cg
-        hx0 = gx0 + (l - head_w) // r.GRID // 2 * r.GRID
+        hx0, hx1 = head_span(gx0, l)
         cx0 = gx0 + (l - r.CNT_A) // r.GRID // 2 * r.GRID
         if gate_side == "top":
             hy0 = y_sd1 + GAP
@@ -117,7 +126,7 @@ def mos_geometry(params):
         else:
             hy0 = 0
             poly = ((gx0, HEAD), (gx0 + l, ya1 + r.GAT_C))
-        head = ((hx0, hy0), (hx0 + head_w, hy0 + HEAD))
+        head = ((hx0, hy0), (hx1, hy0 + HEAD))
         add("GatPoly", poly, "G")
         add("GatPoly", head, "G")
         cy0 = hy0 + (HEAD - r.CNT_A) // 2
@@ -130,7 +139,28 @@ def mos_geometry(params):
         add(dev["implant"][0], ((-half_pad - r.PSD_I, min(pad0, ya0) - r.PSD_I),
                                 (nf * pitch + half_pad + r.PSD_I, max(pad1, ya1) + r.PSD_I)))
     bbox = ((0, 0), (nf * pitch, height))
+    if params.get("tie", "none") == "bottom":
+        rects, pins, bbox = _add_tie(dev, rects, pins, bbox, half_pad, ya1)
     return rects, pins, bbox
+
+
+def _add_tie(dev, rects, pins, bbox, half_pad, activ_top):
+    def up(xy):
+        return ((xy[0][0], xy[0][1] + TIE_BAND), (xy[1][0], xy[1][1] + TIE_BAND))
+
+    rects = [(layer, up(xy), net) for layer, xy, net in rects]
+    pins = {net: [up(xy) for xy in boxes] for net, boxes in pins.items()}
+    x0 = bbox[0][0] - half_pad
+    length = bbox[1][0] + half_pad - x0
+    kind = "ptap" if dev["kind"] == "n" else "ntap"
+    tie, tie_pins, _ = tap_geometry({"kind": kind, "length": length, "margin": r.CNT_B // 2})
+    rects += [(layer, ((a[0] + x0, a[1]), (b[0] + x0, b[1])), net) for layer, (a, b), net in tie]
+    pins["B"] = [((x0 + a[0], a[1]), (x0 + b[0], b[1])) for a, b in tie_pins["B"]]
+    if dev["kind"] == "p":
+        enclosure = r.NW_C + 90
+        rects.append(("NWell", ((x0 - enclosure, -enclosure),
+                                (x0 + length + enclosure, activ_top + TIE_BAND + enclosure)), None))
+    return rects, pins, ((bbox[0][0], 0), (bbox[1][0], bbox[1][1] + TIE_BAND))
 
 
 def _to_instance(name, cellname, rects, pins, bbox, params, transform="R0"):

@@ -23,7 +23,7 @@ The sign-off command `signoff` is a tool the project needs. It runs the kit's DR
 | ngspice | the benches through signoff |
 | the IHP SG13G2 kit in `$PDK_ROOT` (`/opt/pdk`) | rules, layer numbers, models and decks |
 
-Every Python package is served from PyPI: laygo2, gdspy, numpy, pyyaml, klayout and matplotlib, which laygo2 imports when it loads. laygo2's own GDS writer (through gdspy) puts pin labels on layer 0 and ignores instance transforms, so kelpair writes every cell through one klayout.db exporter of its own (`kelpair/tech/export.py`).
+Every Python package is served from PyPI, and none stands in for another: laygo2, gdspy, numpy, pyyaml, klayout and matplotlib, which laygo2 imports when it loads. laygo2's own GDS writer (through gdspy) puts pin labels on layer 0 and ignores instance transforms, so kelpair writes every cell through one klayout.db exporter of its own (`kelpair/tech/export.py`).
 
 ## Primitives
 
@@ -37,7 +37,9 @@ g = grid.sg13g2()
 prim.diff_pair(g, w=8e-6, order='ABBA')
 ```
 
-Each call writes CELL.gds, CELL.spice and CELL.json (the placement record) into the output folder, and the cell name encodes every parameter. `w` is the width of each device and is split into `nf` equal fingers. The fingers are drawn as two-finger units that share their source, so each device needs an even number of units about the centre and `nf` must be a multiple of 4. ABBA repeats ABBA, and ABAB interdigitates the first half and mirrors it in the second (ABABBABA for nf 8). The dummies stand on their own diffusion at both row ends, with gate, source and drain tied to the body. The ring is ptap for NMOS and ntap for PMOS, or none.
+`kelpair prim mos --dev sg13_lv_nmos --w 2u --l 0.13u --nf 2` draws one transistor template on its own body tie, with the ports D, G, S and B.
+
+Each call writes CELL.gds, CELL.spice and CELL.json (the placement record) into the output folder, and the cell name encodes every parameter. `w` is the width of each device and is split into `nf` equal fingers. The fingers are drawn as two-finger units that share their source, so each device needs an even number of units about the centre and `nf` must be a multiple of 4. ABBA repeats ABBA, and ABAB interdigitates the first half and mirrors it in the second (ABABBABA for nf 8). The dummies stand on their own diffusion at both row ends, with gate, source and drain tied to the body. The ring is ptap for NMOS and ntap for PMOS, or none. A pair drawn without a ring has no body tie of its own, so it must be placed inside a tie at the level above (a PMOS pair without one fails the kit's latch-up rule LU.a).
 
 | Port | Description |
 |---|---|
