@@ -16,7 +16,7 @@ $(STAMP): pyproject.toml
 
 venv: $(STAMP)
 
-# PRIMITIVES SIGNED OFF IN signoff/ia.toml
+# PRIMITIVES LISTED IN signoff/ia.toml
 prims: $(STAMP)
 	$(KELPAIR) prim diffpair --dev sg13_lv_pmos --w 8u --l 2u --nf 4 --order ABBA --dummies 2 --ring ntap -o $(PRIM)
 	$(KELPAIR) prim diffpair --dev sg13_lv_nmos --w 40u --l 4u --nf 8 --order ABBA --dummies 2 --ring ptap -o $(PRIM)
