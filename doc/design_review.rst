@@ -94,13 +94,13 @@ These cases were found by reading the plan and the specification, and nothing wa
      - Covered by
      - Status
    * - S1
-     - R1 carries no current for a common-mode signal, so A1 and A2 act as unity-gain followers fed back through R2 (57 units, about 215 kohm at about 3.8 kohm a unit) into the 3 to 6 pF gate of the input device. That pole lies at 120 to 250 kHz, and with 20 MHz of gain-bandwidth the loop crosses near 2 MHz with under 7 degrees of margin. The codes and chop benches read differential gain and A3 rejects common mode, which lets a ringing first stage meet every row.
+     - R1 carries no current for a common-mode signal, so A1 and A2 act as unity-gain followers fed back through R2 (57 units, about 215 kohm at about 3.8 kohm a unit) into the 3 to 6 pF gate of the input device. That pole lies at 120 to 250 kHz, and with 20 MHz of gain-bandwidth the loop crosses near 2 MHz with under 7 degrees of margin. The codes and chop benches read differential gain and A3 rejects common mode, which lets a ringing first stage meet every row. The case holds for the plan: a probe with a single-pole 20 MHz op-amp in this loop (doc/probes/cm_loop.sp, ngspice) peaks by 38, 41 and 44 dB at the A1 output for 3, 4 and 6 pF.
      - high
      - Common-mode phase margin of A1 and A2 is a design target at every gain code. The codes bench gets a common-mode drive and prints the peaking at the A1 and A2 outputs (``codes.cm_peaking_db``), and our own binding row cm_peaking holds it to 1 dB.
      - The codes bench's cm_peaking row (IA schematic part).
      - open (not built yet, listed in signoff/pending as ``ia:spec:cm_peaking``)
    * - S2
-     - The offset row applies mismatch only at tt, ss and ff, and at ss_hot (mos_ss, 1.08 V and 125 C) only the yield row does. A residual offset there with zero mean and 8 uV sigma is 24 uV at 3 sigma and misses 20 uV. Yet about 98.8 % of samples lie within 20 uV, which typically meets the yield row (38 of 40), and offset_nominal sees no mismatch.
+     - The offset row applies mismatch only at tt, ss and ff, and at ss_hot (mos_ss, 1.08 V and 125 C) only the yield row does. A residual offset there with zero mean and 8 uV sigma is 24 uV at 3 sigma and misses 20 uV. Yet 98.76 % of samples lie within 20 uV, so 38 or more of 40 pass with a probability of 98.7 % (binomial), which meets the yield row, and offset_nominal sees no mismatch. The case holds for the plan by this hand calculation.
      - medium
      - Our own binding row offset_ss_hot holds ``chop.vos_uv``, 3 sigma over 40 samples, within plus or minus 20 uV at ss_hot. It reuses the yield row's samples there.
      - The offset_ss_hot row in signoff/ia.toml (IA schematic part).

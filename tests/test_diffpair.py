@@ -107,3 +107,13 @@ def test_dummies_tied_to_body_in_netlist_and_ring_closed(tmp_path, g):
     netlist = result["files"][1].read_text()
     assert ".subckt %s DA DB GA GB S B" % record["cell"] in netlist
     assert netlist.count("sg13_lv_pmos w=8u l=2u ng=4") == 2
+
+
+def test_drawn_sizes_match_the_request(tmp_path, g):
+    result = prim.diff_pair(g, dev="sg13_lv_nmos", w="40u", l="4u", nf=8, out=tmp_path)
+    record = record_of(result)
+    for role in ("A", "B"):
+        boxes = [box for unit in record["units"] if unit["role"] == role for box in unit["gates"]]
+        assert len(boxes) == 8
+        assert sum(box[3] - box[1] for box in boxes) == 40000
+        assert {box[2] - box[0] for box in boxes} == {4000}
