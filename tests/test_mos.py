@@ -17,7 +17,7 @@ def test_transistor_has_four_pins_and_its_gates(tmp_path, g, dev, w, l, nf):
     assert sorted(record["pins"]) == ["B", "D", "G", "S"]
     drawn = gate_stripes(result["files"][0])
     assert len(drawn) == nf
-    assert [[box[0], box[2]] for box in drawn] == record["units"][0]["gate_x_nm"]
+    assert drawn == record["units"][0]["gates"]
     body = record["pins"]["B"]["box"]
     assert body[1][1] <= min(box[1] for box in drawn)
     assert "XM D G S B %s w=%s l=%s ng=%d" % (dev, w, l, nf) in result["files"][1].read_text()

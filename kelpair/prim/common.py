@@ -3,6 +3,7 @@ import re
 from pathlib import Path
 
 from .. import __version__
+from ..tech import export
 from ..tech import rules as r
 from ..tech.templates import DEVICES
 
@@ -94,8 +95,18 @@ def check_finger(w_nm, nf):
     return finger
 
 
-def write_record(path, record):
-    Path(path).write_text(json.dumps(record, indent=1, sort_keys=False) + "\n")
+def write_cell(out, name, design, ports, devices, record):
+    """Write CELL.gds, CELL.spice (one subcircuit of kit devices) and CELL.json into out."""
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    export.write_gds(design, out / (name + ".gds"), name)
+    lines = ["* %s, drawn by kelpair %s" % (name, __version__), ".subckt %s %s" % (name, " ".join(ports))]
+    lines += devices + [".ends %s" % name, ""]
+    (out / (name + ".spice")).write_text("\n".join(lines))
+    record = dict(record, files={"gds": name + ".gds", "spice": name + ".spice"})
+    (out / (name + ".json")).write_text(json.dumps(record, indent=1) + "\n")
+    return {"cell": name, "design": design, "record": record,
+            "files": [out / (name + ext) for ext in (".gds", ".spice", ".json")]}
 
 
 def generator_info():

@@ -1,5 +1,3 @@
-from pathlib import Path
-
 import numpy as np
 from laygo2.object.database import Design
 from laygo2.object.physical import Pin, Rect
@@ -54,10 +52,6 @@ def diff_pair(g, dev="sg13_lv_nmos", w=8e-6, l=2e-6, nf=4, order="ABBA", dummies
     name = cell_name(dev, w_nm, l_nm, nf, order, dummies, ring)
     drawing = _draw(g, name, dev, finger, l_nm, nf, order, dummies, ring)
 
-    out = Path(out)
-    out.mkdir(parents=True, exist_ok=True)
-    export.write_gds(drawing["design"], out / (name + ".gds"), name)
-    (out / (name + ".spice")).write_text(netlist(name, dev, w_nm, l_nm, nf))
     record = {
         "kind": "diff_pair",
         "cell": name,
@@ -70,34 +64,10 @@ def diff_pair(g, dev="sg13_lv_nmos", w=8e-6, l=2e-6, nf=4, order="ABBA", dummies
         "centroids": drawing["centroids"],
         "ring": drawing["ring"],
         "pins": drawing["pins"],
-        "files": {"gds": name + ".gds", "spice": name + ".spice"},
     }
-    c.write_record(out / (name + ".json"), record)
-    return {"cell": name, "design": drawing["design"], "record": record,
-            "files": [out / (name + ext) for ext in (".gds", ".spice", ".json")]}
-
-
-def netlist(name, dev, w_nm, l_nm, nf):
     size = "w=%s l=%s ng=%d" % (c.format_nm(w_nm), c.format_nm(l_nm), nf)
-    return "\n".join([
-        "* %s, drawn by kelpair %s" % (name, c.generator_info()["version"]),
-        ".subckt %s %s" % (name, " ".join(PORTS)),
-        "XMA DA GA S B %s %s" % (dev, size),
-        "XMB DB GB S B %s %s" % (dev, size),
-        ".ends %s" % name,
-        "",
-    ])
-
-
-def _gate_boxes(inst, finger_params):
-    rects, _, _ = t.mos_geometry(finger_params)
-    activ = [xy for layer, xy, _ in rects if layer == "Activ"][0]
-    boxes = []
-    for layer, xy, net in rects:
-        if layer == "GatPoly" and (xy[1][1] - xy[0][1]) > (activ[1][1] - activ[0][1]):
-            x0, x1 = xy[0][0] + inst.xy[0], xy[1][0] + inst.xy[0]
-            boxes.append([int(x0), int(activ[0][1] + inst.xy[1]), int(x1), int(activ[1][1] + inst.xy[1])])
-    return boxes
+    devices = ["XMA DA GA S B %s %s" % (dev, size), "XMB DB GB S B %s %s" % (dev, size)]
+    return c.write_cell(out, name, drawing["design"], PORTS, devices, record)
 
 
 def _draw(g, name, dev, finger, l_nm, nf, order, dummies, ring):
@@ -117,7 +87,7 @@ def _draw(g, name, dev, finger, l_nm, nf, order, dummies, ring):
         design.place(inst=inst, grid=grid, mn=[column, 0])
         units.append({"name": label, "role": role, "row": 0, "column": column,
                       "x_nm": int(inst.xy[0]), "y_nm": int(inst.xy[1]), "orientation": inst.transform,
-                      "fingers": fingers, "gate_side": gate, "gates": _gate_boxes(inst, params)})
+                      "fingers": fingers, "gate_side": gate, "gates": t.gate_boxes(params, inst.xy)})
         return inst
 
     # row: dummies, one empty slot, the units, one empty slot, dummies
@@ -136,7 +106,7 @@ def _draw(g, name, dev, finger, l_nm, nf, order, dummies, ring):
     right = last + 1 + dummies if dummies else last
 
     # source and drain tracks on Metal2, DA above S above DB
-    centre = (t.HEAD + t.GAP + sd_height // 2 - g.track_pitch // 2) // g.track_pitch
+    centre = g.track_row(t.HEAD + t.GAP + sd_height // 2)
     tracks = {"DA": centre + 1, "S": centre, "DB": centre - 1}
     for net, row in tracks.items():
         design.route(grid=routing, mn=[[first, row], [last, row]])
@@ -219,9 +189,7 @@ def _draw(g, name, dev, finger, l_nm, nf, order, dummies, ring):
     pins = {}
     x_first, x_last = first * pitch, last * pitch
     for net, row in tracks.items():
-        y = g.track_pitch // 2 + row * g.track_pitch
-        box = [[x_first - 95 - r.M2_C1, y - 120], [x_last + 95 + r.M2_C1, y + 120]]
-        pins[net] = {"layer": "Metal2", "box": box}
+        pins[net] = {"layer": "Metal2", "box": g.track_box(x_first, x_last, row)}
     for net, box in straps.items():
         pins[net] = {"layer": "Metal1", "box": box}
     if body_box is not None:

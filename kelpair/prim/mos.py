@@ -1,11 +1,7 @@
-from pathlib import Path
-
 import numpy as np
 from laygo2.object.database import Design
 from laygo2.object.physical import Pin, Rect
 
-from ..tech import export
-from ..tech import rules as r
 from ..tech import templates as t
 from . import common as c
 
@@ -32,48 +28,34 @@ def transistor(g, dev="sg13_lv_nmos", w=2e-6, l=0.13e-6, nf=1, out="build/mos"):
     design = Design(name=name, libname=t.LIBNAME)
     inst = g.templates[dev].generate(name="M0", params=params)
     design.place(inst=inst, grid=g.placement(finger, l_nm), mn=[0, 0])
-    height = int(inst.unit_size[1])
 
-    # source and drain tracks, gate strap, body on the tie
+    # source and drain tracks
     routing = g.m1m2(pitch)
-    centre = (t.TIE_BAND + t.HEAD + t.GAP + sd_height // 2 - g.track_pitch // 2) // g.track_pitch
-    tracks = {"D": centre + 1, "S": centre}
+    centre = g.track_row(t.TIE_BAND + t.HEAD + t.GAP + sd_height // 2)
     pins = {}
-    for net, row in tracks.items():
+    for net, row, first in (("D", centre + 1, 1), ("S", centre, 0)):
         design.route(grid=routing, mn=[[0, row], [nf, row]])
-        first = 0 if net == "S" else 1
         design.via(grid=routing, mn=[[m, row] for m in range(first, nf + 1, 2)])
-        y = g.track_pitch // 2 + row * g.track_pitch
-        pins[net] = {"layer": "Metal2", "box": [[-95 - r.M2_C1, y - 120], [nf * pitch + 95 + r.M2_C1, y + 120]]}
-    first_gate = r.CNT_A // 2 + t.contact_gate_space(finger)
-    x0 = t.head_span(first_gate, l_nm)[0]
-    x1 = t.head_span(first_gate + (nf - 1) * pitch, l_nm)[1]
-    strap = [[x0, height - t.HEAD], [x1, height]]
+        pins[net] = {"layer": "Metal2", "box": g.track_box(0, nf * pitch, row)}
+
+    # gate strap over the heads, body on the tie
+    def boxes(net):
+        return [[[int(v) for v in xy] for xy in np.asarray(p.xy)] for p in inst.pins.values() if p.netname == net]
+
+    heads = boxes("G")
+    strap = [[min(b[0][0] for b in heads), heads[0][0][1]], [max(b[1][0] for b in heads), heads[0][1][1]]]
     design.append(Rect(xy=np.array(strap), layer=["Metal1", "drawing"], netname="G"))
     pins["G"] = {"layer": "Metal1", "box": strap}
-    body = [p for p in inst.pins.values() if p.netname == "B"][0]
-    pins["B"] = {"layer": "Metal1", "box": [[int(v) for v in xy] for xy in np.asarray(body.xy)]}
+    pins["B"] = {"layer": "Metal1", "box": boxes("B")[0]}
     for net, pin in pins.items():
         design.append(Pin(xy=np.array(pin["box"]), layer=[pin["layer"], "pin"], netname=net, name=net))
 
-    out = Path(out)
-    out.mkdir(parents=True, exist_ok=True)
-    export.write_gds(design, out / (name + ".gds"), name)
-    (out / (name + ".spice")).write_text("\n".join([
-        "* %s, drawn by kelpair %s" % (name, c.generator_info()["version"]),
-        ".subckt %s %s" % (name, " ".join(PORTS)),
-        "XM D G S B %s w=%s l=%s ng=%d" % (dev, c.format_nm(w_nm), c.format_nm(l_nm), nf),
-        ".ends %s" % name,
-        "",
-    ]))
-    gates = [[first_gate + j * pitch, 0, first_gate + j * pitch + l_nm, 0] for j in range(nf)]
     record = {"kind": "transistor", "cell": name, "generator": c.generator_info(), "request": request,
               "device": {"dev": dev, "w_nm": w_nm, "l_nm": l_nm, "nf": nf, "finger_w_nm": finger,
-                         "gate_pitch_nm": pitch, "row_height_nm": height},
+                         "gate_pitch_nm": pitch, "row_height_nm": int(inst.unit_size[1])},
               "units": [{"name": "M0", "role": "A", "row": 0, "column": 0, "x_nm": 0, "y_nm": 0,
                          "orientation": "R0", "fingers": nf, "gate_side": "top", "tie": "bottom",
-                         "gate_x_nm": [[g0[0], g0[2]] for g0 in gates]}],
-              "pins": pins, "files": {"gds": name + ".gds", "spice": name + ".spice"}}
-    c.write_record(out / (name + ".json"), record)
-    return {"cell": name, "design": design, "record": record,
-            "files": [out / (name + ext) for ext in (".gds", ".spice", ".json")]}
+                         "gates": t.gate_boxes(params)}],
+              "pins": pins}
+    device = "XM D G S B %s w=%s l=%s ng=%d" % (dev, c.format_nm(w_nm), c.format_nm(l_nm), nf)
+    return c.write_cell(out, name, design, PORTS, [device], record)

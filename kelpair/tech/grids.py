@@ -59,6 +59,22 @@ class SG13G2Grids:
                              vgrid=OneDimGrid(name="pgx", scope=[0, pitch], elements=[0]),
                              hgrid=OneDimGrid(name="pgy", scope=[0, height], elements=[0]))
 
+    def track_y(self, row):
+        return self.track_pitch // 2 + row * self.track_pitch
+
+    def track_row(self, y):
+        """The Metal2 track whose centre is at y, which must lie on the grid."""
+        row, rest = divmod(y - self.track_pitch // 2, self.track_pitch)
+        if rest:
+            raise ValueError("y=%d is not on a Metal2 track" % y)
+        return row
+
+    def track_box(self, x0, x1, row):
+        """Metal2 track from the strip at x0 to the strip at x1, as m1m2 draws it."""
+        y = self.track_y(row)
+        end = r.V1_A // 2 + r.M2_C1
+        return [[x0 - end, y - M2_WIDTH // 2], [x1 + end, y + M2_WIDTH // 2]]
+
     def m1m2(self, pitch):
         """Metal1 on the source/drain strips, Metal2 tracks at 240 + 480 n."""
         return RoutingGrid(

@@ -163,6 +163,18 @@ def _add_tie(dev, rects, pins, bbox, half_pad, activ_top):
     return rects, pins, ((bbox[0][0], 0), (bbox[1][0], bbox[1][1] + TIE_BAND))
 
 
+def gate_boxes(params, origin=(0, 0)):
+    """Channel boxes [x0, y0, x1, y1] (GatPoly over Activ) of a row placed at origin."""
+    rects, _, _ = mos_geometry(params)
+    activ = [xy for layer, xy, _ in rects if layer == "Activ"][0]
+    boxes = []
+    for layer, xy, _ in rects:
+        if layer == "GatPoly" and xy[0][1] < activ[0][1] and xy[1][1] > activ[1][1]:
+            boxes.append([int(xy[0][0] + origin[0]), int(activ[0][1] + origin[1]),
+                          int(xy[1][0] + origin[0]), int(activ[1][1] + origin[1])])
+    return boxes
+
+
 def _to_instance(name, cellname, rects, pins, bbox, params, transform="R0"):
     elements = {}
     for k, (layer, xy, net) in enumerate(rects):
