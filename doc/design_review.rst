@@ -96,14 +96,59 @@ These cases were found by reading the plan and the specification, and nothing wa
    * - S1
      - R1 carries no current for a common-mode signal, so A1 and A2 act as unity-gain followers fed back through R2 (57 units, about 215 kohm at about 3.8 kohm a unit) into the 3 to 6 pF gate of the input device. That pole lies at 120 to 250 kHz, and with 20 MHz of gain-bandwidth the loop crosses near 2 MHz with under 7 degrees of margin. The codes and chop benches read differential gain and A3 rejects common mode, which lets a ringing first stage meet every row. The case holds for the plan: a probe with a single-pole 20 MHz op-amp in this loop (doc/probes/cm_loop.sp, ngspice) peaks by 38, 41 and 44 dB at the A1 output for 3, 4 and 6 pF.
      - high
-     - Common-mode phase margin of A1 and A2 is a design target at every gain code. The codes bench gets a common-mode drive and prints the peaking at the A1 and A2 outputs (``codes.cm_peaking_db``), and our own binding row cm_peaking holds it to 1 dB.
+     - Common-mode phase margin of A1 and A2 is a design target at every gain code. A lead capacitor across each R2 sets the high-frequency feedback of both loops. The codes bench gets a common-mode drive and prints ``codes.cm_peaking_db``, the largest ratio of the common-mode response at the A1 and A2 outputs to that of the same network around an ideal op-amp (T1 below). Our own binding row cm_peaking holds it to 1 dB and is now in the locked limits.
      - The codes bench's cm_peaking row (IA schematic part).
      - open (not built yet, listed in signoff/pending as ``ia:spec:cm_peaking``)
    * - S2
      - The offset row applies mismatch only at tt, ss and ff, and at ss_hot (mos_ss, 1.08 V and 125 C) only the yield row does. A residual offset there with zero mean and 8 uV sigma is 24 uV at 3 sigma and misses 20 uV. Yet 98.76 % of samples lie within 20 uV, so 38 or more of 40 pass with a probability of 98.7 % (binomial), which meets the yield row, and offset_nominal sees no mismatch. The case holds for the plan by this hand calculation.
      - medium
-     - Our own binding row offset_ss_hot holds ``chop.vos_uv``, 3 sigma over 40 samples, within plus or minus 20 uV at ss_hot. It reuses the yield row's samples there.
-     - The offset_ss_hot row in signoff/ia.toml (IA schematic part).
+     - Our own binding row offset_ss_hot holds ``chop.vos_uv``, 3 sigma over 40 samples, within plus or minus 20 uV at ss_hot. It reuses the yield row's samples there, and it is now in the locked limits.
+     - The offset_ss_hot row of the locked limits (IA schematic part).
      - open (row written, bench not built, listed in signoff/pending as ``ia:spec:offset_ss_hot``)
+
+Third review: the changes after the second
+-------------------------------------------
+
+One reviewer probed half of A1 in ngspice with real input devices of 500u/4u, kit rppd units, a kit MIM lead capacitor and an idealised gain stage. The cases below are the reviewer's figures, not runs of ours.
+
+.. list-table::
+   :header-rows: 1
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - T1
+     - With Cf across R2 the common-mode gain rises by design from 1 to 1 + Cin/Cf above about 100 kHz. Taken against the 10 Hz gain this reads as 8.0 to 9.2 dB of peaking with Cf = 1.6 pF, and about 1 dB only at 25 pF, where R2 Cf is 5.4 us.
+     - high
+     - ``cm_peaking_db`` is the largest ratio of the common-mode response to that of the same network around an ideal op-amp, which is the loop's own peaking T/(1+T). The 1 dB limit stands, and both own rows are in the locked limits.
+     - Op-amp bench in both loops, and the cm_peaking row (A1/A2 op-amp and IA schematic parts).
+     - open
+   * - T2
+     - R2 Cf adds to the chain's time constant, which came to 0.65 us at tt and 0.79 us at ss_hot. The averaging loss of 2 tau/T_half then takes the top gain to 47.11 dB at ss_hot against a 47.17 dB minimum.
+     - high
+     - The output chopper has a blanking window of 2 us after each edge (0.022 dB at 0.79 us, 0.047 dB at 1 us). The budget holds the chain tau at 1 us with blanking.
+     - Op-amp bench's settling after a full-scale chopper step, and the gain row (A1/A2 op-amp and IA schematic parts).
+     - open
+   * - T3
+     - In one shared-diffusion row the example pair (ABBA, two units a device, 2 dummies) leaves A about 11 % above B in the mean of 1/(SA+L/2)+1/(SB+L/2). A 1:4 mirror (BBABB) is 22 % apart with 1 dummy.
+     - medium
+     - Four or more units a device use the complementary order, multi-row arrays alternate ABBA and BAAB rows, and elsewhere every unit is an identical island with one dummy at each end.
+     - The edge-stress test on every drawn pair (layout review L1 below), and the checker rule once the checker exists (layout checker part).
+     - open for the mirror and the arrays, covered for the pair by the L1 test
+   * - T4
+     - The IA holds about 700 rppd units, not the 138 of the timed stand-in. 704 kit rppd alone took 4.6 s a run against 0.8 s for 128.
+     - medium
+     - Only the pair cells are extracted with rc. One chop-length run on a stand-in with the IA's device and resistor counts is timed before the IA is assembled.
+     - The timed stand-in run (A1/A2 op-amp part) and each issue's sign-off time.
+     - open
+   * - T5
+     - cm_peaking and offset_ss_hot stood only in the project's configuration, where they could be loosened or dropped unseen.
+     - low
+     - Both rows are in the locked limits, and signoff/ia.toml no longer holds them.
+     - signoff's lock check, which runs in CI.
+     - covered
 
 A row is marked covered only once its covering test exists and runs in CI.
