@@ -47,3 +47,18 @@ Each call writes CELL.gds, CELL.spice and CELL.json (the placement record) into 
 | GA, GB | gates (Metal1 straps, A on top, B at the bottom) |
 | S | common source (Metal2) |
 | B | body, on the ring's Metal1 |
+
+## Layout checks
+
+The kit's PSP cards set every layout-stress coefficient to zero, so diffusion-edge effects are held on the drawing instead. `kelpair.check.check_edges("CELL.json")` reads a placement record and the GDS it names and checks that devices A and B see the same diffusion edges.
+
+Every channel (GatPoly over Activ) must match a recorded gate box exactly. SA and SB are measured along x from the gate's two edges to the ends of its diffusion, within the channel's own y band. The diffusion is taken to run on for as long as Activ covers the whole band, so a contact pad wider than a narrow finger counts as part of its strip, and a step that leaves part of the band bare ends it. The figure of a device is the mean over its fingers of 1/(SA+L/2) + 1/(SB+L/2), and A and B must agree within 1 % of the mean of the two.
+
+| Field of the report | Contents |
+|---|---|
+| `passed` | true when there is no finding |
+| `findings` | one line for each channel drawn but not recorded, recorded gate not drawn, channel that cannot be measured, and a broken rule |
+| `means`, `difference` | the figures of A and B (exact, in 1/nm) and their difference relative to their mean |
+| `fingers` | role, unit, channel box, SA and SB of every measured channel, dummies included |
+
+A missing or unreadable record or GDS, a record without A or B fingers or a GDS without any channel raises `EdgeCheckError`, because the rule cannot be decided.
