@@ -1,7 +1,25 @@
 import argparse
+import re
 import sys
 
 from . import grid, prim
+
+USAGE = 2               # exit status of a parser error or a refusal
+FAILED = 1              # exit status of a failure to write or any other fault
+
+
+class UsageError(Exception):
+    pass
+
+
+class Parser(argparse.ArgumentParser):
+    """argparse with its error raised as one line instead of the usage text and an exit."""
+
+    def error(self, message):
+        option = re.match(r"argument (--[\w-]+): expected one argument$", message)
+        if option:
+            message += " (a value that starts with - is written as %s=VALUE)" % option.group(1)
+        raise UsageError("%s: error: %s" % (self.prog, message))
 
 
 def _diffpair(args):
@@ -14,10 +32,10 @@ def _mos(args):
 
 
 def parser():
-    top = argparse.ArgumentParser(prog="kelpair", description="Matched-layout primitives for IHP SG13G2.")
-    groups = top.add_subparsers(dest="group", required=True)
+    top = Parser(prog="kelpair", description="Matched-layout primitives for IHP SG13G2.")
+    groups = top.add_subparsers(dest="group", metavar="{prim}", required=True)
     prim_parser = groups.add_parser("prim", help="draw a primitive")
-    kinds = prim_parser.add_subparsers(dest="kind", required=True)
+    kinds = prim_parser.add_subparsers(dest="kind", metavar="{diffpair,mos}", required=True)
 
     pair = kinds.add_parser("diffpair", help="common-centroid differential pair")
     pair.add_argument("--dev", required=True, help="sg13_lv_nmos or sg13_lv_pmos")
@@ -40,13 +58,30 @@ def parser():
     return top
 
 
+def _say(text):
+    # A value or a path may hold a line break, which would split the message.
+    print(text.replace("\r", "\\r").replace("\n", "\\n"), file=sys.stderr)
+
+
 def main(argv=None):
-    args = parser().parse_args(argv)
+    try:
+        args = parser().parse_args(argv)
+    except UsageError as error:
+        _say(str(error))
+        return USAGE
+
     try:
         result = args.run(args)
     except prim.Refused as refusal:
-        print("kelpair: refused: %s" % refusal, file=sys.stderr)
-        return 2
+        _say("kelpair: refused: %s" % refusal)
+        return USAGE
+    except prim.WriteError as error:
+        _say("kelpair: %s" % error)
+        return FAILED
+    except Exception as error:
+        _say("kelpair: failed: %s: %s" % (type(error).__name__, error))
+        return FAILED
+
     for path in result["files"]:
         print(path)
     return 0

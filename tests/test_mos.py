@@ -39,3 +39,59 @@ def test_mos_command_refuses_uneven_fingers(tmp_path):
     assert run.returncode != 0
     assert "w=5u does not split into 3 equal fingers" in run.stderr
     assert not (tmp_path / "out").exists()
+
+
+@pytest.mark.parametrize("dev,w,nf", [("sg13_lv_nmos", "10u", 1), ("sg13_lv_pmos", "20u", 2)])
+def test_finger_at_the_maximum_is_drawn(tmp_path, g, dev, w, nf):
+    result = prim.transistor(g, dev=dev, w=w, l="0.13u", nf=nf, out=tmp_path)
+    assert result["record"]["device"]["finger_w_nm"] == 10000
+    stripes = gate_stripes(result["files"][0])
+    assert len(stripes) == nf
+    assert {box[3] - box[1] for box in stripes} == {10000}
+
+
+MOS_REFUSED = [
+    ("just past the maximum", "sg13_lv_nmos", "10.005u", 1,
+     "finger width w/nf=10.005u is over the kit's maximum of 10u; use nf=3"),
+    ("PMOS just past the maximum", "sg13_lv_pmos", "20.01u", 2,
+     "finger width w/nf=10.005u is over the kit's maximum of 10u; use nf=3"),
+    ("least of several", "sg13_lv_nmos", "20u", 1, "finger width w/nf=20u is over the kit's maximum of 10u; use nf=2"),
+    ("250 um in one finger", "sg13_lv_nmos", "250u", 1,
+     "finger width w/nf=250u is over the kit's maximum of 10u; use nf=25"),
+    ("no nf", "sg13_lv_nmos", "10.015u", 1,
+     "finger width w/nf=10.015u is over the kit's maximum of 10u, and no nf splits w=10.015u into equal fingers "
+     "of 0.15u to 10u on the 5 nm grid"),
+    ("no nf up to the bound", "sg13_lv_pmos", "5000.005u", 4,
+     "finger width w/nf=5000.005u/4 is over the kit's maximum of 10u, and no nf up to 1000 splits w=5000.005u "
+     "into equal fingers of 0.15u to 10u on the 5 nm grid"),
+]
+
+
+@pytest.mark.parametrize("label,dev,w,nf,message", MOS_REFUSED, ids=[case[0] for case in MOS_REFUSED])
+def test_python_refuses_wide_fingers(tmp_path, g, label, dev, w, nf, message):
+    out = tmp_path / "out"
+    with pytest.raises(prim.Refused) as refusal:
+        prim.transistor(g, dev=dev, w=w, l="0.13u", nf=nf, out=out)
+    assert str(refusal.value) == message
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("label,dev,w,nf,message", MOS_REFUSED, ids=[case[0] for case in MOS_REFUSED])
+def test_mos_command_refuses_wide_fingers(tmp_path, label, dev, w, nf, message):
+    out = tmp_path / "out"
+    run = subprocess.run(kelpair_command() + ["prim", "mos", "--dev", dev, "--w", w, "--l", "0.13u", "--nf", str(nf),
+                                              "-o", str(out)], capture_output=True, text=True)
+    assert run.returncode == 2
+    assert run.stderr == "kelpair: refused: %s\n" % message
+    assert run.stdout == ""
+    assert not out.exists()
+
+
+def test_mos_command_draws_the_finger_at_the_maximum(tmp_path):
+    out = tmp_path / "out"
+    run = subprocess.run(kelpair_command() + ["prim", "mos", "--dev", "sg13_lv_nmos", "--w", "10u", "--l", "0.13u",
+                                              "-o", str(out)], capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    assert run.stderr == ""
+    assert sorted(path.name for path in out.iterdir()) == ["mos_nlv_w10u_l0p13u_nf1.gds", "mos_nlv_w10u_l0p13u_nf1.json",
+                                                            "mos_nlv_w10u_l0p13u_nf1.spice"]

@@ -4,7 +4,7 @@ import pytest
 
 from kelpair import prim
 
-from conftest import kelpair_command
+from conftest import gate_stripes, kelpair_command
 
 GOOD = dict(dev="sg13_lv_nmos", w="8u", l="2u", nf="4", order="ABBA", dummies="2", ring="ptap")
 
@@ -25,6 +25,18 @@ REFUSED = [
     ("negative dummies", dict(dummies="-1"), "dummies=-1 must be at least 0"),
     ("garbled fingers", dict(nf="four"), "nf='four' is not a whole number"),
     ("unknown ring", dict(ring="guard"), "unknown ring 'guard'"),
+    ("finger over maximum", dict(w="40.02u"), "finger width w/nf=10.005u is over the kit's maximum of 10u; use nf=12"),
+    ("PMOS finger over maximum", dict(dev="sg13_lv_pmos", ring="ntap", w="40.02u"),
+     "finger width w/nf=10.005u is over the kit's maximum of 10u; use nf=12"),
+    ("finger over maximum at nf 8", dict(w="88u", nf="8"),
+     "finger width w/nf=11u is over the kit's maximum of 10u; use nf=16"),
+    ("finger over maximum with no nf", dict(w="50.005u"),
+     "finger width w/nf=50.005u/4 is over the kit's maximum of 10u, and no nf that is a multiple of 4 splits "
+     "w=50.005u into equal fingers of 0.15u to 10u on the 5 nm grid"),
+    ("infinite width", dict(w="1e400u"), "w=1e400u is not a finite size"),
+    ("infinite length", dict(l="1e400u"), "l=1e400u is not a finite size"),
+    ("nan width", dict(w="nan"), "w='nan' is not a size"),
+    ("negative zero width", dict(w="-0"), "w=-0 must be positive"),
 ]
 
 
@@ -66,3 +78,20 @@ def test_nearest_nf_is_named(g, tmp_path):
         prim.diff_pair(g, nf=6, out=tmp_path / "x")
     with pytest.raises(prim.Refused, match="use nf=4$"):
         prim.diff_pair(g, nf=3, out=tmp_path / "x")
+
+
+@pytest.mark.parametrize("dev,ring", [("sg13_lv_nmos", "ptap"), ("sg13_lv_pmos", "ntap")])
+def test_finger_at_the_maximum_is_drawn(tmp_path, g, dev, ring):
+    result = prim.diff_pair(g, dev=dev, w="40u", l="0.5u", nf=4, dummies=1, ring=ring, out=tmp_path)
+    assert result["record"]["device"]["finger_w_nm"] == 10000
+    stripes = gate_stripes(result["files"][0])
+    assert len(stripes) == 4 + 4 + 2
+    assert {box[3] - box[1] for box in stripes} == {10000}
+
+
+def test_cli_draws_the_finger_at_the_maximum(tmp_path):
+    out = tmp_path / "out"
+    run = subprocess.run(kelpair_command() + argv(dict(GOOD, w="40u"), out), capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    assert run.stderr == ""
+    assert len(list(out.iterdir())) == 3

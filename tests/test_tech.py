@@ -1,3 +1,4 @@
+import json
 import os
 import re
 from pathlib import Path
@@ -22,6 +23,21 @@ def kit_layers():
     return found
 
 
+def kit_pcell_parameters():
+    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout" / "python"
+    return json.loads((root / "sg13g2_pycell_lib" / "sg13g2_tech.json").read_text())["techParams"]
+
+
+@pytest.mark.parametrize("prefix", ["nmos", "pmos"])
+def test_device_limits_match_the_kit(prefix):
+    kit = kit_pcell_parameters()
+    assert kit["nmos_model"] == "sg13_lv_nmos"
+    assert to_nm("maxW", kit[prefix + "_maxW"]) == rules.W_FINGER_MAX
+    assert to_nm("minW", kit[prefix + "_minW"]) == rules.W_MIN
+    assert to_nm("minL", kit[prefix + "_minL"]) == rules.L_MIN
+    assert to_nm("maxL", kit[prefix + "_maxL"]) == rules.L_MAX
+
+
 def test_layer_numbers_match_the_kit():
     kit = kit_layers()
     assert len(kit) > 100
@@ -38,10 +54,19 @@ def test_sizes_parse():
     assert format_nm(40000) == "40u"
 
 
-@pytest.mark.parametrize("value", ["", "8uu", "u8", None, True, "8x", "nan"])
+@pytest.mark.parametrize("value", ["", "8uu", "u8", None, True, "8x", "nan", "inf", "1e400u", "1e400",
+                                   float("nan"), float("inf"), -float("inf"), 10 ** 400, "-0", -0.0])
 def test_garbled_sizes_fail(value):
     with pytest.raises(Refused):
         to_nm("w", value)
+
+
+def test_sizes_past_the_float_range_are_not_finite():
+    with pytest.raises(Refused, match=r"^w=1e400u is not a finite size$"):
+        to_nm("w", "1e400u")
+    with pytest.raises(Refused, match=r"^w=1\.8e308 is not a finite size$"):
+        to_nm("w", "1.8e308")
+    assert to_nm("w", "1e-3") == 1000000
 
 
 def test_gate_pitch_and_rows_are_on_grid():

@@ -1,5 +1,5 @@
-from .common import Refused
+from .common import Refused, WriteError
 from .diffpair import diff_pair
 from .mos import transistor
 
-__all__ = ["Refused", "diff_pair", "transistor"]
+__all__ = ["Refused", "WriteError", "diff_pair", "transistor"]

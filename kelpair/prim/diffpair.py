@@ -34,7 +34,7 @@ def check_request(dev, w, l, nf, order, dummies, ring):
     dummies = c.check_count("dummies", dummies, 0)
     c.check_ring(dev, ring)
     c.check_length(l_nm)
-    finger = c.check_finger(w_nm, nf)
+    finger = c.check_finger(w_nm, nf, step=4)
     return w_nm, l_nm, nf, dummies, finger
 
 

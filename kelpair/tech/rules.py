@@ -41,11 +41,11 @@ NW_F = 240              # NW.f   NWell space to a substrate tie
 NW_D = 310              # NW.d   NWell space to external n+Activ
 LU_A = 20000            # LU.a   p+Activ in NWell to the nearest ntap
 
-# minimum finger width and length of the lv devices
+# finger width and length limits of the lv devices
 W_MIN = 150
 L_MIN = 130
 L_MAX = 10000           # the kit's model range
-W_FINGER_MAX = 10000
+W_FINGER_MAX = 10000    # nmos_maxW and pmos_maxW of the kit's PCells
 
 
 def snap(value):

@@ -48,6 +48,25 @@ Each call writes CELL.gds, CELL.spice and CELL.json (the placement record) into 
 | S | common source (Metal2) |
 | B | body, on the ring's Metal1 |
 
+### Refusals and failures
+
+Every request is checked before anything is drawn. A request outside the kit's limits is refused with one line on stderr that starts with `kelpair: refused:` and names the limit. The finger width w/nf must lie between 0.15 um and 10 um on the 5 nm grid (10 um is nmos_maxW and pmos_maxW of the kit's PCells), and the length between 0.13 um and 10 um. When a finger is too wide, the refusal names the smallest nf that the command accepts (for the pair a multiple of 4), or says that there is none. The search for it stops at nf=1000.
+
+```
+$ kelpair prim mos --dev sg13_lv_nmos --w 20u --l 0.13u
+kelpair: refused: finger width w/nf=20u is over the kit's maximum of 10u; use nf=2
+```
+
+The three files are written into a hidden folder inside the output folder and renamed together at the end. A folder or file that cannot be written is reported in one line, and the command leaves no file behind, removes any folder that it made, and keeps older copies of the cell as they were. A malformed command line is reported in one line too, without the usage text (`--help` prints it). Note that argparse reads a value that starts with a minus sign as an option, so such a value is given as `--w=-8u`.
+
+| Exit status | Meaning |
+|---|---|
+| 0 | the three files are written and their paths are printed on stdout |
+| 1 | a folder or file cannot be written, or an unexpected fault |
+| 2 | a malformed command line or a refused request |
+
+The Python calls raise `prim.Refused` (a ValueError) for a refused request and `prim.WriteError` (an OSError) for a failure to write.
+
 ## Layout checks
 
 The kit's PSP cards set every layout-stress coefficient to zero, so diffusion-edge effects are held on the drawing instead. `kelpair.check.check_edges("CELL.json")` reads a placement record and the GDS it names and checks that devices A and B see the same diffusion edges.
