@@ -6,7 +6,9 @@ import pytest
 from kelpair import grid, prim
 from kelpair.prim import diffpair
 
-from conftest import gate_stripes, kelpair_command, shapes_by_layer
+import klayout.db as kdb
+
+from conftest import gate_stripes, kelpair_command, read_layer, shapes_by_layer
 
 SPEC_COMMAND = ["prim", "diffpair", "--dev", "sg13_lv_pmos", "--w", "8u", "--l", "2u", "--nf", "4",
                 "--order", "ABBA", "--dummies", "2", "--ring", "ntap", "-o", "build/dp"]
@@ -43,7 +45,8 @@ def test_record_agrees_with_gds(tmp_path, g):
     assert drawn == recorded
     roles = [unit["role"] for unit in record["units"]]
     assert roles.count("dummy") == 2
-    assert "".join(role for role in roles if role != "dummy") == record["order"] == "ABBAABBA"
+    assert "".join(role for role in roles if role != "dummy") == record["order"] == "ABBABAAB"
+    assert record["style"] == "row"
 
 
 @pytest.mark.parametrize("order", ["ABBA", "ABAB"])
@@ -63,12 +66,98 @@ def test_centroids_coincide(tmp_path, g, order, nf):
     assert centroid["A"] == pytest.approx(centroid["B"], abs=0.5)
 
 
-def test_orders_differ_beyond_two_units(g, tmp_path):
-    abba = record_of(prim.diff_pair(g, w="8u", l="1u", nf=8, order="ABBA", out=tmp_path))
-    abab = record_of(prim.diff_pair(g, w="8u", l="1u", nf=8, order="ABAB", out=tmp_path))
-    assert abba["order"] == "ABBAABBA"
-    assert abab["order"] == "ABABBABA"
-    assert abba["cell"] != abab["cell"]
+ORDERS = [(4, "ABBA", "ABBA", "islands"), (4, "ABAB", "ABBA", "islands"),
+          (8, "ABBA", "ABBABAAB", "row"), (8, "ABAB", "ABBABAAB", "row"),
+          (12, "ABBA", "ABBAABBAABBA", "islands"), (12, "ABAB", "ABABABBABABA", "islands"),
+          (16, "ABBA", "ABBAABBABAABBAAB", "row"), (16, "ABAB", "ABABBABABABAABAB", "row")]
+
+
+@pytest.mark.parametrize("nf,order,drawn,style", ORDERS)
+def test_drawn_order_and_style(g, tmp_path, nf, order, drawn, style):
+    record = record_of(prim.diff_pair(g, w="%du" % nf, l="1u", nf=nf, order=order, out=tmp_path))
+    assert (record["order"], record["style"]) == (drawn, style)
+
+
+@pytest.mark.parametrize("nf", range(4, 49, 4))
+@pytest.mark.parametrize("order", ["ABBA", "ABAB"])
+def test_arrangement_is_common_centroid(nf, order):
+    sequence, style = diffpair.arrangement(order, nf)
+    assert sequence.count("A") == sequence.count("B") == nf // 2
+    position = {role: [k for k, r in enumerate(sequence) if r == role] for role in "AB"}
+    assert sum(position["A"]) == sum(position["B"])
+    if style == "row":
+        assert sequence[::-1] == [diffpair.SWAP[role] for role in sequence]
+    assert style == ("row" if nf % 8 == 0 else "islands")
+
+
+def read_boxes(path, layer, datatype=0):
+    return sorted([p.bbox().left, p.bbox().bottom, p.bbox().right, p.bbox().top]
+                  for p in read_layer(path, layer, datatype).each())
+
+
+@pytest.mark.parametrize("nf,dev", [(8, "sg13_lv_nmos"), (16, "sg13_lv_pmos"), (4, "sg13_lv_pmos"), (12, "sg13_lv_nmos")])
+def test_every_active_finger_has_poly_on_both_sides_at_the_pitch(g, tmp_path, nf, dev):
+    result = prim.diff_pair(g, dev=dev, w="%du" % nf, l="0.5u", nf=nf, dummies=1, ring="none", out=tmp_path)
+    record = record_of(result)
+    pitch = record["device"]["gate_pitch_nm"]
+    channels = gate_stripes(result["files"][0])
+    starts = {box[0] for box in channels}
+    active = [box for unit in record["units"] if unit["role"] != "dummy" for box in unit["gates"]]
+    assert all(box[0] - pitch in starts and box[0] + pitch in starts for box in active)
+    # each active channel shares its diffusion with both neighbours
+    diffusion = read_layer(result["files"][0], 1)
+    for box in active:
+        span = kdb.Region(kdb.Box(box[0] - pitch, box[1], box[2] + pitch, box[3]))
+        assert (span - diffusion).is_empty()
+
+
+def test_islands_are_alike(g, tmp_path):
+    result = prim.diff_pair(g, dev="sg13_lv_pmos", w="8u", l="2u", nf=4, ring="ntap", out=tmp_path)
+    record = record_of(result)
+    channels = gate_stripes(result["files"][0])
+    islands = [p.bbox() for p in read_layer(result["files"][0], 1).each()
+               if p.holes() == 0 and any(p.bbox().contains(kdb.Point(box[0], box[1])) for box in channels)]
+    assert len(islands) == 4 + 2
+    shapes = set()
+    for unit in (u for u in record["units"] if u["role"] != "dummy"):
+        (island,) = [i for i in islands if i.left < unit["gates"][0][0] < i.right]
+        shapes.add((island.width(), tuple(box[0] - island.left for box in unit["gates"])))
+    assert len(shapes) == 1
+
+
+def test_straps_and_plates(g, tmp_path):
+    result = prim.diff_pair(g, dev="sg13_lv_nmos", w="40u", l="4u", nf=8, out=tmp_path)
+    pins = record_of(result)["pins"]
+    assert pins["GA"]["layer"] == pins["GB"]["layer"] == "Metal2"
+    assert [p[0] for p in pins["GA"]["box"]] == [p[0] for p in pins["GB"]["box"]]
+    assert pins["S"]["layer"] == "Metal5"
+    plate = pins["S"]["box"]
+    for layer in (30, 50, 67):
+        (box,) = read_boxes(result["files"][0], layer)
+        assert box == [plate[0][0], plate[0][1], plate[1][0], plate[1][1]]
+    straps = [b for b in read_boxes(result["files"][0], 10) if b[3] - b[1] == 300]
+    assert len(straps) == 2 and straps[0][0::2] == straps[1][0::2] == [plate[0][0], plate[1][0]]
+
+
+@pytest.mark.parametrize("dev,implant", [("sg13_lv_nmos", 14), ("sg13_lv_pmos", 31)])
+def test_ring_none_still_ties_the_body(g, tmp_path, dev, implant):
+    result = prim.diff_pair(g, dev=dev, w="8u", l="2u", nf=4, dummies=2, ring="none", out=tmp_path)
+    record = record_of(result)
+    body = kdb.Box(*[v for point in record["pins"]["B"]["box"] for v in point])
+    ties = read_layer(result["files"][0], 1) & kdb.Region(body)
+    assert not ties.is_empty()
+    assert (ties - read_layer(result["files"][0], implant)).is_empty()
+    assert record["ring"]["sides"] == "Metal1"
+    netlist = result["files"][1].read_text()
+    assert ".subckt %s DA DB GA GB S B" % record["cell"] in netlist
+
+
+def test_one_implant_over_the_islands(g, tmp_path):
+    result = prim.diff_pair(g, dev="sg13_lv_pmos", w="4u", l="0.6u", nf=4, dummies=2, ring="ntap", out=tmp_path)
+    assert read_layer(result["files"][0], 14).count() == 1 + 0
+    channels = gate_stripes(result["files"][0])
+    implant = read_layer(result["files"][0], 14)
+    assert all((kdb.Region(kdb.Box(*box)) - implant).is_empty() for box in channels)
 
 
 def test_names_encode_every_parameter(g):
@@ -98,7 +187,7 @@ def test_cli_and_python_draw_the_same(tmp_path, g):
     assert (tmp_path / "cli" / result["files"][1].name).read_text() == result["files"][1].read_text()
 
 
-def test_dummies_tied_to_body_in_netlist_and_ring_closed(tmp_path, g):
+def test_ring_and_netlist(tmp_path, g):
     result = prim.diff_pair(g, dev="sg13_lv_pmos", w="8u", l="2u", nf=4, dummies=2, ring="ntap", out=tmp_path)
     record = record_of(result)
     assert record["ring"]["kind"] == "ntap"

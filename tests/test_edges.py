@@ -357,8 +357,6 @@ def test_sweep_record_agrees_with_drawing(sweep):
     assert all(r.difference is not None for r in sweep)
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="the current pair puts every diffusion edge on device A")
 def test_sweep_holds_the_rule(sweep):
     broken = ["%s %.3f %%" % (r.cell, r.difference * 100) for r in sweep if not r.passed]
     assert broken == []

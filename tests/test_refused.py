@@ -22,7 +22,8 @@ REFUSED = [
     ("length under minimum", dict(l="0.125u"), "l=0.125u is under the kit's minimum length of 0.13u"),
     ("ring of the wrong kind", dict(ring="ntap"), "a ntap ring cannot tie the body of sg13_lv_nmos"),
     ("length over maximum", dict(l="10.005u"), "l=10.005u is over the model's maximum length of 10u"),
-    ("negative dummies", dict(dummies="-1"), "dummies=-1 must be at least 0"),
+    ("negative dummies", dict(dummies="-1"), "dummies=-1 must be at least 1"),
+    ("no dummies", dict(dummies="0"), "dummies=0 must be at least 1 so that every active finger has poly on both sides"),
     ("garbled fingers", dict(nf="four"), "nf='four' is not a whole number"),
     ("unknown ring", dict(ring="guard"), "unknown ring 'guard'"),
     ("finger over maximum", dict(w="40.02u"), "finger width w/nf=10.005u is over the kit's maximum of 10u; use nf=12"),
@@ -68,7 +69,7 @@ def test_python_refuses(tmp_path, g, label, change, message):
 
 
 def test_limits_just_inside_are_drawn(tmp_path, g):
-    prim.diff_pair(g, dev="sg13_lv_nmos", w="0.6u", l="0.13u", nf=4, dummies=0, out=tmp_path)
+    prim.diff_pair(g, dev="sg13_lv_nmos", w="0.6u", l="0.13u", nf=4, dummies=1, out=tmp_path)
     prim.diff_pair(g, dev="sg13_lv_nmos", w="8u", l="10u", nf=4, out=tmp_path)
     assert len(list(tmp_path.iterdir())) == 6
 
@@ -85,7 +86,8 @@ def test_finger_at_the_maximum_is_drawn(tmp_path, g, dev, ring):
     result = prim.diff_pair(g, dev=dev, w="40u", l="0.5u", nf=4, dummies=1, ring=ring, out=tmp_path)
     assert result["record"]["device"]["finger_w_nm"] == 10000
     stripes = gate_stripes(result["files"][0])
-    assert len(stripes) == 4 + 4 + 2
+    # islands at two units a device: 4 + 4 active, one dummy at each end of 4 islands, 1 at each row end
+    assert len(stripes) == 4 + 4 + 4 * 2 + 2
     assert {box[3] - box[1] for box in stripes} == {10000}
 
 

@@ -79,7 +79,7 @@ def check_ring(dev, ring):
         raise Refused("a %s ring cannot tie the body of %s; use --ring %s or none" % (ring, dev, RING_FOR[kind]))
 
 
-def check_count(name, value, least):
+def check_count(name, value, least, why=None):
     if isinstance(value, bool) or not isinstance(value, int):
         try:
             as_int = int(str(value), 10)
@@ -87,7 +87,7 @@ def check_count(name, value, least):
             raise Refused("%s=%r is not a whole number" % (name, value)) from None
         value = as_int
     if value < least:
-        raise Refused("%s=%d must be at least %d" % (name, value, least))
+        raise Refused("%s=%d must be at least %d%s" % (name, value, least, " " + why if why else ""))
     return value
 
 
@@ -211,8 +211,11 @@ def _restore(staging, out, placed, kept):
             pass
 
 
-def write_cell(out, name, design, ports, devices, record):
-    """Write CELL.gds, CELL.spice (one subcircuit of kit devices) and CELL.json into out."""
+def write_cell(out, name, design, ports, devices, record, extra=()):
+    """Write CELL.gds, CELL.spice (one subcircuit of kit devices) and CELL.json into out.
+
+    extra holds (layer, purpose, box) shapes drawn with klayout.db, such as large via arrays.
+    """
     if str(out) == "":
         raise WriteError("no output folder given")
     out = Path(out)
@@ -232,7 +235,7 @@ def write_cell(out, name, design, ports, devices, record):
             raise WriteError("cannot write into %s: %s" % (out, _reason(error))) from None
         step = names[0]
         try:
-            export.write_gds(design, staging / names[0], name)
+            export.write_gds(design, staging / names[0], name, extra)
             step = names[1]
             (staging / names[1]).write_text("\n".join(lines))
             step = names[2]

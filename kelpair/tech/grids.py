@@ -11,6 +11,8 @@ from . import templates as t
 M2_WIDTH = 240
 M3_WIDTH = 240
 M3_PITCH = 480
+M2_ENDCAP = 95 + r.M2_C1        # Metal2 track end beyond the centre of its last via
+PLATE_PITCH = r.VN_A + r.VN_B1   # via arrays between plates
 
 
 def _via_template(cut, lower, upper, lower_box, upper_box):
@@ -40,6 +42,12 @@ VIA1 = _via_template("Via1", "Metal1", "Metal2",
 VIA2 = _via_template("Via2", "Metal2", "Metal3",
                      [[-95 - r.M2_C1, -M2_WIDTH // 2], [95 + r.M2_C1, M2_WIDTH // 2]],
                      [[-M3_WIDTH // 2, -95 - r.M2_C1], [M3_WIDTH // 2, 95 + r.M2_C1]])
+def place_via(design, template, xy):
+    """One via of a template, centred at xy, off the routing grids."""
+    inst = template.generate(name=None)
+    inst.xy = np.array(xy)
+    design.append(inst)
+    return inst
 
 
 class SG13G2Grids:

@@ -17,12 +17,20 @@ LAYERS = {
     ("Metal3", "pin"): (30, 2),
     ("Metal3", "text"): (30, 25),
     ("NWell", "drawing"): (31, 0),
+    ("Via3", "drawing"): (49, 0),
+    ("Metal4", "drawing"): (50, 0),
+    ("Metal4", "pin"): (50, 2),
+    ("Metal4", "text"): (50, 25),
+    ("Via4", "drawing"): (66, 0),
+    ("Metal5", "drawing"): (67, 0),
+    ("Metal5", "pin"): (67, 2),
+    ("Metal5", "text"): (67, 25),
     ("TEXT", "drawing"): (63, 0),
     ("prBoundary", "drawing"): (189, 0),
 }
 
 # pin shapes carry their label on the metal's text purpose
-TEXT_PURPOSE = {"Metal1": "text", "Metal2": "text", "Metal3": "text"}
+TEXT_PURPOSE = {"Metal1": "text", "Metal2": "text", "Metal3": "text", "Metal4": "text", "Metal5": "text"}
 
 
 def gds(name, purpose="drawing"):

@@ -39,14 +39,25 @@ prim.diff_pair(g, w=8e-6, order='ABBA')
 
 `kelpair prim mos --dev sg13_lv_nmos --w 2u --l 0.13u --nf 2` draws one transistor template on its own body tie, with the ports D, G, S and B.
 
-Each call writes CELL.gds, CELL.spice and CELL.json (the placement record) into the output folder, and the cell name encodes every parameter. `w` is the width of each device and is split into `nf` equal fingers. The fingers are drawn as two-finger units that share their source, so each device needs an even number of units about the centre and `nf` must be a multiple of 4. ABBA repeats ABBA, and ABAB interdigitates the first half and mirrors it in the second (ABABBABA for nf 8). The dummies stand on their own diffusion at both row ends, with gate, source and drain tied to the body. The ring is ptap for NMOS and ntap for PMOS, or none. A pair drawn without a ring has no body tie of its own, so it must be placed inside a tie at the level above (a PMOS pair without one fails the kit's latch-up rule LU.a).
+Each call writes CELL.gds, CELL.spice and CELL.json (the placement record) into the output folder, and the cell name encodes every parameter. `w` is the width of each device and is split into `nf` equal fingers. The fingers are drawn as two-finger units that share their source, so each device needs an even number of units about the centre and `nf` must be a multiple of 4.
+
+The kit's models set every layout-stress coefficient to zero, so the pair is matched by construction. A and B must see the same diffusion edges, and the order decides how that is done:
+
+| Units a device (nf/2) | Drawn as | ABBA | ABAB |
+|---|---|---|---|
+| 4, 8, 12, ... | one shared diffusion: the order for half the units, then its complement, so that the mirror image swaps A and B | ABBABAAB (nf 8), ABBAABBABAABBAAB (nf 16) | ABBABAAB (nf 8), ABABBABABABAABAB (nf 16) |
+| 2, 6, 10, ... | one island of diffusion a unit, with one dummy gate at each end of every island, so that every unit is drawn alike | ABBA (nf 4), ABBAABBAABBA (nf 12) | ABBA (nf 4), ABABABBABABA (nf 12) |
+
+ABBA repeats ABBA, and ABAB interdigitates the first half and mirrors it in the second. At four units a device both orders give ABBABAAB, because no other one-row order is both common-centroid and its own complement in mirror. `--dummies` sets the dummy gates at each row end (at least 1). In a shared row they stand on the row's diffusion at the gate pitch. With islands they stand on a diffusion of their own, one gate slot beyond the last island. Every dummy has its gate, source and drain on S, so LVS drops it as a shorted device.
+
+The gate heads of A are at the top and those of B at the bottom, each joined by a Metal2 strap that spans the whole row, so both straps have the same length and neighbours. The drains run on Metal2 tracks in the upper half (DA) and the lower half (DB) of the row. The source tracks are stacked up to plates on Metal3, Metal4 and Metal5 over the whole row, so that the source drop does not give an offset. The body tie is a closed ring (ptap for NMOS, ntap for PMOS). With `--ring none` the pair still ties its own body, with tie bars above and below the row joined by Metal1 at both ends, so every accepted request is clean in DRC and LVS on its own.
 
 | Port | Description |
 |---|---|
-| DA, DB | drains of devices A and B (Metal2) |
-| GA, GB | gates (Metal1 straps, A on top, B at the bottom) |
-| S | common source (Metal2) |
-| B | body, on the ring's Metal1 |
+| DA, DB | drains of devices A and B (Metal2 tracks) |
+| GA, GB | gates (Metal2 straps, A on top, B at the bottom) |
+| S | common source (the Metal5 plate) |
+| B | body, on the Metal1 of the bottom tie |
 
 ### Refusals and failures
 
