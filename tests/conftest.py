@@ -1,6 +1,7 @@
 import os
 import shutil
 import sys
+import tomllib
 from pathlib import Path
 
 import klayout.db as kdb
@@ -9,6 +10,7 @@ import pytest
 from kelpair import grid
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
 
 
 @pytest.fixture(scope="session")
@@ -58,3 +60,19 @@ def env_with_pdk():
     env.setdefault("PDK_ROOT", "/opt/pdk")
     env.setdefault("PDK", "ihp-sg13g2")
     return env
+
+
+def corners():
+    """The corners of the locked limits, by name."""
+    with open(ROOT / "signoff" / "ia.limits.toml", "rb") as limits:
+        return {corner["name"]: corner for corner in tomllib.load(limits)["corner"]}
+
+
+def corner_header(folder, name):
+    """The models, temperature and supply of one corner, as signoff gives them to a bench."""
+    corner = corners()[name]
+    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    header = Path(folder) / ("header_%s.spice" % name)
+    header.write_text("* %s\n.lib %s mos_%s\n.temp %g\n.param vdd=%g\n"
+                      % (name, models / "cornerMOSlv.lib", corner["process"], corner["temp"], corner["vdd"]))
+    return header
