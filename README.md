@@ -92,3 +92,26 @@ Every channel (GatPoly over Activ) must match a recorded gate box exactly. SA an
 | `fingers` | role, unit, channel box, SA and SB of every measured channel, dummies included |
 
 A missing or unreadable record or GDS, a record without A or B fingers or a GDS without any channel raises `EdgeCheckError`, because the rule cannot be decided.
+
+## Pair bench
+
+`benches/pair.py CELL` measures a pair cell on its netlist extracted with parasitics "rc". signoff runs it as a command bench at every corner, with one [[cell]], one [[bench]] and three rows for each pair in `signoff/ia.toml`. A new pair is listed in `[library]` and the Makefile and gets the same four entries, and a unit test checks that every listed `dp_` cell has them.
+
+The bench holds both drains at one fixed voltage, ties the body to its rail and draws a 10 uA tail through S, so each device carries 5 uA. The offset is the gate difference at which the two drain currents are equal. It is found by a secant through two operating points 20 uV apart, and then by a second secant about the first result. On the schematic netlist it reads under 0.001 uV at every corner.
+
+| Node | NMOS pair | PMOS pair |
+|---|---|---|
+| B | 0 | VDD |
+| GA, GB (common mode) | VDD/2 | VDD/2 - 0.25 V |
+| DA, DB | VDD - 0.25 V | 0.25 V |
+| S | 10 uA to ground | 10 uA from VDD |
+
+| Figure | Meaning |
+|---|---|
+| vos_uv | V(GA) - V(GB) at equal drain currents, in uV |
+| cga_ff, cgb_ff | extracted capacitance of every piece of GA or GB (NET and NET__*) to all other nets |
+| cg_mismatch_pct | 100 \|cga - cgb\| / mean |
+| cdagb_ff, cdbga_ff | coupling between the pieces of DA and GB, and of DB and GA |
+| cross_mismatch_pct | 100 \|cdagb - cdbga\| / mean |
+
+The bench exits non-zero and prints no figure when the netlist or header is missing, a netlist line is not understood, a port net has no piece, or ngspice fails or prints no current.
