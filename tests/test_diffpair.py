@@ -206,3 +206,23 @@ def test_drawn_sizes_match_the_request(tmp_path, g):
         assert len(boxes) == 8
         assert sum(box[3] - box[1] for box in boxes) == 40000
         assert {box[2] - box[0] for box in boxes} == {4000}
+
+
+@pytest.mark.parametrize("dev,w,l,nf,order,ring", [("sg13_lv_nmos", "40u", "4u", 8, "ABBA", "ptap"),
+                                                   ("sg13_lv_nmos", "16u", "1u", 8, "ABAB", "none"),
+                                                   ("sg13_lv_pmos", "4.8u", "0.13u", 16, "ABAB", "ntap"),
+                                                   ("sg13_lv_pmos", "2.4u", "0.5u", 16, "ABBA", "none")])
+def test_shared_row_is_alike_under_a_half_turn(g, tmp_path, dev, w, l, nf, order, ring):
+    # a half turn swaps A and B in a complementary row, so every drawn layer must map onto itself
+    result = prim.diff_pair(g, dev=dev, w=w, l=l, nf=nf, order=order, dummies=2, ring=ring, out=tmp_path)
+    assert record_of(result)["style"] == "row"
+    layout = kdb.Layout()
+    layout.read(str(result["files"][0]))
+    top = layout.top_cell()
+    centre = top.bbox().center()
+    turn = kdb.Trans(kdb.Trans.R180, kdb.Vector(2 * centre.x, 2 * centre.y))
+    drawn = [index for index in layout.layer_indexes() if layout.get_info(index).datatype == 0]
+    assert len(drawn) >= 12
+    for index in drawn:
+        shapes = kdb.Region(top.begin_shapes_rec(index)).merged()
+        assert (shapes ^ shapes.transformed(turn)).is_empty(), layout.get_info(index)

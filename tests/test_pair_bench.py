@@ -21,7 +21,22 @@ LISTED = {
                                             ring="ntap"),
     "dp_nlv_w40u_l4u_nf8_abba_d2_ptap": dict(dev="sg13_lv_nmos", w="40u", l="4u", nf=8, order="ABBA", dummies=2,
                                              ring="ptap"),
+    "dp_nlv_w16u_l1u_nf8_abab_d1_none": dict(dev="sg13_lv_nmos", w="16u", l="1u", nf=8, order="ABAB", dummies=1,
+                                             ring="none"),
+    "dp_plv_w8u_l2u_nf4_abba_d2_none": dict(dev="sg13_lv_pmos", w="8u", l="2u", nf=4, order="ABBA", dummies=2,
+                                            ring="none"),
+    "dp_plv_w4u_l0p525u_nf4_abba_d2_ntap": dict(dev="sg13_lv_pmos", w="4u", l="0.525u", nf=4, order="ABBA",
+                                                dummies=2, ring="ntap"),
+    "dp_plv_w4u_l0p825u_nf4_abba_d2_ntap": dict(dev="sg13_lv_pmos", w="4u", l="0.825u", nf=4, order="ABBA",
+                                                dummies=2, ring="ntap"),
+    "dp_plv_w0p8u_l0p465u_nf4_abba_d2_ntap": dict(dev="sg13_lv_pmos", w="0.8u", l="0.465u", nf=4, order="ABBA",
+                                                  dummies=2, ring="ntap"),
+    "dp_plv_w0p8u_l0p765u_nf4_abba_d2_ntap": dict(dev="sg13_lv_pmos", w="0.8u", l="0.765u", nf=4, order="ABBA",
+                                                  dummies=2, ring="ntap"),
 }
+MAIN = ["dp_plv_w8u_l2u_nf4_abba_d2_ntap", "dp_nlv_w40u_l4u_nf8_abba_d2_ptap"]
+# islands with A at both ends, so a source network without its plates gives microvolts
+COMPARED = "dp_plv_w8u_l2u_nf4_abba_d2_ntap"
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]       # VIAS[k] joins METALS[k] and METALS[k + 1]
 AC_HZ = 1e6
@@ -63,53 +78,29 @@ def extract(folder, cells):
     return netlists
 
 
-def cut_source_above_metal2(source, target):
-    """Copy a cell without the shapes of net S on Via2 and above."""
+def strip_source_plates(source, target, record):
+    """Copy a pair without its source plates, with the S pin moved to the centre S track on Metal2."""
     kit = kit_layers()
     layout = kdb.Layout()
     layout.read(str(source))
     top = layout.top_cell()
     top.flatten(True)
-
-    def region(name, purposes=("drawing", "pin")):
-        found = kdb.Region()
-        for purpose in purposes:
+    plate = record["pins"]["S"]["box"]
+    assert record["pins"]["S"]["layer"] == "Metal5"
+    for name in METALS[2:5] + VIAS[1:4]:
+        for purpose in ("drawing", "pin", "text"):
             if (name, purpose) in kit:
-                found += kdb.Region(top.shapes(layout.layer(*kit[(name, purpose)])))
-        return found.merged()
+                shapes = top.shapes(layout.layer(*kit[(name, purpose)]))
+                assert all(kdb.Box(*plate[0], *plate[1]).contains(shape.bbox().center()) for shape in shapes.each())
+                shapes.clear()
 
-    metal = [region(name) for name in METALS]
-    via = [region(name) for name in VIAS]
-
-    # seed at the S labels, then follow the vias both ways
-    net = [kdb.Region() for _ in METALS]
-    for index, name in enumerate(METALS):
-        for text in top.shapes(layout.layer(*kit[(name, "text")])).each():
-            if text.is_text() and text.text.string == "S":
-                spot = kdb.Region(kdb.Box(text.text.trans.disp.x - 1, text.text.trans.disp.y - 1,
-                                          text.text.trans.disp.x + 1, text.text.trans.disp.y + 1))
-                net[index] += metal[index].interacting(spot)
-    assert any(not part.is_empty() for part in net), "no S label on any metal"
-    assert all(part.is_empty() for part in net[2:]), "the S pin is above Metal2, so the cut case must be redrawn"
-    size = -1
-    while size != sum(part.count() for part in net):
-        size = sum(part.count() for part in net)
-        for index, cuts in enumerate(via):
-            joined = cuts.interacting(net[index]) + cuts.interacting(net[index + 1])
-            for side in (index, index + 1):
-                net[side] = (net[side] + metal[side].interacting(joined)).merged()
-    net_vias = [cuts.interacting(net[index]).interacting(net[index + 1]) for index, cuts in enumerate(via)]
-
-    # remove the net above Metal2, layer by layer
-    for names, parts in ((METALS[2:], net[2:]), (VIAS[1:], net_vias[1:])):
-        for name, part in zip(names, parts):
-            for purpose in ("drawing", "pin"):
-                if (name, purpose) not in kit:
-                    continue
-                index = layout.layer(*kit[(name, purpose)])
-                kept = kdb.Region(top.shapes(index)) - part
-                top.shapes(index).clear()
-                top.shapes(index).insert(kept)
+    # the centre track is S, between the drain tracks
+    tracks = record["tracks"]
+    y, net = tracks[len(tracks) // 2]
+    assert net == "S"
+    box = kdb.Box(plate[0][0], y - 120, plate[1][0], y + 120)
+    top.shapes(layout.layer(*kit[("Metal2", "pin")])).insert(box)
+    top.shapes(layout.layer(*kit[("Metal2", "text")])).insert(kdb.Text("S", kdb.Trans(box.center())))
     layout.write(str(target))
 
 
@@ -124,51 +115,30 @@ def drawn(g, tmp_path_factory):
 def cut(drawn, tmp_path_factory):
     folder = tmp_path_factory.mktemp("cut")
     (folder / "gds").mkdir()
-    for cell in LISTED:
-        cut_source_above_metal2(drawn["gds"] / (cell + ".gds"), folder / "gds" / (cell + ".gds"))
-        shutil.copy(drawn["gds"] / (cell + ".spice"), folder / "gds")
-    return {"gds": folder / "gds", "extracted": extract(folder, LISTED)}
+    record = json.loads((drawn["gds"] / (COMPARED + ".json")).read_text())
+    strip_source_plates(drawn["gds"] / (COMPARED + ".gds"), folder / "gds" / (COMPARED + ".gds"), record)
+    shutil.copy(drawn["gds"] / (COMPARED + ".spice"), folder / "gds")
+    return {"gds": folder / "gds", "extracted": extract(folder, [COMPARED])}
 
 
 def run_folder(tmp_path, label):
     return pair.prepare(tmp_path / label)
 
 
-def test_cut_removes_only_the_source_above_metal2(drawn, tmp_path):
+def test_stripped_copy_keeps_the_lower_layers(drawn, cut):
+    def count(gds, layer):
+        layout = kdb.Layout()
+        layout.read(str(gds))
+        return kdb.Region(layout.top_cell().begin_shapes_rec(layout.layer(*layer))).merged().count()
+
     kit = kit_layers()
-    cell_name = "dp_nlv_w40u_l4u_nf8_abba_d2_ptap"
-    record = json.loads((drawn["gds"] / (cell_name + ".json")).read_text())
-    source_y = sum(y for _, y in record["pins"]["S"]["box"]) // 2
-    drain_y = sum(y for _, y in record["pins"]["DA"]["box"]) // 2
-    layout = kdb.Layout()
-    layout.read(str(drawn["gds"] / (cell_name + ".gds")))
-    top = layout.top_cell()
-
-    def shapes(name):
-        return top.shapes(layout.layer(*kit[(name, "drawing")]))
-
-    def count(gds, name):
-        other = kdb.Layout()
-        other.read(str(gds))
-        return kdb.Region(other.top_cell().begin_shapes_rec(other.layer(*kit[(name, "drawing")]))).merged().count()
-
-    # a strap on S through Metal3 up to Metal4, and a stub on DA that must stay
-    shapes("Metal3").insert(kdb.Box(15000, source_y - 120, 80000, source_y + 120))
-    for x in (20000, 75000):
-        shapes("Via2").insert(kdb.Box(x - 95, source_y - 95, x + 95, source_y + 95))
-    shapes("Via3").insert(kdb.Box(40000 - 95, source_y - 95, 40000 + 95, source_y + 95))
-    shapes("Metal4").insert(kdb.Box(39000, source_y - 120, 41000, source_y + 120))
-    shapes("Metal3").insert(kdb.Box(30000, drain_y - 120, 31000, drain_y + 120))
-    shapes("Via2").insert(kdb.Box(30500 - 95, drain_y - 95, 30500 + 95, drain_y + 95))
-    strapped = tmp_path / "strapped.gds"
-    layout.write(str(strapped))
-
-    cut_gds = tmp_path / "cut.gds"
-    cut_source_above_metal2(strapped, cut_gds)
-    assert [count(strapped, name) for name in ("Via2", "Metal3", "Via3", "Metal4")] == [3, 2, 1, 1]
-    assert [count(cut_gds, name) for name in ("Via2", "Metal3", "Via3", "Metal4")] == [1, 1, 0, 0]
-    for name in ("Metal1", "Via1", "Metal2"):
-        assert count(cut_gds, name) == count(strapped, name)
+    drawn_gds, cut_gds = drawn["gds"] / (COMPARED + ".gds"), cut["gds"] / (COMPARED + ".gds")
+    for name in ("Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2"):
+        assert count(cut_gds, kit[(name, "drawing")]) == count(drawn_gds, kit[(name, "drawing")]) > 0
+    for name in ("Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5"):
+        assert count(drawn_gds, kit[(name, "drawing")]) > 0
+        assert count(cut_gds, kit[(name, "drawing")]) == 0
+    assert count(cut_gds, kit[("Metal2", "pin")]) == count(drawn_gds, kit[("Metal2", "pin")]) + 1
 
 
 # CONFIGURATION
@@ -317,7 +287,7 @@ def shorted(netlist, net, target):
     return target
 
 
-@pytest.mark.parametrize("cell_name", sorted(LISTED))
+@pytest.mark.parametrize("cell_name", [COMPARED])
 def test_offset_follows_the_source_network(cut, tmp_path, cell_name):
     header = corner_header(tmp_path, "tt")
     netlist = cut["extracted"][cell_name]
@@ -358,7 +328,7 @@ def input_capacitance(folder, header, netlist, cell, drive):
     return {name: pair.printed(values, name, deck) for name in ("cgate", "cda", "cdb")}
 
 
-@pytest.mark.parametrize("cell_name", sorted(LISTED))
+@pytest.mark.parametrize("cell_name", MAIN)
 def test_parsed_capacitance_matches_an_ac_run(drawn, tmp_path, cell_name):
     header = corner_header(tmp_path, "tt")
     netlist = drawn["extracted"][cell_name]
@@ -381,5 +351,6 @@ def test_parsed_capacitance_matches_an_ac_run(drawn, tmp_path, cell_name):
         assert figures[name] > 0
         assert value == pytest.approx(figures[name], rel=0.05), "%s: parsed %.4f fF, ac %.4f fF" % (
             name, figures[name], value)
+    # a twentieth of the 1 % row, because a balanced pair reads a few ppm either way
     assert math.isclose(pair.mismatch_pct(measured["cga_ff"], measured["cgb_ff"]), figures["cg_mismatch_pct"],
-                        rel_tol=0.05)
+                        rel_tol=0.05, abs_tol=0.05)

@@ -203,7 +203,9 @@ def _draw(g, name, dev, finger, l_nm, nf, order, dummies, ring):
     # source plates over the row, stacked on every S track; the via arrays go straight to klayout.db
     # because thousands of laygo2 instances take seconds to build
     plate = [[strap_x0, 0], [strap_x1, height]]
-    columns = list(range(first * pitch, last * pitch + 1, gr.PLATE_PITCH))
+    span = (last - first) * pitch
+    start = first * pitch + r.snap(span % gr.PLATE_PITCH // 2)
+    columns = list(range(start, last * pitch + 1, gr.PLATE_PITCH))
     full = [g.track_y(row) for row in range(g.track_row(t.TRACK_PITCH // 2), g.track_row(height - t.TRACK_PITCH // 2) + 1)]
     rows = {"Via2": [g.track_y(row) for row in tracks["S"]], "Via3": full, "Via4": full}
     half = r.VN_A // 2
