@@ -137,7 +137,7 @@ One reviewer probed half of A1 in ngspice with real input devices of 500u/4u, ki
      - medium
      - Four or more units a device use the complementary order, multi-row arrays alternate ABBA and BAAB rows, and elsewhere every unit is an identical island with one dummy at each end.
      - The edge-stress test on every drawn pair (layout review L1 below), and the checker rule once the checker exists (layout checker part).
-     - open for the mirror and the arrays, covered for the pair by the L1 test
+     - covered for the pair by the L1 test, open for the mirror and the arrays
    * - T4
      - The IA holds about 700 rppd units, not the 138 of the timed stand-in. 704 kit rppd alone took 4.6 s a run against 0.8 s for 128.
      - medium
@@ -150,5 +150,62 @@ One reviewer probed half of A1 in ngspice with real input devices of 500u/4u, ki
      - Both rows are in the locked limits, and signoff/ia.toml no longer holds them.
      - signoff's lock check, which runs in CI.
      - covered
+
+Layout review of the diff pair
+------------------------------
+
+The pair as first drawn passed DRC and LVS at its listed sizes. It was then reviewed as an input pair for a 20 uV offset limit, and 30 random requests and 10 malformed command lines were probed. Each case below was measured before the repair and again after it. The before figures are from the drawing of commit a2d7ae6 and the after figures from commit 2eba5b7. The offsets and capacitances come from the pair bench on the netlists extracted with parasitics "rc", and the edge figures from the edge rule (``kelpair.check.edges``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - No.
+     - Failing case
+     - Before
+     - After
+     - Fix
+     - Covered by
+   * - L1
+     - Every diffusion edge falls on device A. The dummies stood on their own diffusion one empty slot away and both orders put A at each end, so A had the edge fingers (SA = 0.34 um) and B had none.
+     - Mean of 1/(SA+L/2)+1/(SB+L/2): A above B by 86.5 % (PMOS 8u/2u nf 4 ABBA) and 76.5 % (NMOS 40u/4u nf 8 ABBA), relative to their mean.
+     - 0.000 % on all eight listed pairs and on 384 swept requests (both devices, both orders, nf 4 to 16, dummies 1 and 2, three lengths, two finger widths, rings and none).
+     - Dummies share the row's diffusion at the gate pitch with their gate, source and drain on S. Four units a device or a multiple of four are drawn as a complementary row (ABBABAAB), whose half turn swaps A and B. Other counts are drawn as identical islands with a dummy at each end.
+     - ``tests/test_edges.py`` (the sweep, and the old drawing as a failing case), and ``tests/test_diffpair.py`` (poly at the pitch on both sides of every active finger, islands alike, every drawn layer of a complementary row unchanged by a half turn).
+   * - L2
+     - One 240 nm Metal2 source track, fed from the middle, gives a systematic offset at 5 uA a device.
+     - -6.46 uV at tt, -6.44 to -6.61 uV over the corners (NMOS 40u/4u ABBA). +7.40 uV at tt, up to +7.60 uV (the same with ABAB). +3.60 uV at tt, up to +3.66 uV (PMOS 8u/2u ABBA).
+     - +0.030 uV at every corner (NMOS 40u/4u, where ABBA and ABAB are now the same drawing). -0.156 to -0.162 uV (PMOS 8u/2u). At most 0.27 uV in magnitude on the other listed pairs (NMOS 16u/1u ABAB, ring none).
+     - Every source strip and dummy strip goes to several Metal2 source tracks, stacked through Via2 to Via4 to plates on Metal3, Metal4 and Metal5 over the whole row, with the S pin on the Metal5 plate.
+     - Our rows ``pair_*_offset`` (at most 0.5 uV) on every listed pair. The bench agrees with a nodal solve of the extracted source network within 20 % on the PMOS pair with its plates removed (-4.30 uV against -4.26 uV at tt), in ``tests/test_pair_bench.py``.
+   * - L3
+     - The gate straps ran from each device's first head to its last, so GA was 69.7 um long against 52.2 um for GB (NMOS).
+     - GA against GB: 5.87 % (NMOS), 21.3 % (PMOS). DA-GB against DB-GA: 9.95 % (NMOS), 57.2 % (PMOS).
+     - 0.000 % and 0.000 % on both (GA = GB = 52.37 fF for NMOS, 19.43 fF for PMOS), and at most 0.017 % on the other listed pairs.
+     - Both straps are on Metal2 over the whole row, GA above and GB below, with the drain tracks placed alike about the row's centre.
+     - Our rows ``pair_*_gates`` (1 %) and ``pair_*_cross`` (5 %) on every listed pair. The parsed capacitance agrees with an ac run on the extracted netlist within 5 %.
+   * - L4
+     - A PMOS pair with dummies failed pSD.b. The implant of the dummies and of the row each stood 0.3 um beyond its diffusion, which left a gap of the gate pitch less 0.9 um across the empty slot. That is under 0.31 um for a pitch between 0.9 and 1.21 um.
+     - DRC errors for l from 0.525u to 0.825u with fingers of 0.3 um or more, and from 0.465u to 0.765u with narrower fingers (their contact pads need a wider pitch). 0.52u, 0.83u, 0.46u and 0.77u were clean.
+     - No gap is left. A run outside CI of 705 PMOS pairs (nf 4 islands with 1 um and 0.2 um fingers, nf 8 rows, l from 0.13u to 1.3u in 5 nm steps) was clean in the kit's DRC.
+     - One implant is drawn over the whole row, islands included.
+     - Four listed cells at the former window's edges (0.525u and 0.825u with 1 um fingers, 0.465u and 0.765u with 0.2 um fingers), in drc, lvs and the pair rows.
+   * - L5
+     - ``--ring none`` gave a cell that was not clean on its own. Nothing tied the body, and the B pin sat on the dummies' Metal1 bar, or was missing with no dummies.
+     - NMOS failed LU.b and PMOS LU.a. LVS found the bodies on a floating net.
+     - Clean in DRC and LVS.
+     - A pair without a ring has tie bars above and below the row, joined by Metal1 at both ends, with B on the bottom bar. ``--dummies`` must be at least 1.
+     - Two listed cells with ring none (NMOS 16u/1u nf 8 ABAB, PMOS 8u/2u nf 4 ABBA), and ``tests/test_diffpair.py``.
+   * - L6
+     - ``rules.W_FINGER_MAX`` was never checked.
+     - Fingers of 20 um and 250 um were drawn.
+     - A finger over 10 um (nmos_maxW and pmos_maxW of the kit's PCells) is refused, and the refusal names the smallest nf that works.
+     - ``check_finger`` in both generators.
+     - ``tests/test_fingers.py`` and ``tests/test_refused.py``.
+   * - L7
+     - An output folder that could not be made, or ``--w 1e400u``, ended in a traceback, and a failed CELL.spice left CELL.gds behind.
+     - Tracebacks and partial output.
+     - One line on stderr, a non-zero exit and nothing left behind, for every refusal and failure to write.
+     - The three files are written into a hidden folder and renamed together. Sizes must be finite, and the parser's errors are one line.
+     - ``tests/test_cli.py``.
 
 A row is marked covered only once its covering test exists and runs in CI.

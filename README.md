@@ -50,7 +50,7 @@ The kit's models set every layout-stress coefficient to zero, so the pair is mat
 
 ABBA repeats ABBA, and ABAB interdigitates the first half and mirrors it in the second. At four units a device both orders give ABBABAAB, because no other one-row order is both common-centroid and its own complement in mirror. `--dummies` sets the dummy gates at each row end (at least 1). In a shared row they stand on the row's diffusion at the gate pitch. With islands they stand on a diffusion of their own, one gate slot beyond the last island. Every dummy has its gate, source and drain on S, so LVS drops it as a shorted device.
 
-The gate heads of A are at the top and those of B at the bottom, each joined by a Metal2 strap that spans the whole row, so both straps have the same length and neighbours. The drains run on Metal2 tracks in the upper half (DA) and the lower half (DB) of the row. The source tracks are stacked up to plates on Metal3, Metal4 and Metal5 over the whole row, so that the source drop does not give an offset. The body tie is a closed ring (ptap for NMOS, ntap for PMOS). With `--ring none` the pair still ties its own body, with tie bars above and below the row joined by Metal1 at both ends, so every accepted request is clean in DRC and LVS on its own.
+The gate heads of A are at the top and those of B at the bottom, each joined by a Metal2 strap that spans the whole row, so both straps have the same length and neighbours. The drains run on Metal2 tracks in the upper half (DA) and the lower half (DB) of the row. The source tracks are stacked up to plates on Metal3, Metal4 and Metal5 over the whole row, which keeps the offset from the source drop under 0.5 uV at 5 uA a device (the pair rows below). The body tie is a closed ring (ptap for NMOS, ntap for PMOS). With `--ring none` the pair still ties its own body, with tie bars above and below the row joined by Metal1 at both ends, so that the cell is clean in DRC and LVS on its own.
 
 | Port | Description |
 |---|---|
