@@ -154,7 +154,7 @@ One reviewer probed half of A1 in ngspice with real input devices of 500u/4u, ki
 Layout review of the diff pair
 ------------------------------
 
-The pair as first drawn passed DRC and LVS at its listed sizes. It was then reviewed as an input pair for a 20 uV offset limit, and 30 random requests and 10 malformed command lines were probed. Each case below was measured before the repair and again after it. The before figures are from the drawing of commit a2d7ae6 and the after figures from commit 2eba5b7. The offsets and capacitances come from the pair bench on the netlists extracted with parasitics "rc", and the edge figures from the edge rule (``kelpair.check.edges``).
+The pair as first drawn passed DRC and LVS at its listed sizes. A layout review then took it as an input pair for a 20 uV offset limit, and a probe drew 30 random requests and ran 10 malformed command lines. Each case below was measured before the repair and again after it. The before figures are from the drawing of commit a2d7ae6 and the after figures from commit 2eba5b7. The offsets and capacitances come from the pair bench on the netlists extracted with parasitics "rc", and the edge figures from the edge rule (``kelpair.check.edges``).
 
 .. list-table::
    :header-rows: 1
@@ -186,7 +186,7 @@ The pair as first drawn passed DRC and LVS at its listed sizes. It was then revi
    * - L4
      - A PMOS pair with dummies failed pSD.b. The implant of the dummies and of the row each stood 0.3 um beyond its diffusion, which left a gap of the gate pitch less 0.9 um across the empty slot. That is under 0.31 um for a pitch between 0.9 and 1.21 um.
      - DRC errors for l from 0.525u to 0.825u with fingers of 0.3 um or more, and from 0.465u to 0.765u with narrower fingers (their contact pads need a wider pitch). 0.52u, 0.83u, 0.46u and 0.77u were clean.
-     - No gap is left. A run outside CI of 705 PMOS pairs (nf 4 islands with 1 um and 0.2 um fingers, nf 8 rows, l from 0.13u to 1.3u in 5 nm steps) was clean in the kit's DRC.
+     - No gap is left. A signoff run outside CI on commit 58a3b12 (``--only drc,lvs``) drew 941 pairs and found them clean in DRC and LVS: 705 PMOS pairs (nf 4 islands with 1 um and 0.2 um fingers, and nf 8 rows, l from 0.13u to 1.3u in 5 nm steps) and 236 NMOS pairs (ABAB, nf 4 with a ptap ring and nf 8 with ring none, l from 0.13u to 1.3u in 10 nm steps).
      - One implant is drawn over the whole row, islands included.
      - Four listed cells at the former window's edges (0.525u and 0.825u with 1 um fingers, 0.465u and 0.765u with 0.2 um fingers), in drc, lvs and the pair rows.
    * - L5

@@ -360,3 +360,11 @@ def test_sweep_record_agrees_with_drawing(sweep):
 def test_sweep_holds_the_rule(sweep):
     broken = ["%s %.3f %%" % (r.cell, r.difference * 100) for r in sweep if not r.passed]
     assert broken == []
+
+
+def test_specification_example_holds_the_rule(g, tmp_path):
+    result = prim.diff_pair(g, dev="sg13_lv_pmos", w="8u", l="2u", nf=4, order="ABBA", dummies=2, ring="ntap",
+                            out=tmp_path)
+    report = check_edges(result["files"][2])
+    assert report.passed, report.findings
+    assert len(report.fingers) == 4 + 4 + 4 * 2 + 2 * 2
