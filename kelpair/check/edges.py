@@ -172,7 +172,8 @@ def recorded_gates(record):
         name = unit.get("name", "#%d" % index)
         role = unit.get("role")
         if role not in ROLES:
-            raise EdgeCheckError("%s: unit %s has role %r, not one of %s" % (record["cell"], name, role, ", ".join(ROLES)))
+            raise EdgeCheckError("%s: unit %s has role %r, not one of %s"
+                                 % (record["cell"], name, role, ", ".join(ROLES)))
         boxes = unit.get("gates")
         if not isinstance(boxes, list):
             raise EdgeCheckError("%s: unit %s has no list of gates" % (record["cell"], name))

@@ -206,7 +206,8 @@ def _draw(g, name, dev, finger, l_nm, nf, order, dummies, ring):
     span = (last - first) * pitch
     start = first * pitch + r.snap(span % gr.PLATE_PITCH // 2)
     columns = list(range(start, last * pitch + 1, gr.PLATE_PITCH))
-    full = [g.track_y(row) for row in range(g.track_row(t.TRACK_PITCH // 2), g.track_row(height - t.TRACK_PITCH // 2) + 1)]
+    lowest, highest = g.track_row(t.TRACK_PITCH // 2), g.track_row(height - t.TRACK_PITCH // 2)
+    full = [g.track_y(row) for row in range(lowest, highest + 1)]
     rows = {"Via2": [g.track_y(row) for row in tracks["S"]], "Via3": full, "Via4": full}
     half = r.VN_A // 2
     cuts = []

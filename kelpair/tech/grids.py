@@ -11,7 +11,7 @@ from . import templates as t
 M2_WIDTH = 240
 M3_WIDTH = 240
 M3_PITCH = 480
-M2_ENDCAP = 95 + r.M2_C1        # Metal2 track end beyond the centre of its last via
+M2_ENDCAP = r.V1_A // 2 + r.M2_C1   # Metal2 track end beyond the centre of its last via
 PLATE_PITCH = r.VN_A + r.VN_B1   # via arrays between plates
 
 
@@ -42,6 +42,8 @@ VIA1 = _via_template("Via1", "Metal1", "Metal2",
 VIA2 = _via_template("Via2", "Metal2", "Metal3",
                      [[-95 - r.M2_C1, -M2_WIDTH // 2], [95 + r.M2_C1, M2_WIDTH // 2]],
                      [[-M3_WIDTH // 2, -95 - r.M2_C1], [M3_WIDTH // 2, 95 + r.M2_C1]])
+
+
 def place_via(design, template, xy):
     """One via of a template, centred at xy, off the routing grids."""
     inst = template.generate(name=None)
@@ -80,8 +82,7 @@ class SG13G2Grids:
     def track_box(self, x0, x1, row):
         """Metal2 track from the strip at x0 to the strip at x1, as m1m2 draws it."""
         y = self.track_y(row)
-        end = r.V1_A // 2 + r.M2_C1
-        return [[x0 - end, y - M2_WIDTH // 2], [x1 + end, y + M2_WIDTH // 2]]
+        return [[x0 - M2_ENDCAP, y - M2_WIDTH // 2], [x1 + M2_ENDCAP, y + M2_WIDTH // 2]]
 
     def m1m2(self, pitch):
         """Metal1 on the source/drain strips, Metal2 tracks at 240 + 480 n."""
