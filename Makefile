@@ -5,6 +5,7 @@ KELPAIR := $(BIN)/kelpair
 STAMP := $(VENV)/.installed
 
 PRIM := build/prim
+LISTED = $(shell $(PYTHON) -c "import tomllib; print(' '.join(tomllib.load(open('signoff/ia.toml', 'rb'))['library']['cells']))")
 
 all: prims
 
@@ -29,17 +30,21 @@ prims: $(STAMP)
 	$(KELPAIR) prim mos --dev sg13_lv_nmos --w 2u --l 0.13u --nf 2 -o $(PRIM)
 	$(KELPAIR) prim mos --dev sg13_lv_pmos --w 0.3u --l 0.135u --nf 2 -o $(PRIM)
 
+# every listed primitive through the layout checker
+check: prims
+	$(KELPAIR) check $(LISTED:%=$(PRIM)/%.json)
+
 unit: $(STAMP)
 	$(BIN)/python -m pytest -q tests
 
 signoff: prims
 	signoff run signoff/ia.toml
 
-test: prims
+test: check
 	$(BIN)/python -m pytest -q tests
 	signoff run signoff/ia.toml
 
 clean:
 	rm -rf build
 
-.PHONY: all venv prims unit signoff test clean
+.PHONY: all venv prims check unit signoff test clean

@@ -2,7 +2,7 @@ import argparse
 import re
 import sys
 
-from . import grid, prim
+from . import check, grid, prim
 
 USAGE = 2               # exit status of a parser error or a refusal
 FAILED = 1              # exit status of a failure to write or any other fault
@@ -31,9 +31,26 @@ def _mos(args):
     return prim.transistor(grid.sg13g2(), dev=args.dev, w=args.w, l=args.l, nf=args.nf, out=args.o)
 
 
+def _check(args):
+    """One line for each finding of each cell; exit 1 on any finding, 2 when a cell cannot be judged."""
+    status = 0
+    for path in args.records:
+        try:
+            report = check.check_layout(path)
+        except check.CheckError as error:
+            _say("kelpair check: cannot check %s" % error)
+            status = USAGE
+            continue
+        for finding in report.findings:
+            print("%s: %s" % (report.cell, finding))
+        if report.findings and status == 0:
+            status = FAILED
+    return status
+
+
 def parser():
     top = Parser(prog="kelpair", description="Matched-layout primitives for IHP SG13G2.")
-    groups = top.add_subparsers(dest="group", metavar="{prim}", required=True)
+    groups = top.add_subparsers(dest="group", metavar="{prim,check}", required=True)
     prim_parser = groups.add_parser("prim", help="draw a primitive")
     kinds = prim_parser.add_subparsers(dest="kind", metavar="{diffpair,mos}", required=True)
 
@@ -55,6 +72,10 @@ def parser():
     mos.add_argument("--nf", default="1", help="fingers")
     mos.add_argument("-o", default="build/mos", help="output folder")
     mos.set_defaults(run=_mos)
+
+    checker = groups.add_parser("check", help="judge primitives from their placement records and GDS")
+    checker.add_argument("records", nargs="+", metavar="CELL.json", help="placement record")
+    checker.set_defaults(run=_check)
     return top
 
 
@@ -69,6 +90,13 @@ def main(argv=None):
     except UsageError as error:
         _say(str(error))
         return USAGE
+
+    if args.group == "check":
+        try:
+            return args.run(args)
+        except Exception as error:
+            _say("kelpair check: failed: %s: %s" % (type(error).__name__, error))
+            return FAILED
 
     try:
         result = args.run(args)

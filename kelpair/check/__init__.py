@@ -1,3 +1,5 @@
 from .edges import LIMIT, EdgeCheckError, EdgeReport, Finger, check_edges, diffusion_ends
+from .layout import CheckError, LayoutReport, check_layout
 
-__all__ = ["LIMIT", "EdgeCheckError", "EdgeReport", "Finger", "check_edges", "diffusion_ends"]
+__all__ = ["LIMIT", "EdgeCheckError", "EdgeReport", "Finger", "check_edges", "diffusion_ends",
+           "CheckError", "LayoutReport", "check_layout"]

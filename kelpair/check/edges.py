@@ -62,38 +62,11 @@ def check_edges(record_path):
     record_path = Path(record_path)
     record = load_record(record_path)
     gates = recorded_gates(record)
+    for role in ("A", "B"):
+        if not any(r == role for _, r, _ in gates):
+            raise EdgeCheckError("%s: the record has no %s fingers" % (record["cell"], role))
     activ, gatpoly = load_layers(record_path.parent / record["files"]["gds"], record["cell"])
-    channels = activ & gatpoly
-    if channels.is_empty():
-        raise EdgeCheckError("%s: the GDS has no channel (GatPoly over Activ)" % record["cell"])
-
-    # drawn channels against the record
-    disagreements = []
-    drawn = set()
-    for polygon in sorted(channels.each(), key=lambda p: (p.bbox().left, p.bbox().bottom)):
-        box = polygon.bbox()
-        key = (box.left, box.bottom, box.right, box.top)
-        if not polygon.is_box():
-            disagreements.append("channel with bounding box %s is not a rectangle, so its SA and SB cannot be "
-                                 "measured" % _show(key))
-            continue
-        if not _crosses(activ, box):
-            disagreements.append("channel %s does not cross its diffusion from bottom to top, so its length "
-                                 "is not along x" % _show(key))
-            continue
-        drawn.add(key)
-    recorded = {}
-    for key, role, unit in gates:
-        if key in recorded:
-            disagreements.append("gate %s is recorded twice (units %s and %s)" % (_show(key), recorded[key][1], unit))
-            continue
-        recorded[key] = (role, unit)
-        if key not in drawn:
-            disagreements.append("recorded gate %s of unit %s (%s) has no drawn channel of that box"
-                                 % (_show(key), unit, role))
-    for key in sorted(drawn):
-        if key not in recorded:
-            disagreements.append("channel %s is drawn but not in the record" % _show(key))
+    drawn, recorded, disagreements = match_channels(record["cell"], gates, activ, gatpoly)
 
     # SA and SB of every matched channel
     fingers = []
@@ -125,6 +98,44 @@ def check_edges(record_path):
                         % (float(a * 1000), float(b * 1000), float(report.difference * 100), LIMIT * 100))
     report.findings = disagreements + rule
     return report
+
+
+def match_channels(cellname, gates, activ, gatpoly):
+    """Drawn channels (GatPoly over Activ) against the recorded gates.
+
+    Returns the drawn channel boxes, the recorded boxes with their role and
+    unit, and one line for each disagreement.
+    """
+    channels = activ & gatpoly
+    if channels.is_empty():
+        raise EdgeCheckError("%s: the GDS has no channel (GatPoly over Activ)" % cellname)
+    disagreements = []
+    drawn = set()
+    for polygon in sorted(channels.each(), key=lambda p: (p.bbox().left, p.bbox().bottom)):
+        box = polygon.bbox()
+        key = (box.left, box.bottom, box.right, box.top)
+        if not polygon.is_box():
+            disagreements.append("channel with bounding box %s is not a rectangle, so its SA and SB cannot be "
+                                 "measured" % _show(key))
+            continue
+        if not _crosses(activ, box):
+            disagreements.append("channel %s does not cross its diffusion from bottom to top, so its length "
+                                 "is not along x" % _show(key))
+            continue
+        drawn.add(key)
+    recorded = {}
+    for key, role, unit in gates:
+        if key in recorded:
+            disagreements.append("gate %s is recorded twice (units %s and %s)" % (_show(key), recorded[key][1], unit))
+            continue
+        recorded[key] = (role, unit)
+        if key not in drawn:
+            disagreements.append("recorded gate %s of unit %s (%s) has no drawn channel of that box"
+                                 % (_show(key), unit, role))
+    for key in sorted(drawn):
+        if key not in recorded:
+            disagreements.append("channel %s is drawn but not in the record" % _show(key))
+    return drawn, recorded, disagreements
 
 
 def diffusion_ends(x0, x1, gaps):
@@ -184,14 +195,11 @@ def recorded_gates(record):
                 raise EdgeCheckError("%s: unit %s has a gate %r that is not [x0, y0, x1, y1] in whole nm"
                                      % (record["cell"], name, box))
             gates.append((tuple(box), role, name))
-    for role in ("A", "B"):
-        if not any(r == role for _, r, _ in gates):
-            raise EdgeCheckError("%s: the record has no %s fingers" % (record["cell"], role))
     return gates
 
 
-def load_layers(path, cellname):
-    """Activ and GatPoly of the named cell, flattened and merged."""
+def read_cell(path, cellname):
+    """The layout of a GDS file and its named cell."""
     if not path.is_file():
         raise EdgeCheckError("GDS %s does not exist" % path)
     layout = kdb.Layout()
@@ -204,14 +212,21 @@ def load_layers(path, cellname):
     cell = layout.cell(cellname)
     if cell is None:
         raise EdgeCheckError("GDS %s has no cell named %s" % (path, cellname))
+    return layout, cell
 
-    def region(name):
-        index = layout.find_layer(*gds(name))
-        if index is None:
-            return kdb.Region()
-        return kdb.Region(cell.begin_shapes_rec(index)).merged()
 
-    return region("Activ"), region("GatPoly")
+def region(layout, cell, name, purpose="drawing"):
+    """Every shape of one layer in the cell and below it, flattened and merged."""
+    index = layout.find_layer(*gds(name, purpose))
+    if index is None:
+        return kdb.Region()
+    return kdb.Region(cell.begin_shapes_rec(index)).merged()
+
+
+def load_layers(path, cellname):
+    """Activ and GatPoly of the named cell, flattened and merged."""
+    layout, cell = read_cell(path, cellname)
+    return region(layout, cell, "Activ"), region(layout, cell, "GatPoly")
 
 
 # GEOMETRY

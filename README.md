@@ -80,7 +80,32 @@ The Python calls raise `prim.Refused` (a ValueError) for a refused request and `
 
 ## Layout checks
 
-The kit's PSP cards set every layout-stress coefficient to zero, so diffusion-edge effects are held on the drawing instead. `kelpair.check.check_edges("CELL.json")` reads a placement record and the GDS it names and checks that devices A and B see the same diffusion edges.
+A removed dummy or an opened ring leaves every netlist simulation unchanged, and LVS drops shorted dummies, so `kelpair check` holds the matching intent on the GDS itself. It reads a placement record and the GDS that the record names, and prints one line for each finding.
+
+```
+kelpair check build/prim/dp_nlv_w40u_l4u_nf8_abba_d2_ptap.json
+```
+
+A cell without findings prints nothing. The exit status is 0 when no cell has a finding, 1 when one has, and 2 when a cell cannot be judged at all: a missing or unreadable record or GDS, a GDS without the record's cell, or a record of a kind the checker does not know (it knows `diff_pair`, `mirror` and `transistor`). `make test` runs it on every cell listed in `signoff/ia.toml` before the unit tests.
+
+The role of each gate is read from the wiring in the GDS, not from the record. Starting from the pin labels on Metal1 and Metal2, each net is followed through Metal2, Via1, Metal1 and Cont into the poly and into the diffusion beside the channels. In a pair, an A gate has its poly on GA and a side on DA, a B gate has GB and DB, and a dummy has neither. In a mirror, A and B gates have their poly on DA and a side on DA or DB.
+
+| Rule | Finding when |
+|---|---|
+| request | the request and the record's drawing differ in device, w, l, nf, ratio or ring, or the request holds an unknown order or a dummy count under 1 |
+| positions | a channel is drawn that the record does not hold, or a recorded gate has no channel of exactly its box |
+| roles | a gate is wired as another role than the record gives it, or as neither A, B nor a dummy |
+| order | the units, left to right, differ from the order that the request draws (see the order tables) |
+| centroids | the gate-area-weighted centroids of A and B lie more than a quarter of the gate pitch apart in x or in y |
+| dummies | a row end holds another number of dummy gates than requested, an active gate ends its diffusion, or two gates on one diffusion are not one gate pitch apart |
+| edges | the edge-stress rule below |
+| ring | the ring's diffusion (ptap: Activ with pSD outside NWell, ntap: Activ in NWell without pSD) or, on its own, its Metal1 is not one polygon with one hole that holds every channel |
+
+A pair with ring none and a transistor have no ring to test. The checker reads cells of one row, and a record of more rows is a finding until the arrays are drawn.
+
+### Edge-stress rule
+
+`kelpair.check.check_edges("CELL.json")` checks that devices A and B see the same diffusion edges, and `kelpair check` applies it to every pair and mirror.
 
 Every channel (GatPoly over Activ) must match a recorded gate box exactly. SA and SB are measured along x from the gate's two edges to the ends of its diffusion, within the channel's own y band. The diffusion is taken to run on for as long as Activ covers the whole band, so a contact pad wider than a narrow finger counts as part of its strip, and a step that leaves part of the band bare ends it. The figure of a device is the mean over its fingers of 1/(SA+L/2) + 1/(SB+L/2), and A and B must agree within 1 % of the mean of the two.
 
