@@ -70,14 +70,14 @@ The plan for the primitives and the amplifier went through a review before any d
      - The input pair is NMOS in the substrate and carries a ptap ring, so a patch that opens its ntap ring has nothing to remove. The fault build fails, and signoff counts that as no catch.
      - medium
      - The fault opens the ntap ring of A1's PMOS load pair, which is listed as a cell. The same closure test holds the input pair's ptap ring.
-     - Fault ntap_ring_opened (layout checker part).
-     - open
+     - Fault ntap_ring_opened in ``signoff/ia.toml``: tests/faults/ntap_ring_opened.patch leaves the right segment of every ntap ring out, the build redraws the PMOS example pair (8u/2u, nf 4, ABBA, ntap), and ``kelpair check`` must report its ring diffusion open. It moves to A1's PMOS load pair when A1 is drawn. The ptap ring of the NMOS pairs is held by the same closure rule on every listed cell and by the checker case ring_implant_gap (tests/test_check.py).
+     - covered; in a patched copy the opened pair still passed the kit's DRC and LVS (``signoff run --only drc,lvs``), so only the checker catches it
    * - 11
      - The ring's diffusion, contacts and Metal1 were merged before the test for one polygon with one hole. A ring whose diffusion is cut under continuous Metal1 then passes, although that side no longer ties the well.
      - medium
      - Closure is tested layer by layer. The diffusion with its implant must be closed on its own, and so must the Metal1.
-     - Layout checker case with a diffusion gap under continuous Metal1, which must fail (layout checker part).
-     - open
+     - Checker cases ring_diffusion_gap (a gap of 600 nm in the ntap ring's Activ under continuous Metal1), ring_implant_gap (a gap in the ptap ring's pSD over continuous Activ and Metal1) and ring_metal1_missing (one Metal1 side left out over continuous diffusion) in tests/test_check.py. Each fails with its own line and no other.
+     - covered
 
 Second review of the plan
 -------------------------

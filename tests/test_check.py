@@ -89,6 +89,20 @@ def test_case(name, tmp_path):
         assert finding.startswith(start), report.findings
 
 
+@pytest.mark.parametrize("asked, finding", [
+    ("2", "dummies: the left end of the row has 1 dummy gate, 2 requested"),
+    ("1", "dummies: the right end of the row has 2 dummy gates, 1 requested"),
+    ("two", "dummies: the request gives no dummy count, so the row ends are not checked"),
+])
+def test_dummy_count_as_the_command_gives_it(asked, finding, tmp_path):
+    path = load_case("dummy_missing", tmp_path)
+    record = json.loads(path.read_text())
+    record["request"]["dummies"] = asked
+    path.write_text(json.dumps(record))
+    findings = check_layout(path).findings
+    assert [f for f in findings if f.startswith("dummies:")] == [finding]
+
+
 def test_roles_read_from_wiring(tmp_path):
     report = check_layout(load_case("clean_islands", tmp_path))
     roles = "".join({"A": "A", "B": "B", "dummy": "d"}[c.role] for c in sorted(report.channels, key=lambda c: c.box[0]))

@@ -323,9 +323,10 @@ def centroid_findings(report, channels, pitch):
 # DUMMIES
 
 def dummy_findings(record, channels, diffusions, pitch):
-    asked = record["request"].get("dummies")
-    if isinstance(asked, bool) or not isinstance(asked, int):
-        return []
+    try:
+        asked = common.check_count("dummies", record["request"].get("dummies"), 1)
+    except common.Refused:
+        return ["dummies: the request gives no dummy count, so the row ends are not checked"]
     runs = {}
     for channel in channels:
         runs.setdefault(channel.diffusion, []).append(channel)
