@@ -218,6 +218,11 @@ def test_drawn_pairs_pass(g, tmp_path):
         report = check_layout(result["files"][2])
         assert report.findings == [], (request, report.findings)
 
+        # the generator's own centroids, from its plan, agree with the ones read from the GDS
+        for role in ("A", "B"):
+            assert [float(v) for v in report.centroids[role]] == pytest.approx(result["record"]["centroids"][role],
+                                                                               abs=1e-6)
+
 
 def test_drawn_transistor_passes(g, tmp_path):
     result = prim.transistor(g, dev="sg13_lv_pmos", w="3u", l="0.5u", nf=3, out=tmp_path)

@@ -9,7 +9,7 @@ make
 make test
 ```
 
-`make` creates the virtual environment in `.venv` when it is missing, installs kelpair into it and builds every layout and netlist into `build/`. `make test` does the same set-up, then runs the unit tests and the whole sign-off, `signoff run signoff/ia.toml`.
+`make` creates the virtual environment in `.venv` when it is missing, installs kelpair into it and builds every layout and netlist into `build/`. `make test` does the same set-up, then runs the layout checker on every listed cell, the unit tests and the whole sign-off, `signoff run signoff/ia.toml`.
 
 ## Tools
 
@@ -100,6 +100,8 @@ The role of each gate is read from the wiring in the GDS, not from the record. S
 | dummies | a row end holds another number of dummy gates than requested, an active gate ends its diffusion, or two gates on one diffusion are not one gate pitch apart |
 | edges | the edge-stress rule below |
 | ring | the ring's diffusion (ptap: Activ with pSD outside NWell, ntap: Activ in NWell without pSD) or, on its own, its Metal1 is not one polygon with one hole that holds every channel |
+
+The checker's own cases are in `tests/cases/check`. `make_cases.py` there draws three pairs with the generator and edits each copy as its case needs (a dummy gate taken out, a ring side cut, an island moved by a few nanometres past or inside the quarter-pitch limit), and writes it as text with its record.
 
 A pair with ring none and a transistor have no ring to test. The checker reads cells of one row, and a record of more rows is a finding until the arrays are drawn.
 
