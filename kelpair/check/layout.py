@@ -102,6 +102,12 @@ def check_layout(record_path):
                 channel.diffusion = index
         report.channels.append(channel)
 
+    # a channel off its recorded box still counts, in the row of the recorded channels beside it
+    for channel in report.channels:
+        if channel.row is None:
+            beside = [c.row for c in report.channels if c.row is not None
+                      and c.box[1] < channel.box[3] and channel.box[1] < c.box[3]]
+            channel.row = beside[0] if beside else None
     usable = [c for c in report.channels if c.role is not None and c.row is not None]
     rows = sorted({c.row for c in usable})
     if len(rows) > 1:

@@ -147,6 +147,18 @@ def remove_gate(cell, unit_name, index):
         cell.boxes.remove(box)
 
 
+def shift_gate(cell, unit_name, index, amount):
+    """Move one gate stripe along x in the drawing only, leaving the record as it was."""
+    unit = next(u for u in cell.record["units"] if u["name"] == unit_name)
+    gate = unit["gates"][index]
+    for box in cell.boxes:
+        if box[0] == "GatPoly" and box[1] == gate[0] and box[2] < gate[1] and box[4] > gate[3]:
+            box[1] += amount
+            box[3] += amount
+            return
+    sys.exit("make_cases: no stripe under gate %s" % gate)
+
+
 def ring_side(cell):
     """The right side of the ring, between its top and bottom bars."""
     ring = cell.record["ring"]
@@ -187,6 +199,8 @@ def cases(draw):
     case("clean_row", "row", "the drawn NMOS pair, row style, passes")
     case("dummy_missing", "row", "the outer dummy gate at the left end is left out; fails on the dummies",
          lambda c: remove_gate(c, "DL", 0))
+    case("gate_moved", "row", "one gate stripe of U0A is drawn 10 nm right of its recorded box; fails on the positions",
+         lambda c: shift_gate(c, "U0A", 1, 10))
     case("ring_metal1_missing", "islands", "the Metal1 of the ring's right side is left out; fails on the ring Metal1",
          remove_ring_metal1)
     case("ring_diffusion_gap", "islands", "the ring's right diffusion has a gap under continuous Metal1; fails on "
