@@ -108,11 +108,17 @@ def finger_count(w_nm, step=1):
     return None
 
 
-def check_finger(w_nm, nf, step=1):
-    """Finger width of w split into nf fingers; step is the multiple of nf that the generator draws."""
+def check_finger(w_nm, nf, step=1, split="w/nf", advice=None):
+    """Finger width of w split into nf fingers; step is the multiple of nf that the generator draws.
+
+    split names the division in a refusal. advice, when given, ends the refusal of a finger over the
+    maximum in place of the nf that fits.
+    """
     if w_nm > nf * r.W_FINGER_MAX:
         shown = format_nm(w_nm // nf) if w_nm % nf == 0 else "%s/%d" % (format_nm(w_nm), nf)
-        message = "finger width w/nf=%s is over the kit's maximum of %s" % (shown, format_nm(r.W_FINGER_MAX))
+        message = "finger width %s=%s is over the kit's maximum of %s" % (split, shown, format_nm(r.W_FINGER_MAX))
+        if advice is not None:
+            raise Refused("%s; %s" % (message, advice))
         better = finger_count(w_nm, step)
         if better is not None:
             raise Refused("%s; use nf=%d" % (message, better))
@@ -125,10 +131,10 @@ def check_finger(w_nm, nf, step=1):
         raise Refused("w=%s does not split into %d equal fingers on whole nm" % (format_nm(w_nm), nf))
     finger = w_nm // nf
     if finger < r.W_MIN:
-        raise Refused("finger width w/nf=%s is under the kit's minimum of %s"
-                      % (format_nm(finger), format_nm(r.W_MIN)))
+        raise Refused("finger width %s=%s is under the kit's minimum of %s"
+                      % (split, format_nm(finger), format_nm(r.W_MIN)))
     if finger % r.GRID:
-        raise Refused("finger width w/nf=%s is off the kit's %d nm grid" % (format_nm(finger), r.GRID))
+        raise Refused("finger width %s=%s is off the kit's %d nm grid" % (split, format_nm(finger), r.GRID))
     return finger
 
 

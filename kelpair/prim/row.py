@@ -1,0 +1,240 @@
+import numpy as np
+from laygo2.object.database import Design
+from laygo2.object.physical import Pin, Rect
+
+from ..tech import export
+from ..tech import grids as gr
+from ..tech import rules as r
+from ..tech import templates as t
+from . import common as c
+
+RING_CLEARANCE = 600    # ring diffusion to anything inside it
+SOURCE_PLATES = (("Via2", "Metal3"), ("Via3", "Metal4"), ("Via4", "Metal5"))
+DRAINS = ("DA", "DB")
+JOIN_SPACE = r.MN_E     # track ends to a strap join
+JOIN_WIDTH = gr.M2_WIDTH
+
+
+def plan(sequence, style, dummies, sides, ends):
+    """Instances of the row as (name, role, first strip, fingers, head side, diffusion).
+
+    sides gives the head side of each role, ends those of the left and right
+    row-end dummies.
+    """
+    items = []
+    if style == "row":
+        items.append(("DL", "dummy", 0, dummies, ends[0], 0))
+        column = dummies
+        for k, role in enumerate(sequence):
+            items.append(("U%d%s" % (k, role), role, column, 2, sides[role], 0))
+            column += 2
+        items.append(("DR", "dummy", column, dummies, ends[1], 0))
+        return items
+
+    # every unit on its own diffusion between two dummies, one empty gate slot apart
+    items.append(("DL", "dummy", 0, dummies, ends[0], 0))
+    column = dummies + 1
+    for k, role in enumerate(sequence):
+        island = k + 1
+        items.append(("U%dL" % k, "dummy", column, 1, sides[role], island))
+        items.append(("U%d%s" % (k, role), role, column + 1, 2, sides[role], island))
+        items.append(("U%dR" % k, "dummy", column + 3, 1, sides[role], island))
+        column += 5
+    items.append(("DR", "dummy", column, dummies, ends[1], len(sequence) + 1))
+    return items
+
+
+def track_nets(count):
+    """Nets of the Metal2 tracks, bottom to top: S at the centre and outermost, drains between."""
+    half = (count - 1) // 2
+    nets = []
+    for offset in range(-half, half + 1):
+        if offset == 0 or (half - abs(offset)) % 2 == 0:
+            nets.append("S")
+        else:
+            nets.append("DA" if offset > 0 else "DB")
+    return nets
+
+
+def draw(g, name, dev, finger, l_nm, sequence, style, dummies, ring, sides, ends, straps):
+    """Draw one row of two-finger units in the given order and style.
+
+    straps maps a head side to the net of its Metal2 strap. A strap on a drain
+    net is joined to that drain's tracks at both row ends.
+    """
+    template = g.templates[dev]
+    pitch = t.gate_pitch(finger, l_nm)
+    sd_height = t.sd_zone_height(finger)
+    height = t.row_height(sd_height)
+    y_sd0, y_sd1 = t.HEAD + t.GAP, t.HEAD + t.GAP + sd_height
+    top_head = y_sd1 + t.GAP
+    grid = g.placement(finger, l_nm)
+    routing = g.m1m2(pitch)
+    design = Design(name=name, libname=t.LIBNAME)
+    base = {"w": finger, "l": l_nm, "sd_height": sd_height, "dev": dev}
+    items = plan(sequence, style, dummies, sides, ends)
+
+    # instances, strips and gates
+    units, strips, gates = [], {}, {}
+    for label, role, column, fingers, side, diffusion in items:
+        params = dict(base, nf=fingers, gate=side)
+        inst = template.generate(name=label, params=params)
+        design.place(inst=inst, grid=grid, mn=[column, 0])
+        boxes = t.gate_boxes(params, inst.xy)
+        units.append({"name": label, "role": role, "row": 0, "column": column, "diffusion": diffusion,
+                      "x_nm": int(inst.xy[0]), "y_nm": int(inst.xy[1]), "orientation": inst.transform,
+                      "fingers": fingers, "gate_side": side, "gates": boxes})
+        for k in range(fingers + 1):
+            strips[column + k] = "D" + role if role != "dummy" and k == 1 else "S"
+        for k in range(fingers):
+            gates[column + k] = (role, side, boxes[k][0])
+    first, last = min(strips), max(strips)
+
+    # Metal2 tracks across the whole row, each strip on the tracks of its net
+    bottom = g.track_row(y_sd0 + t.TRACK_PITCH // 2)
+    count = sd_height // t.TRACK_PITCH
+    nets = track_nets(count)
+    tracks = {}
+    for k, net in enumerate(nets):
+        tracks.setdefault(net, []).append(bottom + k)
+        design.route(grid=routing, mn=[[first, bottom + k], [last, bottom + k]])
+    for column, net in strips.items():
+        design.via(grid=routing, mn=[[column, row] for row in tracks[net]])
+
+    # gate heads to Metal2 straps of equal extent
+    strap_x0, strap_x1 = first * pitch - gr.M2_ENDCAP, last * pitch + gr.M2_ENDCAP
+    reach = JOIN_SPACE + JOIN_WIDTH if any(net in DRAINS for net in straps.values()) else 0
+    head_rows = {"top": (top_head, top_head + t.HEAD), "bottom": (0, t.HEAD)}
+    strap_boxes = {}
+    for side, net in straps.items():
+        y0, y1 = head_rows[side]
+        strap_boxes[net] = [[strap_x0 - reach, y0], [strap_x1 + reach, y1]]
+        design.append(Rect(xy=np.array(strap_boxes[net]), layer=["Metal2", "drawing"], netname=net))
+    for role, side, gate_x0 in gates.values():
+        if role == "dummy":
+            continue
+        x0, x1 = t.head_span(gate_x0, l_nm)
+        gr.place_via(design, gr.VIA1, (r.snap((x0 + x1) // 2), head_rows[side][0] + t.HEAD // 2))
+
+    # A strap on a drain net is joined to that drain's tracks by a Metal2 bar beyond the track ends at each
+    # side of the row. Only those tracks are lengthened to the bars, the others stop short of them.
+    for side, net in straps.items():
+        if net not in DRAINS:
+            continue
+        ys = [g.track_y(row) for row in tracks[net]]
+        y0 = min([head_rows[side][0]] + [y - gr.M2_WIDTH // 2 for y in ys])
+        y1 = max([head_rows[side][1]] + [y + gr.M2_WIDTH // 2 for y in ys])
+        for x0, x1, bar_x0 in ((strap_x0 - reach, strap_x0, strap_x0 - reach),
+                               (strap_x1, strap_x1 + reach, strap_x1 + JOIN_SPACE)):
+            for y in ys:
+                design.append(Rect(xy=np.array([[x0, y - gr.M2_WIDTH // 2], [x1, y + gr.M2_WIDTH // 2]]),
+                                   layer=["Metal2", "drawing"], netname=net))
+            design.append(Rect(xy=np.array([[bar_x0, y0], [bar_x0 + JOIN_WIDTH, y1]]), layer=["Metal2", "drawing"],
+                               netname=net))
+
+    # dummy gates to S, through a Metal1 bar over their heads and the free strips beside them
+    for label, role, column, fingers, side, _ in items:
+        if role != "dummy":
+            continue
+        active = {k for k, (gate_role, gate_side, _) in gates.items() if gate_role != "dummy" and gate_side == side}
+        free = [s for s in range(column, column + fingers + 1) if s - 1 not in active and s not in active]
+        heads = [t.head_span(gates[k][2], l_nm) for k in range(column, column + fingers)]
+        x0 = min([heads[0][0]] + [s * pitch - t.SD_WIDTH // 2 for s in free])
+        x1 = max([heads[-1][1]] + [s * pitch + t.SD_WIDTH // 2 for s in free])
+        y0, y1 = (top_head, top_head + t.HEAD) if side == "top" else (0, t.HEAD)
+        design.append(Rect(xy=np.array([[x0, y0], [x1, y1]]), layer=["Metal1", "drawing"], netname="S"))
+        joint = (y_sd1, top_head) if side == "top" else (t.HEAD, y_sd0)
+        for s in free:
+            design.append(Rect(xy=np.array([[s * pitch - t.SD_WIDTH // 2, joint[0]],
+                                            [s * pitch + t.SD_WIDTH // 2, joint[1]]]),
+                               layer=["Metal1", "drawing"], netname="S"))
+
+    # source plates over the row, stacked on every S track; the via arrays go straight to klayout.db
+    # because thousands of laygo2 instances take seconds to build
+    plate = [[strap_x0, 0], [strap_x1, height]]
+    span = (last - first) * pitch
+    start = first * pitch + r.snap(span % gr.PLATE_PITCH // 2)
+    columns = list(range(start, last * pitch + 1, gr.PLATE_PITCH))
+    lowest, highest = g.track_row(t.TRACK_PITCH // 2), g.track_row(height - t.TRACK_PITCH // 2)
+    full = [g.track_y(row) for row in range(lowest, highest + 1)]
+    rows = {"Via2": [g.track_y(row) for row in tracks["S"]], "Via3": full, "Via4": full}
+    half = r.VN_A // 2
+    cuts = []
+    for cut, metal in SOURCE_PLATES:
+        design.append(Rect(xy=np.array(plate), layer=[metal, "drawing"], netname="S"))
+        cuts += [(cut, "drawing", ((x - half, y - half), (x + half, y + half))) for y in rows[cut] for x in columns]
+
+    # one implant over the whole row, so that no gap is left between diffusions
+    shapes = export.flatten(design)
+    implant = t.DEVICES[dev]["implant"]
+    if implant:
+        activ = [b for layer, _, b, _ in shapes if layer == "Activ"]
+        box = [[min(b[0][0] for b in activ) - r.PSD_I, min(b[0][1] for b in activ) - r.PSD_I],
+               [max(b[1][0] for b in activ) + r.PSD_I, max(b[1][1] for b in activ) + r.PSD_I]]
+        design.append(Rect(xy=np.array(box), layer=list(implant)))
+        shapes = export.flatten(design)
+
+    ring_record, body_box = _ring(g, design, shapes, dev, ring)
+
+    # pins
+    pins = {}
+    inner = {"DA": min(tracks["DA"]), "DB": max(tracks["DB"])}
+    for net, row in inner.items():
+        pins[net] = {"layer": "Metal2", "box": g.track_box(first * pitch, last * pitch, row)}
+    for net, box in strap_boxes.items():
+        if net not in pins:
+            pins[net] = {"layer": "Metal2", "box": box}
+    pins["S"] = {"layer": SOURCE_PLATES[-1][1], "box": plate}
+    pins["B"] = {"layer": "Metal1", "box": body_box}
+    for net, pin in pins.items():
+        design.append(Pin(xy=np.array(pin["box"]), layer=[pin["layer"], "pin"], netname=net, name=net))
+
+    centroids = {}
+    for role in ("A", "B"):
+        boxes = [b for u in units if u["role"] == role for b in u["gates"]]
+        area = sum((b[2] - b[0]) * (b[3] - b[1]) for b in boxes)
+        centroids[role] = [sum((b[0] + b[2]) / 2 * (b[2] - b[0]) * (b[3] - b[1]) for b in boxes) / area,
+                           sum((b[1] + b[3]) / 2 * (b[2] - b[0]) * (b[3] - b[1]) for b in boxes) / area]
+    return {"design": design, "pitch": pitch, "height": height, "units": units, "sequence": "".join(sequence),
+            "style": style, "tracks": [[g.track_y(bottom + k), net] for k, net in enumerate(nets)],
+            "ring": ring_record, "pins": pins, "centroids": centroids, "cuts": cuts}
+
+
+def _ring(g, design, shapes, dev, ring):
+    """A closed tie ring, or for ring none tie bars above and below joined by Metal1 sides."""
+    xmin = min(b[0][0] for _, _, b, _ in shapes)
+    xmax = max(b[1][0] for _, _, b, _ in shapes)
+    ymin = min(b[0][1] for _, _, b, _ in shapes)
+    ymax = max(b[1][1] for _, _, b, _ in shapes)
+    inner = [[r.snap(xmin - RING_CLEARANCE), r.snap(ymin - RING_CLEARANCE)],
+             [-r.snap(-(xmax + RING_CLEARANCE)), -r.snap(-(ymax + RING_CLEARANCE))]]
+    tw = t.TIE_WIDTH
+    kind = c.RING_FOR[t.DEVICES[dev]["kind"]]
+    segment = g.templates[kind + "_segment"]
+    span_x = inner[1][0] - inner[0][0] + 2 * tw
+    span_y = inner[1][1] - inner[0][1]
+    margin = r.CNT_B // 2 + 30
+    for label, xy, length, orient in (("RB", (inner[0][0] - tw, inner[0][1] - tw), span_x, "h"),
+                                      ("RT", (inner[0][0] - tw, inner[1][1]), span_x, "h")):
+        inst = segment.generate(name=label, params={"length": length, "orient": orient, "margin": margin})
+        inst.xy = np.array(xy)
+        design.append(inst)
+    for label, x in (("RL", inner[0][0] - tw), ("RR", inner[1][0])):
+        if ring == "none":
+            design.append(Rect(xy=np.array([[x, inner[0][1]], [x + tw, inner[1][1]]]), layer=["Metal1", "drawing"],
+                               netname="B"))
+            continue
+        inst = segment.generate(name=label, params={"length": span_y, "orient": "v", "margin": margin})
+        inst.xy = np.array((x, inner[0][1]))
+        design.append(inst)
+    outer = [[inner[0][0] - tw, inner[0][1] - tw], [inner[1][0] + tw, inner[1][1] + tw]]
+
+    if t.DEVICES[dev]["kind"] == "p":
+        enclosure = r.NW_E + 60
+        design.append(Rect(xy=np.array([[outer[0][0] - enclosure, outer[0][1] - enclosure],
+                                        [outer[1][0] + enclosure, outer[1][1] + enclosure]]),
+                           layer=["NWell", "drawing"]))
+    record = {"kind": ring, "tie": kind, "sides": "Metal1" if ring == "none" else kind,
+              "outline": outer, "inner": inner, "width_nm": tw}
+    body = [[inner[0][0] - tw, inner[0][1] - tw], [inner[1][0] + tw, inner[0][1]]]
+    return record, body
