@@ -64,8 +64,8 @@ The plan for the primitives and the amplifier went through a review before any d
      - ``kelpair prim mirror --dev sg13_lv_nmos --ratio 1:4 --order ABAB`` is refused if the order is a seed to be repeated and mirrored, because every tiling of ABAB has equal A and B counts. BBABB and BBABBBBABB are both common-centroid.
      - medium
      - The order names the interleave style (ABAB interdigitated, ABBA mirrored) and is applied to the ratio's unit counts. A request is refused only when neither the 1+N nor the 2+2N form has coincident centroids.
-     - Unit test that runs the specification's mirror command as written (mirror part).
-     - open
+     - Unit test that runs the specification's mirror command as written (mirror part), ``tests/test_mirror.py``.
+     - covered
    * - 10
      - The input pair is NMOS in the substrate and carries a ptap ring, so a patch that opens its ntap ring has nothing to remove. The fault build fails, and signoff counts that as no catch.
      - medium

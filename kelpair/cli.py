@@ -27,6 +27,11 @@ def _diffpair(args):
                           dummies=args.dummies, ring=args.ring, out=args.o)
 
 
+def _mirror(args):
+    return prim.mirror(grid.sg13g2(), dev=args.dev, w=args.w, l=args.l, ratio=args.ratio, order=args.order,
+                       dummies=args.dummies, ring=args.ring, out=args.o)
+
+
 def _mos(args):
     return prim.transistor(grid.sg13g2(), dev=args.dev, w=args.w, l=args.l, nf=args.nf, out=args.o)
 
@@ -52,7 +57,7 @@ def parser():
     top = Parser(prog="kelpair", description="Matched-layout primitives for IHP SG13G2.")
     groups = top.add_subparsers(dest="group", metavar="{prim,check}", required=True)
     prim_parser = groups.add_parser("prim", help="draw a primitive")
-    kinds = prim_parser.add_subparsers(dest="kind", metavar="{diffpair,mos}", required=True)
+    kinds = prim_parser.add_subparsers(dest="kind", metavar="{diffpair,mirror,mos}", required=True)
 
     pair = kinds.add_parser("diffpair", help="common-centroid differential pair")
     pair.add_argument("--dev", required=True, help="sg13_lv_nmos or sg13_lv_pmos")
@@ -64,6 +69,17 @@ def parser():
     pair.add_argument("--ring", default="none", help="ntap, ptap or none")
     pair.add_argument("-o", default="build/dp", help="output folder")
     pair.set_defaults(run=_diffpair)
+
+    mirror = kinds.add_parser("mirror", help="1:N current mirror")
+    mirror.add_argument("--dev", required=True, help="sg13_lv_nmos or sg13_lv_pmos")
+    mirror.add_argument("--w", default="4u", help="width of the reference device A, as 4u")
+    mirror.add_argument("--l", default="2u", help="gate length, as 2u")
+    mirror.add_argument("--ratio", default="1:4", help="1:N, the output device B is N times as wide as A")
+    mirror.add_argument("--order", default="ABAB", help="ABAB or ABBA")
+    mirror.add_argument("--dummies", default="2", help="dummy gates at each row end")
+    mirror.add_argument("--ring", default="none", help="ntap, ptap or none")
+    mirror.add_argument("-o", default="build/mirror", help="output folder")
+    mirror.set_defaults(run=_mirror)
 
     mos = kinds.add_parser("mos", help="one transistor on its own body tie")
     mos.add_argument("--dev", required=True, help="sg13_lv_nmos or sg13_lv_pmos")

@@ -12,6 +12,7 @@ from conftest import kelpair_command
 
 PAIR = ["prim", "diffpair", "--dev", "sg13_lv_nmos", "--w", "8u", "--l", "2u", "--nf", "4"]
 MOS = ["prim", "mos", "--dev", "sg13_lv_nmos", "--w", "2u", "--l", "0.13u", "--nf", "2"]
+MIRROR = ["prim", "mirror", "--dev", "sg13_lv_nmos"]
 MOS_CELL = "mos_nlv_w2u_l0p13u_nf2"
 
 
@@ -62,12 +63,21 @@ MALFORMED = [
     ("output folder without a value", MOS + ["-o"], 2, "kelpair prim mos: error: argument -o: expected one argument"),
     ("missing required option", PAIR[:2] + PAIR[4:], 2,
      "kelpair prim diffpair: error: the following arguments are required: --dev"),
+    ("mirror without a device", MIRROR[:2] + ["--ratio", "1:4"], 2,
+     "kelpair prim mirror: error: the following arguments are required: --dev"),
+    ("mirror ratio without a value", MIRROR + ["--ratio"], 2,
+     "kelpair prim mirror: error: argument --ratio: expected one argument "
+     "(a value that starts with - is written as --ratio=VALUE)"),
+    ("mirror ratio of a fraction", with_option(MIRROR, "--ratio", "1:2.5"), 2,
+     "kelpair: refused: ratio=1:2.5 is not 1:N with N a whole number; use 1:2 or 1:3"),
     ("unknown option", PAIR + ["--bogus", "1"], 2, "kelpair: error: unrecognized arguments: --bogus 1"),
     ("stray value", MOS + ["extra"], 2, "kelpair: error: unrecognized arguments: extra"),
-    ("missing primitive", ["prim"], 2, "kelpair prim: error: the following arguments are required: {diffpair,mos}"),
+    ("missing primitive", ["prim"], 2,
+     "kelpair prim: error: the following arguments are required: {diffpair,mirror,mos}"),
     ("missing group", [], 2, "kelpair: error: the following arguments are required: {prim}"),
     ("unknown primitive", ["prim", "ring"], 2,
-     "kelpair prim: error: argument {diffpair,mos}: invalid choice: 'ring' (choose from 'diffpair', 'mos')"),
+     "kelpair prim: error: argument {diffpair,mirror,mos}: invalid choice: 'ring' "
+     "(choose from 'diffpair', 'mirror', 'mos')"),
     ("unknown group", ["block"], 2,
      "kelpair: error: argument {prim}: invalid choice: 'block' (choose from 'prim')"),
     ("finger over the maximum", with_option(MOS, "--w", "20.01u"), 2,

@@ -59,6 +59,52 @@ The gate heads of A are at the top and those of B at the bottom, each joined by 
 | S | common source (the Metal5 plate) |
 | B | body, on the Metal1 of the bottom tie |
 
+### Mirror
+
+```
+kelpair prim mirror --dev sg13_lv_nmos --ratio 1:4 --order ABAB
+```
+
+```python
+prim.mirror(g, dev="sg13_lv_pmos", w="40u", l="4u", ratio="1:1", order="ABBA", ring="ntap")
+```
+
+A 1:N mirror has a diode-connected reference device A of width w and an output device B that is N times as wide. Only `--dev` is required. The other options default to `--w 4u --l 2u --ratio 1:4 --order ABAB --dummies 2 --ring none -o build/mirror`, as in the Python call, so the command above writes `build/mirror/cm_nlv_w4u_l2u_r1x4_abab_d2_none.*`.
+
+Both devices are built from the pair's two-finger units, k units for A and kN for B, and the finger width is w/(2k). An even N puts one A unit at the centre. An odd N needs two A units, and the order decides where they go: ABAB spreads them evenly among the B units, and ABBA places them side by side at the centre.
+
+| N | k | ABAB | ABBA |
+|---|---|---|---|
+| even | 1 | N/2 B units, A, N/2 B units (1:4 gives BBABB) | the same as ABAB |
+| odd | 2 | g B units, A, 2N-2g B units, A, g B units, with g = (2N+1)//3 (1:3 gives BBABBABB, 1:5 gives BBBABBBBABBB) | N B units, A, A, N B units (1:3 gives BBBAABBB) |
+
+1:1 gives BAAB in both orders. Every order is its own mirror image, so the centroids of A and B coincide exactly. A shared row with A at the centre would give A and B different diffusion edges, so every unit is drawn as an identical island with one dummy gate at each end, as in a pair of two units a device. `--dummies` sets the dummy gates at each row end.
+
+All gate heads are at the top, under one Metal2 strap on DA. At each end of the row a Metal2 bar joins the strap to the DA tracks, which run on past the other tracks to meet it. The DB tracks stay open at both ends. Source plates and the body tie are drawn as in the pair.
+
+| Port | Description |
+|---|---|
+| DA | drain of A and every active gate (Metal2 track, joined to the gate strap) |
+| DB | drain of B, the output (Metal2 track) |
+| S | common source (the Metal5 plate) |
+| B | body, on the Metal1 of the bottom tie |
+
+The netlist holds two kit devices, `XMA DA DA S B dev w=W l=L ng=2k` and `XMB DB DA S B dev w=N*W l=L ng=2kN`.
+
+Every ratio from 1:1 to 1:64 is drawn. Any other ratio is refused, and the refusal names the nearest ratio that is drawn:
+
+| Request | Refusal ends with |
+|---|---|
+| 1:2.5 (N is not whole) | use 1:2 or 1:3 |
+| 2:8 (not written as 1:N) | give it as 1:4 |
+| 1:0 or 1:-4 (a side is not positive) | use 1:1 |
+| 1:65 (over 1:64) | use 1:64 |
+| text that is not two numbers about a colon | (give it as 1:N, as in 1:4) |
+
+The device, sizes, order, ring and dummies are checked as for the pair. A finger that is too wide is refused with the largest w that fits, which is 20u for an even N and 40u for an odd N.
+
+The mirror and the pair share their drawing code (`kelpair/prim/row.py`). `tests/cases/pair_digests.txt` holds digests of the shapes, record and netlist of every pair cell in the sign-off, and a unit test redraws them, so a change that moves any pair shape fails. The file is written by `tests/cases/dump_pair_digests.py` when a pair is meant to change.
+
 ### Refusals and failures
 
 Every request is checked before anything is drawn. A request outside the kit's limits is refused with one line on stderr that starts with `kelpair: refused:` and names the limit. The finger width w/nf must lie between 0.15 um and 10 um on the 5 nm grid (10 um is nmos_maxW and pmos_maxW of the kit's PCells), and the length between 0.13 um and 10 um. When a finger is too wide, the refusal names the smallest nf that the command accepts (for the pair a multiple of 4), or says that there is none. The search for it stops at nf=1000.
