@@ -64,7 +64,7 @@ The plan for the primitives and the amplifier went through a review before any d
      - ``kelpair prim mirror --dev sg13_lv_nmos --ratio 1:4 --order ABAB`` is refused if the order is a seed to be repeated and mirrored, because every tiling of ABAB has equal A and B counts. BBABB and BBABBBBABB are both common-centroid.
      - medium
      - The order names the interleave style (ABAB interdigitated, ABBA mirrored) and is applied to the ratio's unit counts. A request is refused only when neither the 1+N nor the 2+2N form has coincident centroids.
-     - Unit test that runs the specification's mirror command as written (mirror part), ``tests/test_mirror.py``.
+     - Unit test that runs the specification's mirror command as written (tests/test_mirror.py), and the checker's order rule on every listed mirror and on the case mirror_order_swapped (tests/test_check.py).
      - covered
    * - 10
      - The input pair is NMOS in the substrate and carries a ptap ring, so a patch that opens its ntap ring has nothing to remove. The fault build fails, and signoff counts that as no catch.
@@ -136,8 +136,8 @@ One reviewer probed half of A1 in ngspice with real input devices of 500u/4u, ki
      - In one shared-diffusion row the example pair (ABBA, two units a device, 2 dummies) leaves A about 11 % above B in the mean of 1/(SA+L/2)+1/(SB+L/2). A 1:4 mirror (BBABB) is 22 % apart with 1 dummy.
      - medium
      - Four or more units a device use the complementary order, multi-row arrays alternate ABBA and BAAB rows, and elsewhere every unit is an identical island with one dummy at each end.
-     - The edge-stress test on every drawn pair (layout review L1 below), and the checker rule once the checker exists (layout checker part).
-     - covered for the pair by the L1 test, open for the mirror and the arrays
+     - The edge-stress test on every drawn pair (layout review L1 below). ``kelpair check`` applies the same rule to every listed pair and mirror in ``make test``, and tests/test_check.py runs it on 48 drawn pairs and 18 drawn mirrors (1:1 to 1:8 and 1:16, both orders, all three ring kinds).
+     - covered for the pair and the mirror, open for the arrays
    * - T4
      - The IA holds about 700 rppd units, not the 138 of the timed stand-in. 704 kit rppd alone took 4.6 s a run against 0.8 s for 128.
      - medium

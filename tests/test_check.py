@@ -13,6 +13,13 @@ from kelpair.tech.layers import gds
 
 CASES = Path(__file__).resolve().parent / "cases" / "check"
 PASS = []
+
+
+class Has(str):
+    """An expected finding matched anywhere in the line, not at its start."""
+
+
+NEITHER = Has(", which is neither A, B nor a dummy")
 EXPECTED = {
     "clean_islands": PASS,
     "clean_row": PASS,
@@ -35,6 +42,10 @@ EXPECTED = {
     "centroid_y_past_down": ["centroids: A lies 230.00 nm below B in y"],
     "centroid_y_inside_down": PASS,
     "order_swapped": ["order: the units read ABABBABABABAABAB, but ABBA at nf 16 asks for ABBAABBABAABBAAB"],
+    "clean_mirror": PASS,
+    "mirror_order_swapped": ["order: the units read BBABBABB, but ABBA at 1:3 asks for BBBAABBB"],
+    "mirror_diode_open": [NEITHER] * 16 + ["order: the row has no active gate, but ABAB at 1:3 asks for BBABBABB",
+                                           "device A has no gate wired as A, so the centroids cannot be compared"],
     "request_disagrees": ["the request asks for nf 8 but the record's drawing holds 4",
                           "order: the units read ABBA, but ABBA at nf 8 asks for ABBABAAB"],
 }
@@ -91,7 +102,7 @@ def test_case(name, tmp_path):
     expected = EXPECTED[name]
     assert len(report.findings) == len(expected), report.findings
     for finding, start in zip(report.findings, expected):
-        assert finding.startswith(start), report.findings
+        assert (start in finding) if isinstance(start, Has) else finding.startswith(start), report.findings
 
 
 @pytest.mark.parametrize("asked, finding", [
@@ -227,6 +238,23 @@ def test_drawn_pairs_pass(g, tmp_path):
         for role in ("A", "B"):
             assert [float(v) for v in report.centroids[role]] == pytest.approx(result["record"]["centroids"][role],
                                                                                abs=1e-6)
+
+
+MIRRORS = [
+    dict(dev=dev, w="0.8u", l=l, ratio="1:%d" % n, order=order, dummies=dummies, ring=ring)
+    for n in (1, 2, 3, 4, 5, 6, 7, 8, 16)
+    for order in ("ABBA", "ABAB")
+    for dev, ring, l, dummies in ((("sg13_lv_nmos", "ptap", "0.13u", 1), ("sg13_lv_pmos", "ntap", "0.5u", 2),
+                                   ("sg13_lv_nmos", "none", "1u", 3))[n % 3],)
+]
+
+
+def test_drawn_mirrors_pass(g, tmp_path):
+    for request in MIRRORS:
+        result = prim.mirror(g, out=tmp_path, **request)
+        report = check_layout(result["files"][2])
+        assert report.findings == [], (request, report.findings)
+        assert report.centroids["A"] == report.centroids["B"]
 
 
 def test_drawn_transistor_passes(g, tmp_path):

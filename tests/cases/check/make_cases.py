@@ -18,9 +18,13 @@ GENERATOR = ("kelpair/__init__.py", "kelpair/grid.py", "kelpair/prim", "kelpair/
 LAYERS = ("Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "pSD", "NWell")
 TEXTS = ("Metal1", "Metal2")
 BASES = {
-    "islands": dict(dev="sg13_lv_pmos", w="0.8u", l="0.465u", nf=4, order="ABBA", dummies=2, ring="ntap"),
-    "row": dict(dev="sg13_lv_nmos", w="1.6u", l="0.13u", nf=8, order="ABBA", dummies=2, ring="ptap"),
-    "row16": dict(dev="sg13_lv_nmos", w="3.2u", l="0.13u", nf=16, order="ABAB", dummies=2, ring="ptap"),
+    "islands": ("diff_pair", dict(dev="sg13_lv_pmos", w="0.8u", l="0.465u", nf=4, order="ABBA", dummies=2,
+                                  ring="ntap")),
+    "row": ("diff_pair", dict(dev="sg13_lv_nmos", w="1.6u", l="0.13u", nf=8, order="ABBA", dummies=2, ring="ptap")),
+    "row16": ("diff_pair", dict(dev="sg13_lv_nmos", w="3.2u", l="0.13u", nf=16, order="ABAB", dummies=2,
+                                ring="ptap")),
+    "mirror": ("mirror", dict(dev="sg13_lv_nmos", w="0.8u", l="0.13u", ratio="1:3", order="ABAB", dummies=1,
+                              ring="ptap")),
 }
 
 
@@ -159,6 +163,14 @@ def shift_gate(cell, unit_name, index, amount):
     sys.exit("make_cases: no stripe under gate %s" % gate)
 
 
+def open_diode(cell):
+    """Take out the Metal2 bars that join the mirror's gate strap to its DA tracks."""
+    bars = [b for b in cell.boxes if b[0] == "Metal2" and b[3] - b[1] < b[4] - b[2]]
+    assert len(bars) == 2, bars
+    for bar in bars:
+        cell.boxes.remove(bar)
+
+
 def ring_side(cell):
     """The right side of the ring, between its top and bottom bars."""
     ring = cell.record["ring"]
@@ -237,6 +249,12 @@ def cases(draw):
         cell.record["request"]["order"] = "ABBA"
     case("order_swapped", "row16", "an ABAB drawing whose record asks for ABBA; fails on the order", ask_abba)
 
+    case("clean_mirror", "mirror", "the drawn 1:3 ABAB NMOS mirror passes")
+    case("mirror_order_swapped", "mirror", "an ABAB mirror drawing whose record asks for ABBA; fails on the order",
+         ask_abba)
+    case("mirror_diode_open", "mirror", "the Metal2 bars from the gate strap to DA are left out, so no gate is on "
+         "DA; fails on the roles", open_diode)
+
     def ask_nf8(cell):
         cell.record["request"]["nf"] = 8
     case("request_disagrees", "islands", "the request asks for nf 8 of a drawing of nf 4; fails on the request",
@@ -258,7 +276,7 @@ def main():
     commit = generator_commit()
     g = grid.sg13g2()
     with tempfile.TemporaryDirectory() as folder:
-        drawn = {name: prim.diff_pair(g, out=folder, **request) for name, request in BASES.items()}
+        drawn = {name: getattr(prim, call)(g, out=folder, **request) for name, (call, request) in BASES.items()}
         for name, (cell, about) in cases(lambda base: Cell(drawn[base])).items():
             target = HERE / (name + ".case")
             target.write_text(cell.text(commit, about))
