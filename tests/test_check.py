@@ -119,6 +119,26 @@ def test_dummy_count_as_the_command_gives_it(asked, finding, tmp_path):
     assert [f for f in findings if f.startswith("dummies:")] == [finding]
 
 
+@pytest.mark.parametrize("case, key, value, finding", [
+    ("clean_islands", "dev", "sg13_lv_nmos", "the request asks for device sg13_lv_nmos but the record's drawing holds "
+                                             "sg13_lv_pmos"),
+    ("clean_islands", "w", "0.85u", "the request asks for w 0.85u but the record's drawing holds 800 nm"),
+    ("clean_islands", "l", "0.46u", "the request asks for l 0.46u but the record's drawing holds 465 nm"),
+    ("clean_islands", "w", "wide", "the request's w='wide' is not a size (give metres or a suffix, as in 8u)"),
+    ("clean_islands", "ring", "none", "the request asks for ring none but the record's drawing holds ntap"),
+    ("clean_islands", "order", "AABB", "the request's order 'AABB' is not one of ABBA, ABAB"),
+    ("clean_islands", "dummies", 0, "the request's dummies=0 must be at least 1"),
+    ("clean_mirror", "ratio", "1:5", "the request asks for ratio 1:5 but the record's drawing holds [1, 3]"),
+    ("clean_mirror", "ratio", "2:6", "the request's ratio '2:6' is not 1:N"),
+])
+def test_request_against_drawing(case, key, value, finding, tmp_path):
+    path = load_case(case, tmp_path)
+    record = json.loads(path.read_text())
+    record["request"][key] = value
+    path.write_text(json.dumps(record))
+    assert finding in check_layout(path).findings
+
+
 def test_roles_read_from_wiring(tmp_path):
     report = check_layout(load_case("clean_islands", tmp_path))
     roles = "".join({"A": "A", "B": "B", "dummy": "d"}[c.role] for c in sorted(report.channels, key=lambda c: c.box[0]))
