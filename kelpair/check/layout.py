@@ -15,6 +15,11 @@ TIE_LAYERS = {"ptap": "Activ with pSD, outside NWell", "ntap": "Activ in NWell, 
 LABEL_LAYERS = ("Metal1", "Metal2")
 PIN_NETS = {"diff_pair": ("GA", "GB", "DA", "DB"), "mirror": ("DA", "DB"), "transistor": ("G", "D")}
 SWAP = {"A": "B", "B": "A"}
+WIRED = {   # (gate net, source or drain net) -> role
+    "diff_pair": {("GA", "DA"): "A", ("GB", "DB"): "B"},
+    "mirror": {("DA", "DA"): "A", ("DA", "DB"): "B"},
+    "transistor": {("G", "D"): "A"},
+}
 
 
 class CheckError(Exception):
@@ -235,23 +240,10 @@ def channel_role(kind, box, nets):
     side = {name for name, net in nets.items() if not sides.interacting(net["diffusion"]).is_empty()}
     wiring = "gate on %s, source and drain on %s" % ("+".join(sorted(gate)) or "no pin net",
                                                      "+".join(sorted(side)) or "no pin net")
-    if kind == "diff_pair":
-        drains = side & {"DA", "DB"}
-        if gate == {"GA"} and drains == {"DA"}:
-            return "A", wiring
-        if gate == {"GB"} and drains == {"DB"}:
-            return "B", wiring
-        if not gate and not drains:
-            return "dummy", wiring
-    elif kind == "mirror":
-        if side == {"DA"} and gate == {"DA"}:
-            return "A", wiring
-        if side == {"DB"} and gate == {"DA"}:
-            return "B", wiring
-        if not side and not gate:
-            return "dummy", wiring
-    elif gate == {"G"} and side == {"D"}:
-        return "A", wiring
+    if not gate and not side:
+        return "dummy", wiring
+    if len(gate) == 1 and len(side) == 1:
+        return WIRED[kind].get((min(gate), min(side))), wiring
     return None, wiring
 
 

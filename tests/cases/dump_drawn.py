@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import json
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
@@ -9,26 +8,15 @@ import klayout.db as kdb
 
 from kelpair import grid, prim
 from kelpair.tech.layers import gds
+from provenance import generator_commit
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 LAYERS = ("Activ", "GatPoly")
-GENERATOR = ("kelpair/__init__.py", "kelpair/grid.py", "kelpair/prim", "kelpair/tech")
 REQUESTS = [
     dict(dev="sg13_lv_pmos", w="8u", l="2u", nf=4, order="ABBA", dummies=2, ring="ntap"),
     dict(dev="sg13_lv_nmos", w="40u", l="4u", nf=8, order="ABBA", dummies=2, ring="ptap"),
 ]
-
-
-def generator_commit():
-    def git(*args):
-        return subprocess.run(["git", "-C", str(ROOT)] + list(args), capture_output=True, text=True,
-                              check=True).stdout.strip()
-
-    # the dump must name the commit whose generator drew it
-    if git("status", "--porcelain", "--", *GENERATOR):
-        sys.exit("dump_drawn: the generator has uncommitted changes; commit them first")
-    return git("log", "-1", "--format=%H", "--", *GENERATOR)
 
 
 def dump(result, commit):
@@ -49,7 +37,7 @@ def dump(result, commit):
 
 
 def main():
-    commit = generator_commit()
+    commit = generator_commit('dump_drawn')
     g = grid.sg13g2()
     with tempfile.TemporaryDirectory() as folder:
         for request in REQUESTS:

@@ -2,7 +2,6 @@
 """Writes the layout checker's cases: cells drawn by the generator, then edited as each case needs."""
 import copy
 import json
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
@@ -12,9 +11,11 @@ import klayout.db as kdb
 from kelpair import grid, prim
 from kelpair.tech.layers import gds
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from provenance import generator_commit  # noqa: E402
+
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[2]
-GENERATOR = ("kelpair/__init__.py", "kelpair/grid.py", "kelpair/prim", "kelpair/tech")
 LAYERS = ("Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "pSD", "NWell")
 TEXTS = ("Metal1", "Metal2")
 BASES = {
@@ -262,18 +263,8 @@ def cases(draw):
     return found
 
 
-def generator_commit():
-    def git(*args):
-        return subprocess.run(["git", "-C", str(ROOT)] + list(args), capture_output=True, text=True,
-                              check=True).stdout.strip()
-
-    if git("status", "--porcelain", "--", *GENERATOR):
-        sys.exit("make_cases: the generator has uncommitted changes; commit them first")
-    return git("log", "-1", "--format=%H", "--", *GENERATOR)
-
-
 def main():
-    commit = generator_commit()
+    commit = generator_commit('make_cases')
     g = grid.sg13g2()
     with tempfile.TemporaryDirectory() as folder:
         drawn = {name: getattr(prim, call)(g, out=folder, **request) for name, (call, request) in BASES.items()}
