@@ -31,6 +31,7 @@ EXPECTED = {
                    "edge stress: the mean 1/(SA+L/2)+1/(SB+L/2) of A is 0.4398/um and of B 0.4562/um"],
     "ring_metal1_missing": ["ring: the ntap ring Metal1 is open: no polygon of it goes round the devices"],
     "ring_diffusion_gap": ["ring: the ntap ring diffusion (Activ in NWell, without pSD) is open"],
+    "ring_contacts_missing": ["ring: the ntap ring's right side has no contact"],
     "ring_implant_gap": ["ring: the ptap ring diffusion (Activ with pSD, outside NWell) is open"],
     "centroid_one_finger": ["centroids: A lies 905.00 nm left of B in x (1.000 gate pitches)"],
     "centroid_x_past_left": ["centroids: A lies 227.50 nm left of B in x"],
@@ -96,7 +97,14 @@ def test_every_case_is_expected():
     assert sorted(p.stem for p in CASES.glob("*.case")) == sorted(EXPECTED)
 
 
-@pytest.mark.parametrize("name", sorted(EXPECTED))
+MISSES = {
+    "ring_contacts_missing": "listed miss: the checker tests the ring's diffusion and Metal1 for closure but not the "
+                             "contacts between them, so a side without contacts passes with no finding",
+}
+
+
+@pytest.mark.parametrize("name", [pytest.param(name, marks=pytest.mark.xfail(strict=True, reason=MISSES[name]))
+                                  if name in MISSES else name for name in sorted(EXPECTED)])
 def test_case(name, tmp_path):
     report = check_layout(load_case(name, tmp_path))
     expected = EXPECTED[name]

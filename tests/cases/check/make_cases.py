@@ -185,6 +185,13 @@ def remove_ring_metal1(cell):
     cell.boxes.remove(side[0])
 
 
+def strip_ring_contacts(cell):
+    """Take every contact out of the ring's right side, leaving its diffusion and Metal1 closed."""
+    x0, y0, x1, y1 = ring_side(cell)
+    for box in [b for b in cell.boxes if b[0] == "Cont" and x0 <= b[1] and b[3] <= x1 and y0 <= b[2] and b[4] <= y1]:
+        cell.boxes.remove(box)
+
+
 def cut_ring(cell, layer, length=600):
     """Cut a gap of length out of one layer of the ring's right side, half way up."""
     x0, y0, x1, y1 = ring_side(cell)
@@ -218,6 +225,8 @@ def cases(draw):
          remove_ring_metal1)
     case("ring_diffusion_gap", "islands", "the ring's right diffusion has a gap under continuous Metal1; fails on "
          "the ring diffusion", lambda c: cut_ring(c, "Activ"))
+    case("ring_contacts_missing", "islands", "the ring's right side has no contact between its closed diffusion and "
+         "its closed Metal1; should fail on the ring contacts", strip_ring_contacts)
     case("ring_implant_gap", "row", "the ptap ring's right pSD has a gap over continuous Activ and Metal1; fails on "
          "the ring diffusion", lambda c: cut_ring(c, "pSD"))
 

@@ -149,7 +149,7 @@ The role of each gate is read from the wiring in the GDS, not from the record. S
 
 The checker's own cases are in `tests/cases/check`. `make_cases.py` there draws three pairs with the generator and edits each copy as its case needs (a dummy gate taken out, a ring side cut, an island moved by a few nanometres past or inside the quarter-pitch limit), and writes it as text with its record.
 
-A pair with ring none and a transistor have no ring to test. The checker reads cells of one row, and a record of more rows is a finding until the arrays are drawn.
+A pair with ring none and a transistor have no ring to test. The contacts between a ring's diffusion and its Metal1 are not tested, so a ring side without contacts passes (the case ring_contacts_missing is a listed miss in tests/test_check.py). The checker reads cells of one row, and a record of more rows is a finding until the arrays are drawn.
 
 ### Edge-stress rule
 
