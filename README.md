@@ -188,3 +188,41 @@ The bench holds both drains at one fixed voltage, ties the body to its rail and 
 | cross_mismatch_pct | 100 \|cdagb - cdbga\| / mean |
 
 The bench exits non-zero and prints no figure when the netlist or header is missing, a netlist line is not understood, a port net has no piece, or ngspice fails or prints no current.
+
+## Mirror bench
+
+`benches/mirror.py CELL` measures a mirror cell on its netlist extracted with parasitics "rc". signoff runs it as a command bench at every corner, with one [[cell]], one [[bench]] and one row for each mirror in `signoff/ia.toml`, and a unit test checks that every listed `cm_` cell has them. The mirror and pair benches read netlists, run ngspice and print their figures through the same module, `benches/spicebench.py`.
+
+The bench ties S and B to the rail and drives 5 uA into the diode at DA. DB is held at the voltage of DA by a voltage-controlled voltage source, so both devices see the same Vds, and the current through that source is the output current.
+
+| Node | NMOS mirror | PMOS mirror |
+|---|---|---|
+| S, B | 0 | VDD |
+| DA | 5 uA from VDD | 5 uA to ground |
+| DB | V(DA), through the holding source | V(DA), through the holding source |
+
+N is read from the cell's placement record (`build/prim/CELL.json`, `"device": {"ratio": [1, N]}`), and `--record` names another record. The widths of the devices in the netlist under test must give the same N within one part in a million. A device with its gate on DA counts as A when its channel runs from DA to S and as B when it runs from DB to S. Every other device must be a shorted dummy.
+
+| Figure | Meaning |
+|---|---|
+| ratio_err_pct | 100 (Iout / (N Iin) - 1), with Iin = 5 uA |
+| i_out_ua | Iout, in uA |
+| v_diode_mv | \|V(DA) - V(S)\|, in mV |
+
+The row holds ratio_err_pct between -0.1 % and 0.1 % at every corner, which keeps the systematic error well under the random mismatch of these devices (about 1 to 2 % one sigma). The run of `signoff run signoff/ia.toml` on commit 43a2f1c gave:
+
+| Corner | NMOS 1:4 ratio_err_pct | i_out_ua | v_diode_mv | PMOS 1:1 ratio_err_pct | i_out_ua | v_diode_mv |
+|---|---|---|---|---|---|---|
+| tt | -0.00347 | 19.99931 | 339.402 | -0.00342 | 4.99983 | 436.115 |
+| ss | -0.00352 | 19.99930 | 406.600 | -0.00178 | 4.99991 | 506.805 |
+| ss_hot | -0.00278 | 19.99944 | 341.928 | -0.00174 | 4.99991 | 429.768 |
+| ff | -0.00429 | 19.99914 | 257.428 | -0.00831 | 4.99958 | 330.265 |
+
+Note that the schematic does not read zero either. The kit's models carry gate tunnelling and junction currents, which the input current feeds and the output device adds to or takes from its drain. The channel currents of A and B agree within one part in a million on the schematic, yet the figure reads from -0.00011 % (NMOS at ss) to -0.00861 % (PMOS at ff). The unit test that asks for under 0.0001 % on the schematic is therefore kept as an expected failure with these figures.
+
+We check the sense and scale of the figure with a resistor in series with the source of one device of the PMOS 1:1 schematic (`tests/cases/mirror_degenerated.spice`), at tt:
+
+- With 136 ohm under B the bench reads -1.1748 %. The first-order value -100 gs R / (1 + gs R) is -1.1761 %, where gs = gm + gmb + gds of B (87.50 uS) comes from an operating point of the plain mirror. A rise of the source moves Vsb and Vds as well as Vgs, so gm alone (73.37 uS) gives -0.9880 %, which is 19 % short and is kept as an expected failure.
+- 10.5 and 11.5 ohm under B give -0.0950 % and -0.1037 %, and 11.5 and 12 ohm under A give 0.0974 % and 0.1018 %, on either side of the row's limits.
+
+The bench exits non-zero and prints no figure when the netlist, header or record is missing or unreadable, a netlist line is not understood, a port net has no piece, a device is neither A, B nor a shorted dummy, the record and the widths disagree, ngspice fails or prints no current, or the rail current differs from Iin + Iout by more than 1 %.
