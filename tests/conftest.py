@@ -76,3 +76,15 @@ def corner_header(folder, name):
     header.write_text("* %s\n.lib %s mos_%s\n.temp %g\n.param vdd=%g\n"
                       % (name, models / "cornerMOSlv.lib", corner["process"], corner["temp"], corner["vdd"]))
     return header
+
+
+def damaged_header(folder, damage):
+    """A tt header with no supply parameter or with a model library that does not exist."""
+    header = corner_header(folder, "tt")
+    text = header.read_text()
+    if damage == "no supply":
+        text = text.replace(".param vdd", "* .param vdd")
+    else:
+        text = text.replace("cornerMOSlv.lib", "cornerMOSnone.lib")
+    header.write_text(text)
+    return header

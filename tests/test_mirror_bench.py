@@ -10,7 +10,7 @@ import pytest
 
 import mirror
 import spicebench
-from conftest import ROOT, corner_header
+from conftest import ROOT, corner_header, damaged_header
 from kelpair import prim
 
 LISTED = {
@@ -359,13 +359,7 @@ def test_bench_prints_nothing_when_a_port_net_has_no_piece(tmp_path, net):
 
 @pytest.mark.parametrize("damage", ["no supply", "missing library"])
 def test_bench_prints_nothing_when_ngspice_fails(tmp_path, damage):
-    header = corner_header(tmp_path, "tt")
-    text = header.read_text()
-    if damage == "no supply":
-        text = text.replace(".param vdd", "* .param vdd")
-    else:
-        text = text.replace("cornerMOSlv.lib", "cornerMOSnone.lib")
-    header.write_text(text)
+    header = damaged_header(tmp_path, damage)
     run = run_bench(tmp_path, pieces(tmp_path), header, "cm_case", record_file(tmp_path, "cm_case", [1, 2]))
     assert_no_figure(run, "ngspice failed")
 

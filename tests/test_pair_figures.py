@@ -7,7 +7,7 @@ import sys
 import pytest
 
 import pair
-from conftest import ROOT, corner_header
+from conftest import ROOT, corner_header, damaged_header
 
 CASE = ROOT / "tests" / "cases" / "pair_pieces.spice"
 TAIL = pair.TAIL
@@ -231,13 +231,7 @@ def test_bench_prints_nothing_without_its_environment(tmp_path):
 
 @pytest.mark.parametrize("damage", ["no supply", "missing library"])
 def test_bench_prints_nothing_when_ngspice_fails(tmp_path, damage):
-    header = corner_header(tmp_path, "tt")
-    text = header.read_text()
-    if damage == "no supply":
-        text = text.replace(".param vdd", "* .param vdd")
-    else:
-        text = text.replace("cornerMOSlv.lib", "cornerMOSnone.lib")
-    header.write_text(text)
+    header = damaged_header(tmp_path, damage)
     run = run_bench(tmp_path, CASE, header)
     assert run.returncode != 0
     assert run.stdout == ""
