@@ -99,22 +99,10 @@ def mirror(g, dev="sg13_lv_nmos", w="4u", l="2u", ratio="1:4", order="ABAB", dum
     name = cell_name(dev, w_nm, l_nm, n, order, dummies, ring)
     drawing = row.draw(g, name, dev, finger, l_nm, sequence, STYLE, dummies, ring, SIDES, ENDS, STRAPS)
 
-    record = {
-        "kind": "mirror",
-        "cell": name,
-        "generator": c.generator_info(),
-        "request": request,
-        "device": {"dev": dev, "w_nm": w_nm, "l_nm": l_nm, "ratio": [1, n], "units": {"A": k, "B": k * n},
-                   "nf": {"A": 2 * k, "B": 2 * k * n}, "finger_w_nm": finger, "gate_pitch_nm": drawing["pitch"],
-                   "row_height_nm": drawing["height"]},
-        "style": drawing["style"],
-        "order": drawing["sequence"],
-        "units": drawing["units"],
-        "centroids": drawing["centroids"],
-        "tracks": drawing["tracks"],
-        "ring": drawing["ring"],
-        "pins": drawing["pins"],
-    }
+    device = {"dev": dev, "w_nm": w_nm, "l_nm": l_nm, "ratio": [1, n], "units": {"A": k, "B": k * n},
+              "nf": {"A": 2 * k, "B": 2 * k * n}, "finger_w_nm": finger, "gate_pitch_nm": drawing["pitch"],
+              "row_height_nm": drawing["height"]}
+    record = row.record("mirror", name, request, device, drawing)
     length = c.format_nm(l_nm)
     devices = ["XMA DA DA S B %s w=%s l=%s ng=%d" % (dev, c.format_nm(w_nm), length, 2 * k),
                "XMB DB DA S B %s w=%s l=%s ng=%d" % (dev, c.format_nm(n * w_nm), length, 2 * k * n)]

@@ -67,21 +67,9 @@ def diff_pair(g, dev="sg13_lv_nmos", w=8e-6, l=2e-6, nf=4, order="ABBA", dummies
     sequence, style = arrangement(order, nf)
     drawing = row.draw(g, name, dev, finger, l_nm, sequence, style, dummies, ring, SIDES, ENDS, STRAPS)
 
-    record = {
-        "kind": "diff_pair",
-        "cell": name,
-        "generator": c.generator_info(),
-        "request": request,
-        "device": {"dev": dev, "w_nm": w_nm, "l_nm": l_nm, "nf": nf, "finger_w_nm": finger,
-                   "gate_pitch_nm": drawing["pitch"], "row_height_nm": drawing["height"]},
-        "style": drawing["style"],
-        "order": drawing["sequence"],
-        "units": drawing["units"],
-        "centroids": drawing["centroids"],
-        "tracks": drawing["tracks"],
-        "ring": drawing["ring"],
-        "pins": drawing["pins"],
-    }
+    device = {"dev": dev, "w_nm": w_nm, "l_nm": l_nm, "nf": nf, "finger_w_nm": finger,
+              "gate_pitch_nm": drawing["pitch"], "row_height_nm": drawing["height"]}
+    record = row.record("diff_pair", name, request, device, drawing)
     size = "w=%s l=%s ng=%d" % (c.format_nm(w_nm), c.format_nm(l_nm), nf)
     devices = ["XMA DA GA S B %s %s" % (dev, size), "XMB DB GB S B %s %s" % (dev, size)]
     return c.write_cell(out, name, drawing["design"], PORTS, devices, record, extra=drawing["cuts"])

@@ -238,3 +238,10 @@ def _ring(g, design, shapes, dev, ring):
               "outline": outer, "inner": inner, "width_nm": tw}
     body = [[inner[0][0] - tw, inner[0][1] - tw], [inner[1][0] + tw, inner[0][1]]]
     return record, body
+
+def record(kind, name, request, device, drawing):
+    """The placement record of a drawn row: the request, the device and the drawing."""
+    return {"kind": kind, "cell": name, "generator": c.generator_info(), "request": request, "device": device,
+            "style": drawing["style"], "order": drawing["sequence"], "units": drawing["units"],
+            "centroids": drawing["centroids"], "tracks": drawing["tracks"], "ring": drawing["ring"],
+            "pins": drawing["pins"]}
