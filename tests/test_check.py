@@ -138,13 +138,15 @@ def test_dummy_count_as_the_command_gives_it(asked, finding, tmp_path):
     ("clean_islands", "dummies", 0, "the request's dummies=0 must be at least 1"),
     ("clean_mirror", "ratio", "1:5", "the request asks for ratio 1:5 but the record's drawing holds [1, 3]"),
     ("clean_mirror", "ratio", "2:6", "the request's ratio '2:6' is not 1:N"),
+    ("clean_mirror", "ratio", " 1:3.0 ", None),
 ])
 def test_request_against_drawing(case, key, value, finding, tmp_path):
     path = load_case(case, tmp_path)
     record = json.loads(path.read_text())
     record["request"][key] = value
     path.write_text(json.dumps(record))
-    assert finding in check_layout(path).findings
+    findings = check_layout(path).findings
+    assert finding in findings if finding else findings == []
 
 
 def test_roles_read_from_wiring(tmp_path):

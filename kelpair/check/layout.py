@@ -1,11 +1,10 @@
-import re
 from dataclasses import dataclass, field
 from fractions import Fraction
 from pathlib import Path
 
 import klayout.db as kdb
 
-from ..prim import common
+from ..prim import common, currentmirror
 from . import edges
 from .edges import EdgeCheckError
 
@@ -183,10 +182,11 @@ def request_findings(record):
 
 
 def parse_ratio(text):
-    match = re.fullmatch(r"\s*1\s*:\s*(\d+)\s*", str(text))
-    if not match or int(match.group(1)) < 1:
+    """N of a requested ratio as the generator reads it, or None."""
+    try:
+        return currentmirror.parse_ratio(text)
+    except common.Refused:
         return None
-    return int(match.group(1))
 
 
 # ROLES
