@@ -209,7 +209,7 @@ N is read from the cell's placement record (`build/prim/CELL.json`, `"device": {
 | i_out_ua | Iout, in uA |
 | v_diode_mv | \|V(DA) - V(S)\|, in mV |
 
-The row holds ratio_err_pct between -0.1 % and 0.1 % at every corner, which keeps the systematic error well under the random mismatch of these devices (about 1 to 2 % one sigma). The run of `signoff run signoff/ia.toml` on commit 43a2f1c gave:
+The row holds ratio_err_pct between -0.1 % and 0.1 % at every corner, which keeps the systematic error well under the random mismatch of these devices (about 1 to 2 % one sigma). The run of `signoff run signoff/ia.toml` on commit 51cd024 gave:
 
 | Corner | NMOS 1:4 ratio_err_pct | i_out_ua | v_diode_mv | PMOS 1:1 ratio_err_pct | i_out_ua | v_diode_mv |
 |---|---|---|---|---|---|---|
