@@ -290,3 +290,33 @@ def test_drawn_mirrors_pass(g, tmp_path):
 def test_drawn_transistor_passes(g, tmp_path):
     result = prim.transistor(g, dev="sg13_lv_pmos", w="3u", l="0.5u", nf=3, out=tmp_path)
     assert check_layout(result["files"][2]).findings == []
+
+
+# NET TRACING
+
+def test_trace_keeps_every_piece_of_a_net():
+    # A Metal2 strap reaches two Metal1 pieces through Via1. One of them reaches a poly that reaches two more
+    # Metal1 pieces, a larger set without the other Via1 piece, which must stay in the net.
+    from kelpair.check.layout import trace_nets
+
+    def region(*boxes):
+        return kdb.Region([kdb.Box(*b) for b in boxes])
+
+    layers = {
+        "Activ": region(), "GatPoly": region((0, 0, 3000, 100)),
+        "Metal2": region((0, 1000, 5000, 1200)),
+        "Via1": region((100, 1050, 200, 1150), (4500, 1050, 4600, 1150)),
+        "Metal1": region((50, 0, 250, 1200), (4450, 900, 4650, 1200), (1000, 0, 1200, 300), (2000, 0, 2200, 300)),
+        "Cont": region((100, 20, 160, 80), (1050, 20, 1110, 80), (2050, 20, 2110, 80)),
+    }
+    labels = {"N": [("Metal2", kdb.Point(2500, 1100))]}
+    net = trace_nets(layers, labels, ["N"])["N"]
+    assert net["Metal1"].count() == 4
+    assert net["poly"].count() == 1
+
+
+def test_no_usable_gate_is_a_finding_not_a_crash(tmp_path):
+    from kelpair.check.layout import dummy_findings
+    record = json.loads(load_case("clean_row", tmp_path).read_text())
+    assert dummy_findings(record, [], [], 570) == [
+        "dummies: no gate is wired as a dummy or an active gate, so the row ends are not checked"]

@@ -223,7 +223,7 @@ def trace_nets(layers, labels, names):
             grown = False
             for cuts, one, other in joints:
                 for near, far in ((one, other), (other, one)):
-                    reached = conductors[far].interacting(cuts.interacting(net[near]))
+                    reached = net[far] | conductors[far].interacting(cuts.interacting(net[near]))
                     if reached.count() > net[far].count():
                         net[far] = reached
                         grown = True
@@ -325,6 +325,8 @@ def dummy_findings(record, channels, diffusions, pitch):
         asked = common.check_count("dummies", record["request"].get("dummies"), 1)
     except common.Refused:
         return ["dummies: the request gives no dummy count, so the row ends are not checked"]
+    if not channels:
+        return ["dummies: no gate is wired as a dummy or an active gate, so the row ends are not checked"]
     runs = {}
     for channel in channels:
         runs.setdefault(channel.diffusion, []).append(channel)
