@@ -67,6 +67,12 @@ def check_edges(record_path):
             raise EdgeCheckError("%s: the record has no %s fingers" % (record["cell"], role))
     activ, gatpoly = load_layers(record_path.parent / record["files"]["gds"], record["cell"])
     drawn, recorded, disagreements = match_channels(record["cell"], gates, activ, gatpoly)
+    return edge_rule(record["cell"], drawn, recorded, activ, disagreements)
+
+
+def edge_rule(cellname, drawn, recorded, activ, disagreements=()):
+    """The rule on channels already matched against the record."""
+    disagreements = list(disagreements)
 
     # SA and SB of every matched channel
     fingers = []
@@ -80,7 +86,7 @@ def check_edges(record_path):
         fingers.append(Finger(role, unit, key, key[0] - left, right - key[2]))
 
     # the rule
-    report = EdgeReport(record["cell"], fingers, {}, disagreements=disagreements)
+    report = EdgeReport(cellname, fingers, {}, disagreements=disagreements)
     for role in ("A", "B"):
         terms = [f.term for f in fingers if f.role == role]
         report.means[role] = sum(terms) / len(terms) if terms else None

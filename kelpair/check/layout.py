@@ -83,9 +83,9 @@ def check_layout(record_path):
     labels = read_labels(layout, cell)
     missing = [net for net in PIN_NETS[kind] if net not in labels]
     if missing:
-        report.findings.append("no pin label %s on %s, so the roles of the gates cannot be read; order, "
-                               "centroids and dummies are not checked" % (", ".join(missing), " or ".join(LABEL_LAYERS)))
-        return _finish(report, record, record_path, layers)
+        report.findings.append("no pin label %s on %s, so the roles of the gates cannot be read; order, centroids "
+                               "and dummies are not checked" % (", ".join(missing), " or ".join(LABEL_LAYERS)))
+        return _finish(report, record, layers, (drawn, recorded))
     nets = trace_nets(layers, labels, PIN_NETS[kind])
     units = {unit.get("name"): unit for unit in record["units"]}
     diffusions = list(layers["Activ"].each())
@@ -124,16 +124,20 @@ def check_layout(record_path):
         report.findings += order_findings(record, usable)
         report.findings += centroid_findings(report, usable, pitch)
         report.findings += dummy_findings(record, usable, diffusions, pitch)
-    return _finish(report, record, record_path, layers)
+    return _finish(report, record, layers, (drawn, recorded))
 
 
-def _finish(report, record, record_path, layers):
+def _finish(report, record, layers, matched):
     if report.kind != "transistor":
+        roles = {role for role, _ in matched[1].values()}
+        if not {"A", "B"} <= roles:
+            missing = " or ".join(sorted({"A", "B"} - roles))
+            raise CheckError("%s: the record has no %s fingers" % (record["cell"], missing))
         try:
-            rule = edges.check_edges(record_path)
+            rule = edges.edge_rule(record["cell"], *matched, layers["Activ"])
         except EdgeCheckError as error:
             raise CheckError(str(error)) from None
-        report.findings += [line for line in rule.findings if line not in rule.disagreements]
+        report.findings += rule.findings
     ring = record["request"].get("ring")
     if ring in TIE_LAYERS:
         report.findings += ring_findings(record, layers, ring)
