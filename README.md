@@ -103,7 +103,7 @@ Every ratio from 1:1 to 1:64 is drawn. Any other ratio is refused, and the refus
 
 The device, sizes, order, ring and dummies are checked as for the pair. A finger that is too wide is refused with the largest w that fits, which is 20u for an even N and 40u for an odd N.
 
-The mirror and the pair share their drawing code (`kelpair/prim/row.py`). `tests/cases/pair_digests.txt` holds digests of the shapes, record and netlist of every pair cell in the sign-off, and a unit test redraws them, so a change that moves any pair shape fails. The file is written by `tests/cases/dump_pair_digests.py` when a pair is meant to change.
+The mirror and the pair share their drawing code (`kelpair/prim/row.py`). `tests/cases/digests.txt` holds digests of the shapes, record and netlist of every pair and mirror cell in the sign-off, and a unit test redraws them, so a change that moves any of their shapes fails. The file is written by `tests/cases/dump_digests.py` when a cell is meant to change.
 
 ### Refusals and failures
 
