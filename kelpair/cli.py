@@ -24,12 +24,12 @@ class Parser(argparse.ArgumentParser):
 
 def _diffpair(args):
     return prim.diff_pair(grid.sg13g2(), dev=args.dev, w=args.w, l=args.l, nf=args.nf, order=args.order,
-                          dummies=args.dummies, ring=args.ring, out=args.o)
+                          dummies=args.dummies, ring=args.ring, rows=args.rows, out=args.o)
 
 
 def _mirror(args):
     return prim.mirror(grid.sg13g2(), dev=args.dev, w=args.w, l=args.l, ratio=args.ratio, order=args.order,
-                       dummies=args.dummies, ring=args.ring, out=args.o)
+                       dummies=args.dummies, ring=args.ring, nf=args.nf, rows=args.rows, out=args.o)
 
 
 def _mos(args):
@@ -67,6 +67,7 @@ def parser():
     pair.add_argument("--order", default="ABBA", help="ABBA or ABAB")
     pair.add_argument("--dummies", default="2", help="dummy gates at each row end")
     pair.add_argument("--ring", default="none", help="ntap, ptap or none")
+    pair.add_argument("--rows", default="1", help="rows of the array: 1, or an even number")
     pair.add_argument("-o", default="build/dp", help="output folder")
     pair.set_defaults(run=_diffpair)
 
@@ -78,6 +79,8 @@ def parser():
     mirror.add_argument("--order", default="ABAB", help="ABAB or ABBA")
     mirror.add_argument("--dummies", default="2", help="dummy gates at each row end")
     mirror.add_argument("--ring", default="none", help="ntap, ptap or none")
+    mirror.add_argument("--nf", default=None, help="fingers of A (default: the fewest that the ratio allows)")
+    mirror.add_argument("--rows", default="1", help="rows of the array: 1, or an even number")
     mirror.add_argument("-o", default="build/mirror", help="output folder")
     mirror.set_defaults(run=_mirror)
 

@@ -91,6 +91,21 @@ def check_count(name, value, least, why=None):
     return value
 
 
+def check_rows(rows):
+    """Rows of an array: one, or an even number so that every row has its complement beside it."""
+    rows = check_count("rows", rows, 1)
+    if rows > 1 and rows % 2:
+        raise Refused("rows=%d cannot alternate each row with its complement; use rows=%d or rows=%d"
+                      % (rows, rows - 1, rows + 1))
+    return rows
+
+
+def nearest_multiples(name, value, step):
+    """'nf=8 or nf=12' around value, for a refusal."""
+    lower, upper = value // step * step, value // step * step + step
+    return "%s=%d" % (name, upper) if lower == 0 else "%s=%d or %s=%d" % (name, lower, name, upper)
+
+
 def check_length(l_nm):
     if l_nm < r.L_MIN:
         raise Refused("l=%s is under the kit's minimum length of %s" % (format_nm(l_nm), format_nm(r.L_MIN)))

@@ -4,7 +4,9 @@ from fractions import Fraction
 
 from ..tech import rules as r
 from ..tech import templates as t
+from . import array
 from . import common as c
+from . import diffpair
 from . import row
 
 PORTS = ("DA", "DB", "S", "B")
@@ -67,43 +69,68 @@ def unit_order(n, order):
     return "B" * n + "AA" + "B" * n, 2
 
 
-def check_request(dev, w, l, ratio, order, dummies, ring):
+def check_request(dev, w, l, ratio, order, dummies, ring, nf=None, rows=1):
     c.check_device(dev)
     w_nm = c.to_nm("w", w)
     l_nm = c.to_nm("l", l)
     n = parse_ratio(ratio)
     if order not in c.ORDERS:
         raise c.Refused("unknown order %r (known: %s)" % (order, ", ".join(c.ORDERS)))
+    rows = c.check_rows(rows)
     dummies = c.check_count("dummies", dummies, 1,
                             why="so that every active finger has poly on both sides at the gate pitch")
     c.check_ring(dev, ring)
     c.check_length(l_nm)
-    sequence, k = unit_order(n, order)
-    fingers = 2 * k
-    finger = c.check_finger(w_nm, fingers, split="w/%d" % fingers,
-                            advice="use w=%s or less" % c.format_nm(fingers * r.W_FINGER_MAX))
-    return w_nm, l_nm, n, dummies, sequence, k, finger
+
+    # A 1:1 array alternates each row with its complement; any other mirror repeats its symmetric row.
+    base, k = unit_order(n, order)
+    paired = n == 1 and rows > 1
+    step = 2 * rows if paired else 2 * k * rows
+    fingers = step if nf is None else c.check_count("nf", nf, 1)
+    if fingers % step:
+        why = "rows with the same number of units of A and B" if paired else \
+            "%s repeated in each of %d row%s" % (base, rows, "" if rows == 1 else "s")
+        raise c.Refused("nf=%d fingers of A cannot be drawn as %s; use %s"
+                        % (fingers, why, c.nearest_multiples("nf", fingers, step)))
+    if paired:
+        sequences, style = diffpair.array_sequences(order, fingers // 2 // rows, rows), "row"
+    else:
+        sequences, style = [list(base * (fingers // step))] * rows, STYLE
+    advice = "use w=%s or less" % c.format_nm(fingers * r.W_FINGER_MAX) if nf is None else None
+    finger = c.check_finger(w_nm, fingers, step=step, split="w/%d" % fingers, advice=advice)
+    return w_nm, l_nm, n, dummies, sequences, style, fingers, rows, finger
 
 
-def cell_name(dev, w_nm, l_nm, n, order, dummies, ring):
+def cell_name(dev, w_nm, l_nm, n, order, dummies, ring, fingers=None, rows=1):
     kind = t.DEVICES[dev]["kind"]
-    return "cm_%slv_w%s_l%s_r1x%d_%s_d%d_%s" % (kind, c.name_part(w_nm), c.name_part(l_nm), n, order.lower(),
-                                              dummies, ring)
+    least = 2 * unit_order(n, order)[1]
+    return "cm_%slv_w%s_l%s_r1x%d%s_%s_d%d_%s%s" % (
+        kind, c.name_part(w_nm), c.name_part(l_nm), n, "" if fingers in (None, least) and rows == 1 else
+        "_nf%d" % fingers, order.lower(), dummies, ring, "_rows%d" % rows if rows > 1 else "")
 
 
-def mirror(g, dev="sg13_lv_nmos", w="4u", l="2u", ratio="1:4", order="ABAB", dummies=2, ring="none",
-           out="build/mirror"):
-    """Draw a 1:N current mirror of identical islands and write CELL.gds, CELL.spice and CELL.json."""
+def mirror(g, dev="sg13_lv_nmos", w="4u", l="2u", ratio="1:4", order="ABAB", dummies=2, ring="none", nf=None,
+           rows=1, out="build/mirror"):
+    """Draw a 1:N current mirror and write CELL.gds, CELL.spice and CELL.json."""
     request = {"dev": dev, "w": w, "l": l, "ratio": ratio, "order": order, "dummies": dummies, "ring": ring}
-    w_nm, l_nm, n, dummies, sequence, k, finger = check_request(dev, w, l, ratio, order, dummies, ring)
-    name = cell_name(dev, w_nm, l_nm, n, order, dummies, ring)
-    drawing = row.draw(g, name, dev, finger, l_nm, sequence, STYLE, dummies, ring, SIDES, ENDS, STRAPS)
+    w_nm, l_nm, n, dummies, sequences, style, fingers, rows, finger = check_request(
+        dev, w, l, ratio, order, dummies, ring, nf, rows)
+    name = cell_name(dev, w_nm, l_nm, n, order, dummies, ring, fingers, rows)
+    if nf is not None:
+        request["nf"] = nf
+    if rows == 1:
+        drawing = row.draw(g, name, dev, finger, l_nm, sequences[0], style, dummies, ring, SIDES, ENDS, STRAPS)
+    else:
+        request["rows"] = rows
+        drawing = array.draw(g, name, dev, finger, l_nm, sequences, style, dummies, ring, SIDES, ENDS, STRAPS,
+                             [("DA", "DB")])
 
-    device = {"dev": dev, "w_nm": w_nm, "l_nm": l_nm, "ratio": [1, n], "units": {"A": k, "B": k * n},
-              "nf": {"A": 2 * k, "B": 2 * k * n}, "finger_w_nm": finger, "gate_pitch_nm": drawing["pitch"],
+    units = fingers // 2
+    device = {"dev": dev, "w_nm": w_nm, "l_nm": l_nm, "ratio": [1, n], "units": {"A": units, "B": units * n},
+              "nf": {"A": fingers, "B": fingers * n}, "finger_w_nm": finger, "gate_pitch_nm": drawing["pitch"],
               "row_height_nm": drawing["height"]}
     record = row.record("mirror", name, request, device, drawing)
     length = c.format_nm(l_nm)
-    devices = ["XMA DA DA S B %s w=%s l=%s ng=%d" % (dev, c.format_nm(w_nm), length, 2 * k),
-               "XMB DB DA S B %s w=%s l=%s ng=%d" % (dev, c.format_nm(n * w_nm), length, 2 * k * n)]
+    devices = ["XMA DA DA S B %s w=%s l=%s ng=%d" % (dev, c.format_nm(w_nm), length, fingers),
+               "XMB DB DA S B %s w=%s l=%s ng=%d" % (dev, c.format_nm(n * w_nm), length, fingers * n)]
     return c.write_cell(out, name, drawing["design"], PORTS, devices, record, extra=drawing["cuts"])

@@ -13,6 +13,7 @@ SOURCE_PLATES = (("Via2", "Metal3"), ("Via3", "Metal4"), ("Via4", "Metal5"))
 DRAINS = ("DA", "DB")
 JOIN_SPACE = r.MN_E     # track ends to a strap join
 JOIN_WIDTH = gr.M2_WIDTH
+ARRAY_KEYS = ("rows", "ties", "routes")   # in the records of multi-row arrays only
 
 
 def plan(sequence, style, dummies, sides, ends):
@@ -56,21 +57,16 @@ def track_nets(count):
     return nets
 
 
-def draw(g, name, dev, finger, l_nm, sequence, style, dummies, ring, sides, ends, straps):
-    """Draw one row of two-finger units in the given order and style.
-
-    straps maps a head side to the net of its Metal2 strap. A strap on a drain
-    net is joined to that drain's tracks at both row ends.
-    """
+def draw_row(g, design, dev, finger, l_nm, sequence, style, dummies, sides, ends, straps, y0=0, row=0,
+             prefix=""):
+    """Draw the instances, tracks, straps and dummy ties of one row whose bottom is at y0."""
     template = g.templates[dev]
     pitch = t.gate_pitch(finger, l_nm)
     sd_height = t.sd_zone_height(finger)
-    height = t.row_height(sd_height)
-    y_sd0, y_sd1 = t.HEAD + t.GAP, t.HEAD + t.GAP + sd_height
+    y_sd0, y_sd1 = y0 + t.HEAD + t.GAP, y0 + t.HEAD + t.GAP + sd_height
     top_head = y_sd1 + t.GAP
-    grid = g.placement(finger, l_nm)
     routing = g.m1m2(pitch)
-    design = Design(name=name, libname=t.LIBNAME)
+    grid = g.placement(finger, l_nm)
     base = {"w": finger, "l": l_nm, "sd_height": sd_height, "dev": dev}
     items = plan(sequence, style, dummies, sides, ends)
 
@@ -78,10 +74,12 @@ def draw(g, name, dev, finger, l_nm, sequence, style, dummies, ring, sides, ends
     units, strips, gates = [], {}, {}
     for label, role, column, fingers, side, diffusion in items:
         params = dict(base, nf=fingers, gate=side)
-        inst = template.generate(name=label, params=params)
+        inst = template.generate(name=prefix + label, params=params)
         design.place(inst=inst, grid=grid, mn=[column, 0])
+        if y0:
+            inst.xy = inst.xy + np.array([0, y0])
         boxes = t.gate_boxes(params, inst.xy)
-        units.append({"name": label, "role": role, "row": 0, "column": column, "diffusion": diffusion,
+        units.append({"name": prefix + label, "role": role, "row": row, "column": column, "diffusion": diffusion,
                       "x_nm": int(inst.xy[0]), "y_nm": int(inst.xy[1]), "orientation": inst.transform,
                       "fingers": fingers, "gate_side": side, "gates": boxes})
         for k in range(fingers + 1):
@@ -104,11 +102,11 @@ def draw(g, name, dev, finger, l_nm, sequence, style, dummies, ring, sides, ends
     # gate heads to Metal2 straps of equal extent
     strap_x0, strap_x1 = first * pitch - gr.M2_ENDCAP, last * pitch + gr.M2_ENDCAP
     reach = JOIN_SPACE + JOIN_WIDTH if any(net in DRAINS for net in straps.values()) else 0
-    head_rows = {"top": (top_head, top_head + t.HEAD), "bottom": (0, t.HEAD)}
+    head_rows = {"top": (top_head, top_head + t.HEAD), "bottom": (y0, y0 + t.HEAD)}
     strap_boxes = {}
     for side, net in straps.items():
-        y0, y1 = head_rows[side]
-        strap_boxes[net] = [[strap_x0 - reach, y0], [strap_x1 + reach, y1]]
+        y_low, y_high = head_rows[side]
+        strap_boxes[net] = [[strap_x0 - reach, y_low], [strap_x1 + reach, y_high]]
         design.append(Rect(xy=np.array(strap_boxes[net]), layer=["Metal2", "drawing"], netname=net))
     for role, side, gate_x0 in gates.values():
         if role == "dummy":
@@ -122,15 +120,15 @@ def draw(g, name, dev, finger, l_nm, sequence, style, dummies, ring, sides, ends
         if net not in DRAINS:
             continue
         ys = [g.track_y(row) for row in tracks[net]]
-        y0 = min([head_rows[side][0]] + [y - gr.M2_WIDTH // 2 for y in ys])
-        y1 = max([head_rows[side][1]] + [y + gr.M2_WIDTH // 2 for y in ys])
+        y_low = min([head_rows[side][0]] + [y - gr.M2_WIDTH // 2 for y in ys])
+        y_high = max([head_rows[side][1]] + [y + gr.M2_WIDTH // 2 for y in ys])
         for x0, x1, bar_x0 in ((strap_x0 - reach, strap_x0, strap_x0 - reach),
                                (strap_x1, strap_x1 + reach, strap_x1 + JOIN_SPACE)):
             for y in ys:
                 design.append(Rect(xy=np.array([[x0, y - gr.M2_WIDTH // 2], [x1, y + gr.M2_WIDTH // 2]]),
                                    layer=["Metal2", "drawing"], netname=net))
-            design.append(Rect(xy=np.array([[bar_x0, y0], [bar_x0 + JOIN_WIDTH, y1]]), layer=["Metal2", "drawing"],
-                               netname=net))
+            design.append(Rect(xy=np.array([[bar_x0, y_low], [bar_x0 + JOIN_WIDTH, y_high]]),
+                               layer=["Metal2", "drawing"], netname=net))
 
     # dummy gates to S, through a Metal1 bar over their heads and the free strips beside them
     for label, role, column, fingers, side, _ in items:
@@ -141,28 +139,53 @@ def draw(g, name, dev, finger, l_nm, sequence, style, dummies, ring, sides, ends
         heads = [t.head_span(gates[k][2], l_nm) for k in range(column, column + fingers)]
         x0 = min([heads[0][0]] + [s * pitch - t.SD_WIDTH // 2 for s in free])
         x1 = max([heads[-1][1]] + [s * pitch + t.SD_WIDTH // 2 for s in free])
-        y0, y1 = (top_head, top_head + t.HEAD) if side == "top" else (0, t.HEAD)
-        design.append(Rect(xy=np.array([[x0, y0], [x1, y1]]), layer=["Metal1", "drawing"], netname="S"))
-        joint = (y_sd1, top_head) if side == "top" else (t.HEAD, y_sd0)
+        y_low, y_high = head_rows[side]
+        design.append(Rect(xy=np.array([[x0, y_low], [x1, y_high]]), layer=["Metal1", "drawing"], netname="S"))
+        joint = (y_sd1, top_head) if side == "top" else (y0 + t.HEAD, y_sd0)
         for s in free:
             design.append(Rect(xy=np.array([[s * pitch - t.SD_WIDTH // 2, joint[0]],
                                             [s * pitch + t.SD_WIDTH // 2, joint[1]]]),
                                layer=["Metal1", "drawing"], netname="S"))
+    return {"units": units, "first": first, "last": last, "pitch": pitch, "height": t.row_height(sd_height),
+            "tracks": tracks, "nets": nets, "bottom": bottom, "strap_boxes": strap_boxes, "reach": reach,
+            "strap_x": (strap_x0, strap_x1), "head_rows": head_rows}
 
-    # source plates over the row, stacked on every S track; the via arrays go straight to klayout.db
-    # because thousands of laygo2 instances take seconds to build
-    plate = [[strap_x0, 0], [strap_x1, height]]
+
+def source_plates(g, design, plate, first, last, pitch, s_tracks):
+    """Plates on Metal3 to Metal5 over a box, stacked on the S tracks; returns their via arrays.
+
+    The via arrays go straight to klayout.db because thousands of laygo2 instances take seconds to build.
+    """
     span = (last - first) * pitch
     start = first * pitch + r.snap(span % gr.PLATE_PITCH // 2)
     columns = list(range(start, last * pitch + 1, gr.PLATE_PITCH))
-    lowest, highest = g.track_row(t.TRACK_PITCH // 2), g.track_row(height - t.TRACK_PITCH // 2)
+    lowest = g.track_row(plate[0][1] + t.TRACK_PITCH // 2)
+    highest = g.track_row(plate[1][1] - t.TRACK_PITCH // 2)
     full = [g.track_y(row) for row in range(lowest, highest + 1)]
-    rows = {"Via2": [g.track_y(row) for row in tracks["S"]], "Via3": full, "Via4": full}
+    rows = {"Via2": s_tracks, "Via3": full, "Via4": full}
     half = r.VN_A // 2
     cuts = []
     for cut, metal in SOURCE_PLATES:
         design.append(Rect(xy=np.array(plate), layer=[metal, "drawing"], netname="S"))
         cuts += [(cut, "drawing", ((x - half, y - half), (x + half, y + half))) for y in rows[cut] for x in columns]
+    return cuts
+
+
+def draw(g, name, dev, finger, l_nm, sequence, style, dummies, ring, sides, ends, straps):
+    """Draw one row of two-finger units in the given order and style.
+
+    straps maps a head side to the net of its Metal2 strap. A strap on a drain
+    net is joined to that drain's tracks at both row ends.
+    """
+    design = Design(name=name, libname=t.LIBNAME)
+    part = draw_row(g, design, dev, finger, l_nm, sequence, style, dummies, sides, ends, straps)
+    pitch, height, first, last = part["pitch"], part["height"], part["first"], part["last"]
+    strap_x0, strap_x1 = part["strap_x"]
+    units, tracks, strap_boxes, nets, bottom = (part[key] for key in ("units", "tracks", "strap_boxes", "nets",
+                                                                      "bottom"))
+
+    plate = [[strap_x0, 0], [strap_x1, height]]
+    cuts = source_plates(g, design, plate, first, last, pitch, [g.track_y(row) for row in tracks["S"]])
 
     # one implant over the whole row, so that no gap is left between diffusions
     shapes = export.flatten(design)
@@ -189,15 +212,20 @@ def draw(g, name, dev, finger, l_nm, sequence, style, dummies, ring, sides, ends
     for net, pin in pins.items():
         design.append(Pin(xy=np.array(pin["box"]), layer=[pin["layer"], "pin"], netname=net, name=net))
 
-    centroids = {}
+    return {"design": design, "pitch": pitch, "height": height, "units": units, "sequence": "".join(sequence),
+            "style": style, "tracks": [[g.track_y(bottom + k), net] for k, net in enumerate(nets)],
+            "ring": ring_record, "pins": pins, "centroids": centroids(units), "cuts": cuts}
+
+
+def centroids(units):
+    """Area-weighted gate centre of A and of B."""
+    found = {}
     for role in ("A", "B"):
         boxes = [b for u in units if u["role"] == role for b in u["gates"]]
         area = sum((b[2] - b[0]) * (b[3] - b[1]) for b in boxes)
-        centroids[role] = [sum((b[0] + b[2]) / 2 * (b[2] - b[0]) * (b[3] - b[1]) for b in boxes) / area,
-                           sum((b[1] + b[3]) / 2 * (b[2] - b[0]) * (b[3] - b[1]) for b in boxes) / area]
-    return {"design": design, "pitch": pitch, "height": height, "units": units, "sequence": "".join(sequence),
-            "style": style, "tracks": [[g.track_y(bottom + k), net] for k, net in enumerate(nets)],
-            "ring": ring_record, "pins": pins, "centroids": centroids, "cuts": cuts}
+        found[role] = [sum((b[0] + b[2]) / 2 * (b[2] - b[0]) * (b[3] - b[1]) for b in boxes) / area,
+                       sum((b[1] + b[3]) / 2 * (b[2] - b[0]) * (b[3] - b[1]) for b in boxes) / area]
+    return found
 
 
 def _ring(g, design, shapes, dev, ring):
@@ -244,4 +272,4 @@ def record(kind, name, request, device, drawing):
     return {"kind": kind, "cell": name, "generator": c.generator_info(), "request": request, "device": device,
             "style": drawing["style"], "order": drawing["sequence"], "units": drawing["units"],
             "centroids": drawing["centroids"], "tracks": drawing["tracks"], "ring": drawing["ring"],
-            "pins": drawing["pins"]}
+            "pins": drawing["pins"], **{key: drawing[key] for key in ARRAY_KEYS if key in drawing}}
