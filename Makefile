@@ -29,6 +29,8 @@ prims: $(STAMP)
 	$(KELPAIR) prim diffpair --dev sg13_lv_pmos --w 0.8u --l 0.765u --nf 4 --order ABBA --dummies 2 --ring ntap -o $(PRIM)
 	$(KELPAIR) prim mirror --dev sg13_lv_nmos --ratio 1:4 --order ABAB -o $(PRIM)
 	$(KELPAIR) prim mirror --dev sg13_lv_pmos --w 40u --l 4u --ratio 1:1 --order ABBA --dummies 2 --ring ntap -o $(PRIM)
+	$(KELPAIR) prim diffpair --dev sg13_lv_nmos --w 400u --l 4u --nf 40 --order ABBA --dummies 2 --ring ptap --rows 4 -o $(PRIM)
+	$(KELPAIR) prim mirror --dev sg13_lv_pmos --w 750u --l 4u --ratio 1:1 --nf 80 --order ABBA --dummies 2 --ring ntap --rows 8 -o $(PRIM)
 	$(KELPAIR) prim mos --dev sg13_lv_nmos --w 2u --l 0.13u --nf 2 -o $(PRIM)
 	$(KELPAIR) prim mos --dev sg13_lv_pmos --w 0.3u --l 0.135u --nf 2 -o $(PRIM)
 
