@@ -1,4 +1,5 @@
 import json
+import re
 import subprocess
 from pathlib import Path
 
@@ -49,6 +50,52 @@ EXPECTED = {
                                            "device A has no gate wired as A, so the centroids cannot be compared"],
     "request_disagrees": ["the request asks for nf 8 but the record's drawing holds 4",
                           "order: the units read ABBA, but ABBA at nf 8 asks for ABBABAAB"],
+
+    # arrays
+    "clean_array4": PASS,
+    "clean_array4_none": PASS,
+    "clean_array2": PASS,
+    "clean_mirror_1x1_rows2": PASS,
+    "clean_mirror_1x3_rows2": PASS,
+    "array_centroid_x_past_left": ["centroids: A lies 143.33 nm left of B in x (0.251 gate pitches), over the "
+                                   "quarter-pitch limit of 142.50 nm"],
+    "array_centroid_x_past_right": ["centroids: A lies 143.33 nm right of B in x"],
+    "array_centroid_x_inside": PASS,
+    "array_centroid_y_past_up": ["centroids: A lies 145.00 nm above B in y (0.254 gate pitches)"],
+    "array_centroid_y_past_down": ["centroids: A lies 145.00 nm below B in y"],
+    "array_centroid_y_inside_up": PASS,
+    "array_tie_missing": ["ring: the ptap ring diffusion (Activ with pSD, outside NWell) has 1 hole inside its "
+                          "outline, not 2",
+                          "ring: the ptap ring Metal1 has 1 hole inside its outline, not 2",
+                          "ties: the recorded ptap tie row [-3385, 7960, 19705, 8360] has no ptap diffusion (Activ "
+                          "with pSD, outside NWell) in the GDS, so the record and the GDS disagree",
+                          "ties: the recorded ptap tie row [-3385, 7960, 19705, 8360] has no Metal1 in the GDS"],
+    "array_tie_missing_ring_none": ["ties: the recorded ptap tie row [-3385, 7960, 6265, 8360] has no ptap diffusion",
+                                    "ties: the recorded ptap tie row [-3385, 7960, 6265, 8360] has no Metal1"],
+    "array_tie_extra": ["ring: the ptap ring diffusion (Activ with pSD, outside NWell) has 3 holes inside its "
+                        "outline, not 2",
+                        "ring: the ptap ring Metal1 has 3 holes inside its outline, not 2"],
+    "array_ties_unrecorded": ["ties: the record of the array has no list of tie rows, so its tie rows and the holes "
+                              "of its ring are not checked"],
+    "array_route_da_longer_by_485": ["routes: DA runs 37060 nm and DB 36575 nm, so DA is 485 nm longer, over the "
+                                     "routing pitch of 480 nm"],
+    "array_route_da_longer_by_480": PASS,
+    "array_route_db_longer_by_485": ["routes: DB runs 37060 nm and DA 36575 nm, so DB is 485 nm longer, over the "
+                                     "routing pitch of 480 nm"],
+    "array_route_db_longer_by_480": PASS,
+    "array_route_cut_unrecorded": ["routes: the Metal3 segment [17400, 1055, 17640, 14305] of DB is not on the "
+                                   "Metal3 of DB in the GDS at [17400, 7920, 17640, 8400]"],
+    "array_route_metal3_unrecorded": ["routes: DB has Metal3 outside the array in the GDS that its recorded route does "
+                                      "not hold, at [17400, 14305, 17640, 15305]"],
+    "array_route_metal2_unrecorded": ["routes: DB has Metal2 outside the array in the GDS that its recorded route does "
+                                      "not hold, at [17665, 14040, 18665, 14280]"],
+    "array_tie_contacts_missing": ["ties: the recorded ptap tie row [-3385, 7960, 19705, 8360] has no contact"],
+    "array_via2_missing": ["routes: DB has 7 Via2 cuts between its Metal2 and Metal3 in the GDS, but the record "
+                           "gives 8",
+                           "routes: DA has 8 Via2 cuts in the GDS and DB has 7"],
+    "array_row_order_swapped": ["order: the units of row 3 read ABBA, but ABBA at nf 16 in 4 rows asks for BAAB",
+                                "edge stress: the mean 1/(SA+L/2)+1/(SB+L/2) of A is 0.3007/um and of B 0.2640/um"],
+    "array_dummy_missing": ["dummies: the left end of row 2 has 1 dummy gate, 2 requested"],
 }
 
 
@@ -100,6 +147,9 @@ def test_every_case_is_expected():
 MISSES = {
     "ring_contacts_missing": "listed miss: the checker tests the ring's diffusion and Metal1 for closure but not the "
                              "contacts between them, so a side without contacts passes with no finding",
+    "array_tie_contacts_missing": "listed miss: the inner tie rows are held for closure and for their diffusion and "
+                                  "Metal1 but not for their contacts, so a tie row without its 75 contacts passes "
+                                  "with no finding",
 }
 
 
@@ -320,3 +370,167 @@ def test_no_usable_gate_is_a_finding_not_a_crash(tmp_path):
     record = json.loads(load_case("clean_row", tmp_path).read_text())
     assert dummy_findings(record, [], [], 570) == [
         "dummies: no gate is wired as a dummy or an active gate, so the row ends are not checked"]
+
+
+# ARRAYS
+
+def edited(name, tmp_path, edit):
+    """A case with its record changed by edit(record)."""
+    path = load_case(name, tmp_path)
+    record = json.loads(path.read_text())
+    edit(record)
+    path.write_text(json.dumps(record))
+    return path
+
+
+def test_array_roles_by_row(tmp_path):
+    report = check_layout(load_case("clean_array4", tmp_path))
+    rows = {}
+    for channel in sorted(report.channels, key=lambda c: c.box[0]):
+        if channel.role != "dummy":
+            rows.setdefault(channel.row, []).append(channel.role)
+    assert {row: "".join(roles[::2]) for row, roles in rows.items()} == {0: "ABBA", 1: "BAAB", 2: "ABBA", 3: "BAAB"}
+    assert report.centroids["A"] == report.centroids["B"]
+
+
+def test_array_label_on_metal3_missing(tmp_path):
+    report = check_layout(load_case("clean_array4", tmp_path, drop=("GA",)))
+    assert report.findings == ["no pin label GA on Metal1, Metal2 or Metal3, so the roles of the gates cannot be read; "
+                               "order, centroids, dummies and routes are not checked"]
+
+
+def test_array_without_via2_reads_no_roles(tmp_path):
+    # the pins of an array are on its Metal3 trunks, so without Via2 no gate reaches its net
+    report = check_layout(load_case("clean_array2", tmp_path, drop=("Via2",)))
+    assert "gate [1950, 1430, 2450, 1930] of unit R0U0A is recorded as A but wired as dummy" in report.findings
+
+
+def _drop(net, key):
+    def edit(record):
+        del record["routes"][net][key]
+    return edit
+
+
+def _segment(net, index, value):
+    def edit(record):
+        record["routes"][net]["segments"][index] = value
+    return edit
+
+
+DAMAGED = [
+    ("routes missing", lambda r: r.pop("routes"), "the record of an array has no routes"),
+    ("route of DB missing", lambda r: r["routes"].pop("DB"), "the record has no route for DB"),
+    ("segments missing", _drop("GA", "segments"), "the route of GA has no list of segments"),
+    ("vias missing", _drop("DA", "vias"), "the route of DA gives no Via2 count"),
+    ("length missing", _drop("GB", "length_nm"), "the route of GB gives no length_nm in whole nm"),
+    ("box not numeric", _segment("DA", 0, ["Metal2", [-1345, "2040", -145, 2280]]),
+     "the route of DA has a segment ['Metal2', [-1345, '2040', -145, 2280]] that is not [layer, [x0, y0, x1, y1]]"),
+    ("box of three", _segment("DB", 4, ["Metal3", [-1800, 1055, -1560]]), "the route of DB has a segment"),
+    ("layer unknown", _segment("DB", 0, ["Metal1", [-1825, 1080, -145, 1320]]),
+     "that is not [layer, [x0, y0, x1, y1]] on Metal2 or Metal3 in whole nm"),
+    ("length as text", lambda r: r["routes"]["DA"].update(length_nm="37060"),
+     "the route of DA gives no length_nm in whole nm"),
+    ("ties not a list", lambda r: r.update(ties={"tie": "ptap"}), "the record's ties are not a list"),
+    ("tie box garbled", lambda r: r["ties"][0].update(box=[-3385, 7960, "x", 8360]), "tie row 0 of the record"),
+    ("tie kind unknown", lambda r: r["ties"][0].update(tie="nokit"), "tie row 0 of the record"),
+    ("row not a number", lambda r: next(u for u in r["units"] if u["name"] == "R2U3A").update(row="2"),
+     "unit R2U3A has row '2', not a whole number"),
+]
+
+
+@pytest.mark.parametrize("edit, message", [item[1:] for item in DAMAGED], ids=[item[0] for item in DAMAGED])
+def test_damaged_array_record_cannot_be_judged(edit, message, tmp_path):
+    path = edited("clean_array4", tmp_path, edit)
+    with pytest.raises(CheckError, match=re.escape(message)):
+        check_layout(path)
+
+
+@pytest.mark.parametrize("name", ["routes missing", "box not numeric"])
+def test_damaged_array_record_exits_2(name, tmp_path):
+    edit = next(item[1] for item in DAMAGED if item[0] == name)
+    run = run_check(edited("clean_array4", tmp_path, edit))
+    assert run.returncode == 2 and run.stdout == "" and "kelpair check: cannot check" in run.stderr
+
+
+def _without_metal3(net):
+    def edit(record):
+        route = record["routes"][net]
+        route["segments"] = [s for s in route["segments"] if s[0] != "Metal3"]
+        route["length_nm"] = sum(max(b[2] - b[0], b[3] - b[1]) for _, b in route["segments"])
+    return edit
+
+
+@pytest.mark.parametrize("case, edit, expected", [
+    ("clean_array4", lambda r: r["routes"]["DB"]["vias"].update(Via2=9),
+     ["routes: DB has 8 Via2 cuts between its Metal2 and Metal3 in the GDS, but the record gives 9"]),
+    ("clean_array4", lambda r: r["routes"]["GA"].update(length_nm=44741),
+     ["routes: the segments of GA add up to 44740 nm, but the record gives a length of 44741 nm"]),
+    ("clean_array4", _without_metal3("GB"),
+     ["routes: GB has Metal3 outside the array in the GDS that its recorded route does not hold, at "
+      "[-2760, 5, -2520, 13255], [18360, 5, 18600, 13255]",
+      "routes: GA runs 44740 nm and GB 18240 nm, so GA is 26500 nm longer, over the routing pitch of 480 nm",
+      "routes: GA runs on Metal2 and Metal3 but GB on Metal2"]),
+    ("clean_array4", lambda r: r.update(ties=[]),
+     ["ring: the ptap ring diffusion (Activ with pSD, outside NWell) has 2 holes inside its outline, not one",
+      "ring: the ptap ring Metal1 has 2 holes inside its outline, not one",
+      "ties: the record holds 0 inner tie rows, but an array of 4 rows has 1, one between each two pairs of rows"]),
+    ("clean_array2", lambda r: r["request"].update(rows=6),
+     ["the request asks for rows 6 but the record's drawing holds 2",
+      "order: nf 8 does not split into 6 rows of whole two-finger units of each device, so the order is not checked",
+      "ties: the record holds 0 inner tie rows, but an array of 6 rows has 2, one between each two pairs of rows"]),
+    ("clean_array2", lambda r: r["request"].update(rows=3),
+     ["the request's rows=3 cannot alternate each row with its complement; use rows=2 or rows=4"]),
+    ("clean_mirror_1x1_rows2", lambda r: r["request"].update(nf="12"),
+     ["the request asks for nf of A 12 but the record's drawing holds 8",
+      "order: the units of row 0 read ABBA, but ABBA at 1:1 nf 12 in 2 rows asks for ABBAAB",
+      "order: the units of row 1 read BAAB, but ABBA at 1:1 nf 12 in 2 rows asks for BAABBA"]),
+    ("clean_mirror_1x3_rows2", lambda r: r["request"].update(nf="6"),
+     ["the request asks for nf of A 6 but the record's drawing holds 8",
+      "order: nf 6 fingers of A do not fill 2 rows of BBABBABB, so the order is not checked"]),
+    ("clean_mirror_1x3_rows2", lambda r: r["request"].update(order="ABBA"),
+     ["order: the units of row 0 read BBABBABB, but ABBA at 1:3 in 2 rows asks for BBBAABBB",
+      "order: the units of row 1 read BBABBABB, but ABBA at 1:3 in 2 rows asks for BBBAABBB"]),
+])
+def test_array_record_against_drawing(case, edit, expected, tmp_path):
+    assert check_layout(edited(case, tmp_path, edit)).findings == expected
+
+
+def test_closure_counts_the_holes_of_tie_rows():
+    outer = kdb.Region(kdb.Box(-500, -500, 600, 1600))
+    ring = outer - kdb.Region(kdb.Box(-400, -400, 500, 500)) - kdb.Region(kdb.Box(-400, 600, 500, 1500))
+    channels = kdb.Region(kdb.Box(0, 0, 100, 100)) + kdb.Region(kdb.Box(0, 1000, 100, 1100))
+    assert closure(ring, channels, holes=2) is None
+    assert closure(ring, channels) == "has 2 holes inside its outline, not one"
+    assert closure(ring, channels, holes=3) == "has 2 holes inside its outline, not 3"
+    assert closure(ring, channels, holes=None) is None
+    under = channels + kdb.Region(kdb.Box(0, 520, 100, 560))
+    assert closure(ring, under, holes=2) == "has 2 holes that leave some gates outside them"
+
+
+ARRAY_PAIRS = [
+    dict(dev=dev, w="%gu" % (0.4 * 2 * rows * units), l="0.13u", nf=2 * rows * units, order=order,
+         dummies=dummies, ring=ring, rows=rows)
+    for dev, own in (("sg13_lv_nmos", "ptap"), ("sg13_lv_pmos", "ntap"))
+    for ring in (own, "none")
+    for rows, units, dummies in ((2, 3, 1), (4, 2, 2), (6, 1, 1))
+    for order in ("ABBA", "ABAB")
+]
+
+ARRAY_MIRRORS = [
+    dict(dev=dev, w="4.8u", l="0.5u", ratio="1:%d" % n, order=order, dummies=2, ring=ring, rows=rows, **extra)
+    for n, rows, extra in ((1, 2, {}), (1, 2, {"nf": 12}), (1, 4, {}), (1, 4, {"nf": 24}), (3, 2, {}),
+                           (4, 2, {}), (4, 2, {"nf": 8}), (4, 1, {"nf": 6}))
+    for order in ("ABBA", "ABAB")
+    for dev, ring in ((("sg13_lv_nmos", "ptap"), ("sg13_lv_pmos", "ntap"), ("sg13_lv_pmos", "none"))[n % 3],)
+]
+
+
+@pytest.mark.parametrize("call, requests", [("diff_pair", ARRAY_PAIRS), ("mirror", ARRAY_MIRRORS)])
+def test_drawn_arrays_pass(call, requests, g, tmp_path):
+    for request in requests:
+        result = getattr(prim, call)(g, out=tmp_path, **request)
+        report = check_layout(result["files"][2])
+        assert report.findings == [], (request, report.findings)
+        for role in ("A", "B"):
+            assert [float(v) for v in report.centroids[role]] == pytest.approx(result["record"]["centroids"][role],
+                                                                               abs=1e-6)
