@@ -209,3 +209,27 @@ The pair as first drawn passed DRC and LVS at its listed sizes. A layout review 
      - ``tests/test_cli.py``.
 
 A row is marked covered only once its covering test exists and runs in CI.
+
+Layout review of the arrays
+---------------------------
+
+The input pair and load mirror arrays passed DRC and LVS as first drawn. Two rules of the kit's layout rules document are not held by the kit's deck as signoff runs it, so we checked both on the drawing. The figures are from the drawing of commit 322d691.
+
+.. list-table::
+   :header-rows: 1
+
+   * - No.
+     - Failing case
+     - Figures
+     - Fix
+     - Covered by
+   * - A1
+     - LU.b limits the distance from any part of an n+ diffusion to a ptap to 20 um, but the kit's deck reports a diffusion only when no part of it reaches a ptap sized by 20 um. A long row that reaches a tie at one edge passes however far its other edge lies.
+     - The four-row input pair drawn without its inner tie row passed signoff's DRC with parts of rows 1 and 2 at 22.6 um from every ptap. The eight-row PMOS mirror without its three inner tie rows failed LU.a, which the deck measures on every part of the diffusion. With the tie rows the farthest part is 11.28 um away in the pair and 10.97 um in the mirror.
+     - A tie row between every two rows, joined to the ring, so that each row has a tie or the ring beside it.
+     - The layout checker's latch-up rule (every part of the source and drain diffusion within 20 um of a tie of the body's kind) on every listed cell, tests/test_latchup.py, and the fault tie_row_removed. The deck's weakness stays listed in signoff/pending as ``kelpair:tool:lu_b``.
+   * - A2
+     - Metal wider than 30 um needs slits (Slt.c), which the kit's open deck does not check. One source plate over the whole input pair would be 47 um tall.
+     - 105.4 um by 47.0 um as one plate on Metal3 to Metal5.
+     - One plate on each pair of rows (22.6 um tall at most, since a row is at most 11.04 um), with Metal5 stripes across the tie bands.
+     - ``tests/test_array.py``, which shrinks every Metal3, Metal4 and Metal5 shape of both listed arrays by 15 um from each side and finds nothing left.

@@ -236,3 +236,18 @@ def test_command_line_draws_an_array(tmp_path):
                                               "--rows", "2", "-o", str(tmp_path)], capture_output=True, text=True)
     assert run.returncode == 0, run.stderr
     assert (tmp_path / "cm_nlv_w4u_l2u_r1x1_nf8_abab_d2_none_rows2.json").exists()
+
+
+@pytest.mark.parametrize("key", ["pair", "load"])
+def test_no_plate_needs_slits(large, key):
+    # Metal wider than 30 um needs slits (Slt.c), which the kit's deck does not check. A shape with no part
+    # 30 um wide vanishes when shrunk by 15 um from each side.
+    path = large[key]["files"][0]
+    for metal in ("Metal3", "Metal4", "Metal5"):
+        region = layer_region(path, metal)
+        assert region.sized(-15000).is_empty(), metal
+
+
+def test_a_plate_30um_wide_is_caught():
+    assert not kdb.Region(kdb.Box(0, 0, 100000, 30010)).sized(-15000).is_empty()
+    assert kdb.Region(kdb.Box(0, 0, 100000, 30000)).sized(-15000).is_empty()

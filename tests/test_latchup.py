@@ -1,7 +1,11 @@
+import json
+import shutil
+
 import klayout.db as kdb
 import pytest
 
 from kelpair import prim
+from kelpair.check import check_layout
 from kelpair.check.latchup import LIMIT_NM, latchup_findings, regions
 from kelpair.tech.layers import gds
 
@@ -77,3 +81,23 @@ def test_input_pair_without_its_inner_tie_row_fails(input_pair):
         ties -= box(*tie["box"])
     findings = latchup_findings(diffusion, ties, "n")
     assert len(findings) == 1 and "farther than 20.0 um from every ptap" in findings[0]
+
+
+def test_checker_reports_an_input_pair_without_its_inner_tie_row(input_pair, tmp_path):
+    for path in input_pair["files"]:
+        shutil.copy(path, tmp_path)
+    gds_path = tmp_path / input_pair["files"][0].name
+    layout = kdb.Layout()
+    layout.read(str(gds_path))
+    top = layout.top_cell()
+    activ = layout.layer(*gds("Activ"))
+    region = kdb.Region(top.shapes(activ))
+    for tie in input_pair["record"]["ties"]:
+        region -= box(*tie["box"])
+    top.shapes(activ).clear()
+    top.shapes(activ).insert(region)
+    layout.write(str(gds_path))
+    report = check_layout(tmp_path / input_pair["files"][2].name)
+    assert any(line.startswith("latch-up: n+ diffusion farther than 20.0 um from every ptap") for line in
+               report.findings), report.findings
+    assert json.loads((tmp_path / input_pair["files"][2].name).read_text())["ties"]

@@ -6,7 +6,8 @@ import klayout.db as kdb
 
 from ..prim import common, currentmirror
 from ..tech import grids
-from . import edges
+from ..tech.templates import DEVICES
+from . import edges, latchup
 from .edges import EdgeCheckError
 
 KINDS = ("diff_pair", "mirror", "transistor")
@@ -162,6 +163,13 @@ def _finish(report, record, layers, matched, parts, nets=None):
         report.findings += tie_findings(record, ties, layers)
         if nets is not None:
             report.findings += route_findings(report.kind, parts["routes"], nets, layers["Via2"])
+
+    # every part of the source and drain diffusion within reach of a tie
+    device = DEVICES.get(record["device"].get("dev"))
+    if device is None:
+        raise CheckError("%s: the record's device %r is not one the checker knows, so its body tie cannot be "
+                         "told" % (record["cell"], record["device"].get("dev")))
+    report.findings += latchup.latchup_findings(*latchup.regions(layers, device["kind"]), device["kind"])
     return report
 
 

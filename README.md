@@ -105,6 +105,42 @@ The device, sizes, order, ring and dummies are checked as for the pair. A finger
 
 The mirror and the pair share their drawing code (`kelpair/prim/row.py`). `tests/cases/digests.txt` holds digests of the shapes, record and netlist of every pair and mirror cell in the sign-off, and a unit test redraws them, so a change that moves any of their shapes fails. The file is written by `tests/cases/dump_digests.py` when a cell is meant to change.
 
+### Arrays
+
+```
+kelpair prim diffpair --dev sg13_lv_nmos --w 400u --l 4u --nf 40 --order ABBA --dummies 2 --ring ptap --rows 4
+kelpair prim mirror --dev sg13_lv_pmos --w 750u --l 4u --ratio 1:1 --nf 80 --order ABBA --dummies 2 --ring ntap --rows 8
+```
+
+The amplifier's input devices need 1,600 um2 of gate or more and its loads about 3,000 um2, which no single row can hold. With `--rows N` (`rows=N` in Python) the pair and the mirror are drawn as an array of N rows. N is 1, the default, or an even number, and a cell of one row is drawn exactly as before. The cell name ends in `_rowsN`, and a mirror that is not at its fewest fingers also gets `_nfK`.
+
+Every row of a pair holds nf/(2N) units of each device in the order's pattern (ABBA repeats ABBA, ABAB repeats AB), and the row above it holds the complement, so the input pair above reads ABBAABBAAB over BAABBAABBA twice. A and B then take the same positions over each two rows. Their centroids coincide in both axes and they see exactly the same diffusion edges, so the rows share their diffusion with the dummies at both ends, as a single row of four units a device does. A 1:1 mirror array is drawn the same way, with `--nf` giving the fingers of A. A 1:N mirror array with N over 1 repeats its one-row order (BBABB for 1:4) in every row, as islands, and `--nf` must then be a multiple of the one-row fingers of A times the rows.
+
+| Request | Refusal ends with |
+|---|---|
+| rows=3 | use rows=2 or rows=4 |
+| pair nf=20 in 4 rows (not a multiple of 2N) | use nf=16 or nf=24 |
+| 1:3 mirror, nf=6 in 2 rows | use nf=8 |
+
+The rows stand in pairs, 480 nm apart. Between two pairs of rows lies a tie band of 1.92 um with a full-width tie row (ptap for NMOS, ntap for PMOS) joined to both sides of the ring on Activ and Metal1, so every row has a tie or the ring beside it and the tie rows are placed symmetrically about the centre. No part of a source or drain diffusion is then more than 11.3 um from a tie in the listed arrays, against the 20 um of the kit's LU.a and LU.b. A pair of rows is 24 um tall at most, so its source plates on Metal3 to Metal5 stay under the 30 um width at which the rules ask for slits. The plates of the row pairs are joined on Metal5 by three stripes at the ends and the centre.
+
+Each drain and gate net is taken from every row on Metal2 to a vertical Metal3 trunk on both sides of the array, with one Via2 for each wire on each side. The trunks of DA and DB swap their slots between the left and the right side, and so do those of GA and GB, so both nets of a pair have the same Metal2 length, the same trunk length and the same number of vias. The record holds this wiring for each net (segments, Via2 count and length), and for the listed arrays the lengths of A and B are equal.
+
+| Port | Array |
+|---|---|
+| DA, DB, GA, GB | Metal3 trunk on the left side (the right-hand trunk is the same net) |
+| S | Metal5 centre stripe over the full height |
+| B | Metal1 of the bottom tie |
+
+The record adds `rows` (the order of each row), `ties` (the box of each inner tie row) and `routes` to the single-row record, and every unit carries its row.
+
+| Cell | Gate area a device | Cell area | Drawing time |
+|---|---|---|---|
+| dp_nlv_w400u_l4u_nf40_abba_d2_ptap_rows4 | 1,600 um2 | 5,559 um2 | 2.8 s |
+| cm_plv_w750u_l4u_r1x1_nf80_abba_d2_ntap_rows8 | 3,000 um2 | 10,981 um2 | 5.8 s |
+
+The areas are from the sign-off run of `signoff/ia.toml` on commit 322d691, and the drawing times are wall-clock times of one `kelpair prim` call on this machine.
+
 ### Refusals and failures
 
 Every request is checked before anything is drawn. A request outside the kit's limits is refused with one line on stderr that starts with `kelpair: refused:` and names the limit. The finger width w/nf must lie between 0.15 um and 10 um on the 5 nm grid (10 um is nmos_maxW and pmos_maxW of the kit's PCells), and the length between 0.13 um and 10 um. When a finger is too wide, the refusal names the smallest nf that the command accepts (for the pair a multiple of 4), or says that there is none. The search for it stops at nf=1000.
