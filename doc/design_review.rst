@@ -136,8 +136,8 @@ One reviewer probed half of A1 in ngspice with real input devices of 500u/4u, ki
      - In one shared-diffusion row the example pair (ABBA, two units a device, 2 dummies) leaves A about 11 % above B in the mean of 1/(SA+L/2)+1/(SB+L/2). A 1:4 mirror (BBABB) is 22 % apart with 1 dummy.
      - medium
      - Four or more units a device use the complementary order, multi-row arrays alternate ABBA and BAAB rows, and elsewhere every unit is an identical island with one dummy at each end.
-     - The edge-stress test on every drawn pair (layout review L1 below). ``kelpair check`` applies the same rule to every listed pair and mirror in ``make test``, and tests/test_check.py runs it on 48 drawn pairs and 18 drawn mirrors (1:1 to 1:8 and 1:16, both orders, all three ring kinds).
-     - covered for the pair and the mirror, open for the arrays
+     - The edge-stress test on every drawn pair (layout review L1 below). ``kelpair check`` applies the same rule to every listed pair, mirror and array in ``make test``, and tests/test_check.py runs it on 48 drawn pairs, 18 drawn mirrors (1:1 to 1:8 and 1:16, both orders, all three ring kinds), 24 drawn pair arrays (2, 4 and 6 rows) and 16 drawn mirror arrays. The checker case array_row_order_swapped (row 3 drawn as a copy of row 2) fails it, with A 13.0 % above B.
+     - covered
    * - T4
      - The IA holds about 700 rppd units, not the 138 of the timed stand-in. 704 kit rppd alone took 4.6 s a run against 0.8 s for 128.
      - medium

@@ -1,6 +1,6 @@
-import hashlib
 import json
 import subprocess
+import sys
 from fractions import Fraction
 
 import klayout.db as kdb
@@ -9,7 +9,10 @@ import pytest
 from kelpair import prim
 from kelpair.tech.layers import gds
 
-from conftest import gate_stripes, kelpair_command
+from conftest import ROOT, gate_stripes, kelpair_command
+
+sys.path.insert(0, str(ROOT / "tests" / "cases"))
+import dump_digests as dump  # noqa: E402
 
 PAIR = dict(dev="sg13_lv_nmos", w="16u", l="1u", nf=16, order="ABBA", dummies=2, ring="ptap", rows=4)
 INPUT_PAIR = dict(dev="sg13_lv_nmos", w="400u", l="4u", nf=40, order="ABBA", dummies=2, ring="ptap", rows=4)
@@ -158,18 +161,15 @@ def test_routes_of_a_and_b_match(large, key, pairs):
 
 
 def test_input_pair_route_length_by_hand(large):
-    # Four rows of five DA tracks, a Metal2 run from the row edge to each trunk on both sides, and two trunks.
-    record = record_of(large["pair"])
-    da = record["routes"]["DA"]
-    metal2 = [b for layer, b in da["segments"] if layer == "Metal2"]
-    trunks = [b for layer, b in da["segments"] if layer == "Metal3"]
-    assert len(metal2) == 4 * 5 * 2 and len(trunks) == 2
-    assert da["vias"] == {"Via2": 40}
-    left_run = metal2[0][2] - metal2[0][0]
-    right_run = metal2[-1][2] - metal2[-1][0]
-    tracks = [y for y, net in record["tracks"] if net == "DA"]
-    trunk = max(tracks) - min(tracks) + 2 * 145
-    assert da["length_nm"] == 20 * (left_run + right_run) + 2 * trunk
+    # The rows span strips 0 to 24 at a 4380 nm pitch, so the Metal2 edges are at -145 and 105265. The first
+    # trunk slots on the 240 + 480 n grid clear of the plate by 600 nm are at -1200 and 106320, and DA takes
+    # the first on the left and the second (106800) on the right: 1200 + 1680 nm of Metal2 for each of its
+    # 20 tracks, each run ending 145 nm beyond its via. Its tracks lie from 6000 (row 0) to 36000 + 9840
+    # (row 3), so each trunk is 39840 + 2 * 145 long. That is 20 * 2880 + 2 * 40130 = 137860 nm.
+    routes = record_of(large["pair"])["routes"]
+    assert routes["DA"]["length_nm"] == routes["DB"]["length_nm"] == 137860
+    assert routes["DA"]["vias"] == {"Via2": 40}
+
 
 
 def test_pins_of_an_array(large):
@@ -189,8 +189,8 @@ def test_rows_one_given_is_the_single_row_cell(g, tmp_path):
     plain = prim.diff_pair(g, out=tmp_path / "plain", **options)
     given = prim.diff_pair(g, out=tmp_path / "given", rows=1, **options)
     assert plain["cell"] == given["cell"] == "dp_nlv_w16u_l1u_nf16_abba_d2_ptap"
-    for one, other in zip(plain["files"], given["files"]):
-        assert hashlib.sha256(one.read_bytes()).digest() == hashlib.sha256(other.read_bytes()).digest()
+    # a GDS file holds the time it was written, so its shapes are compared, and the other files as bytes
+    assert dump.digests(plain) == dump.digests(given)
     assert "rows" not in record_of(plain) and "ties" not in record_of(plain)
 
 

@@ -18,6 +18,8 @@ LISTED = {
                                              dummies=2, ring="none"),
     "cm_plv_w40u_l4u_r1x1_abba_d2_ntap": dict(dev="sg13_lv_pmos", w="40u", l="4u", ratio="1:1", order="ABBA",
                                               dummies=2, ring="ntap"),
+    "cm_plv_w750u_l4u_r1x1_nf80_abba_d2_ntap_rows8": dict(dev="sg13_lv_pmos", w="750u", l="4u", ratio="1:1",
+                                                          order="ABBA", dummies=2, ring="ntap", nf=80, rows=8),
 }
 LOAD = "cm_plv_w40u_l4u_r1x1_abba_d2_ntap"
 PIECES = ROOT / "tests" / "cases" / "mirror_pieces.spice"

@@ -170,22 +170,27 @@ kelpair check build/prim/dp_nlv_w40u_l4u_nf8_abba_d2_ptap.json
 
 A cell without findings prints nothing. The exit status is 0 when no cell has a finding, 1 when one has, and 2 when a cell cannot be judged at all: a missing or unreadable record or GDS, a GDS without the record's cell, or a record of a kind the checker does not know (it knows `diff_pair`, `mirror` and `transistor`). `make test` runs it on every cell listed in `signoff/ia.toml` before the unit tests.
 
-The role of each gate is read from the wiring in the GDS, not from the record. Starting from the pin labels on Metal1 and Metal2, each net is followed through Metal2, Via1, Metal1 and Cont into the poly and into the diffusion beside the channels. In a pair, an A gate has its poly on GA and a side on DA, a B gate has GB and DB, and a dummy has neither. In a mirror, A and B gates have their poly on DA and a side on DA or DB.
+The role of each gate is read from the wiring in the GDS, not from the record. Starting from the pin labels on Metal1 and Metal2 (and Metal3 in an array), each net is followed through Metal3, Via2, Metal2, Via1, Metal1 and Cont into the poly and into the diffusion beside the channels. In a pair, an A gate has its poly on GA and a side on DA, a B gate has GB and DB, and a dummy has neither. In a mirror, A and B gates have their poly on DA and a side on DA or DB.
 
 | Rule | Finding when |
 |---|---|
 | request | the request and the record's drawing differ in device, w, l, nf, ratio or ring, or the request holds an unknown order or a dummy count under 1 |
 | positions | a channel is drawn that the record does not hold, or a recorded gate has no channel of exactly its box |
 | roles | a gate is wired as another role than the record gives it, or as neither A, B nor a dummy |
-| order | the units, left to right, differ from the order that the request draws (see the order tables) |
-| centroids | the gate-area-weighted centroids of A and B lie more than a quarter of the gate pitch apart in x or in y |
-| dummies | a row end holds another number of dummy gates than requested, an active gate ends its diffusion, or two gates on one diffusion are not one gate pitch apart |
+| order | the units of a row, left to right, differ from the order that the request draws for that row (see the order tables and Arrays) |
+| centroids | the gate-area-weighted centroids of A and B, over all rows, lie more than a quarter of the gate pitch apart in x or in y |
+| dummies | an end of any row holds another number of dummy gates than requested, an active gate ends its diffusion, or two gates on one diffusion are not one gate pitch apart |
 | edges | the edge-stress rule below |
-| ring | the ring's diffusion (ptap: Activ with pSD outside NWell, ntap: Activ in NWell without pSD) or, on its own, its Metal1 is not one polygon with one hole that holds every channel |
+| ring | the ring's diffusion (ptap: Activ with pSD outside NWell, ntap: Activ in NWell without pSD) or, on its own, its Metal1 is not one polygon with one hole for each pair of rows (one hole in a single row) that together hold every channel |
+| tie rows | an array's recorded inner tie row is not covered by tie diffusion and Metal1 in the GDS, the GDS holds a tie row that the record does not, or the record holds other than rows/2 - 1 of them |
+| routes | in an array, a recorded wire of DA, DB, GA or GB is not on that net's metal, the net has Metal3 or outer Metal2 that the record does not hold, the recorded length is not the sum of its wires, the lengths of DA and DB (or GA and GB) differ by more than 480 nm (one track pitch), their layers differ, or the Via2 count in the GDS differs from the record or between the two |
+| latch-up | any part of a source or drain diffusion lies more than 20 um from a tie of the body's kind (ptap for n+, ntap for p+ in NWell) |
 
-The checker's own cases are in `tests/cases/check`. `make_cases.py` there draws three pairs with the generator and edits each copy as its case needs (a dummy gate taken out, a ring side cut, an island moved by a few nanometres past or inside the quarter-pitch limit), and writes it as text with its record.
+The checker's own cases are in `tests/cases/check`. `make_cases.py` there draws pairs, mirrors and small arrays with the generator and edits each copy as its case needs (a dummy gate taken out, a ring side cut, an island moved by a few nanometres past or inside the quarter-pitch limit, an inner tie row removed or added, a trunk cut 480 nm or 485 nm short), and writes it as text with its record.
 
-A pair with ring none and a transistor have no ring to test. The contacts between a ring's diffusion and its Metal1 are not tested, so a ring side without contacts passes (the case ring_contacts_missing is a listed miss in tests/test_check.py). The checker reads cells of one row, and a record of more rows is a finding until the arrays are drawn.
+A pair with ring none and a transistor have no ring to test, and a single row has no routes to test, because its pins are on the row's own tracks and straps. The contacts between a tie's diffusion and its Metal1 are not tested, so a ring side or an inner tie row without contacts passes (the cases ring_contacts_missing and array_tie_contacts_missing are listed misses in tests/test_check.py).
+
+The latch-up rule holds the kit's LU.a and LU.b as the layout rules state them, for every part of the diffusion. The kit's deck, as signoff runs it, reports an n+ diffusion under LU.b only when no part of it comes within 20 um of a ptap, and it passed the four-row input pair with its inner tie row left out, although parts of two rows were 22.6 um from every tie. That weakness is listed in signoff/pending as `kelpair:tool:lu_b`, and the fault tie_row_removed plants the same drawing for the checker. The ties are grown with corners cut inside the circle, so the rule can report a part near a tie's corner a little early but never late.
 
 ### Edge-stress rule
 
@@ -262,3 +267,18 @@ We check the sense and scale of the figure with a resistor in series with the so
 - 10.5 and 11.5 ohm under B give -0.0950 % and -0.1037 %, and 11.5 and 12 ohm under A give 0.0974 % and 0.1018 %, on either side of the row's limits.
 
 The bench exits non-zero and prints no figure when the netlist, header or record is missing or unreadable, a netlist line is not understood, a port net has no piece, a device is neither A, B nor a shorted dummy, the record and the widths disagree, ngspice fails or prints no current, or the rail current differs from Iin + Iout by more than 1 %.
+
+### Arrays on the benches
+
+The input pair and load mirror arrays are measured by the same benches on their netlists extracted with "rc" (33,516 and 69,042 wiring resistors). The run of `signoff run signoff/ia.toml` on commit 322d691 gave:
+
+| Corner | Input pair vos_uv | cg_mismatch_pct | cross_mismatch_pct | Load mirror ratio_err_pct |
+|---|---|---|---|---|
+| tt | -0.0009 | 0.000 | 0.000 | -0.00654 |
+| ss | -0.0007 | 0.000 | 0.000 | -0.00285 |
+| ss_hot | -0.0014 | 0.000 | 0.000 | -0.00258 |
+| ff | -0.0013 | 0.000 | 0.000 | -0.01711 |
+
+At tt the pair's gates read 401.1035 fF each and its cross couplings 15.5985 fF each. The two gate nets and the two drain nets are drawn alike about the array, with their trunks in swapped slots, so the extraction gives them the same capacitance to the last printed digit.
+
+On the schematic of the input pair at ss_hot, ngspice finds no operating point with the gates 5 uV apart. Gmin stepping, source stepping and the transient start all fail with V(S) at nan, although the other points of the same bench solve and the extracted netlist solves at every corner. The unit test of the schematic offset keeps that one case as an expected failure.
