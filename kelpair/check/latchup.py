@@ -3,12 +3,19 @@ import klayout.db as kdb
 LIMIT_NM = 20000    # LU.a and LU.b, any portion of the diffusion to the nearest tie
 
 
+def tie_diffusion(layers, tie):
+    """Activ of a ptap (with pSD, outside NWell) or an ntap (in NWell, without pSD)."""
+    if tie == "ptap":
+        return (layers["Activ"] & layers["pSD"]) - layers["NWell"]
+    return (layers["Activ"] & layers["NWell"]) - layers["pSD"]
+
+
 def regions(layers, kind):
     """Source/drain diffusion of the devices and the ties that hold their body, for n or p devices."""
     activ, psd, nwell = layers["Activ"], layers["pSD"], layers["NWell"]
     if kind == "n":
-        return (activ - psd - nwell).merged(), ((activ & psd) - nwell).merged()
-    return (activ & psd & nwell).merged(), ((activ & nwell) - psd).merged()
+        return (activ - psd - nwell).merged(), tie_diffusion(layers, "ptap").merged()
+    return (activ & psd & nwell).merged(), tie_diffusion(layers, "ntap").merged()
 
 
 def latchup_findings(diffusion, ties, kind, limit=LIMIT_NM):

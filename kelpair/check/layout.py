@@ -555,16 +555,10 @@ def dummy_findings(record, channels, diffusions, pitch, array=False):
 
 # RING
 
-def tie_diffusion(layers, kind):
-    if kind == "ptap":
-        return (layers["Activ"] & layers["pSD"]) - layers["NWell"]
-    return (layers["Activ"] & layers["NWell"]) - layers["pSD"]
-
-
 def ring_findings(record, layers, kind, holes=1):
     """Closure of the ring's diffusion and of its Metal1, each with holes holes (None: any number)."""
     channels = layers["Activ"] & layers["GatPoly"]
-    tie = tie_diffusion(layers, kind)
+    tie = latchup.tie_diffusion(layers, kind)
     found = []
     for subject, shapes in (("%s ring diffusion (%s)" % (kind, TIE_LAYERS[kind]), tie.merged()),
                             ("%s ring Metal1" % kind, layers["Metal1"].interacting(tie).merged())):
@@ -612,7 +606,7 @@ def tie_findings(record, ties, layers):
     for tie in ties:
         band = kdb.Region(kdb.Box(*tie["box"]))
         for subject, shapes in (("%s diffusion (%s)" % (tie["tie"], TIE_LAYERS[tie["tie"]]),
-                                 tie_diffusion(layers, tie["tie"])), ("Metal1", layers["Metal1"])):
+                                 latchup.tie_diffusion(layers, tie["tie"])), ("Metal1", layers["Metal1"])):
             bare = (band - shapes).merged()
             if bare.is_empty():
                 continue
