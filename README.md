@@ -190,7 +190,7 @@ The checker's own cases are in `tests/cases/check`. `make_cases.py` there draws 
 
 A pair with ring none and a transistor have no ring to test, and a single row has no routes to test, because its pins are on the row's own tracks and straps. The contacts between a tie's diffusion and its Metal1 are not tested, so a ring side or an inner tie row without contacts passes (the cases ring_contacts_missing and array_tie_contacts_missing are listed misses in tests/test_check.py).
 
-The latch-up rule holds the kit's LU.a and LU.b as the layout rules state them, for every part of the diffusion. The kit's deck, as signoff runs it, reports an n+ diffusion under LU.b only when no part of it comes within 20 um of a ptap, and it passed the four-row input pair with its inner tie row left out, although parts of two rows were 22.6 um from every tie. That weakness is listed in signoff/pending as `kelpair:tool:lu_b`, and the fault tie_row_removed plants the same drawing for the checker. The ties are grown with corners cut inside the circle, so the rule can report a part near a tie's corner a little early but never late.
+The latch-up rule holds the kit's LU.a and LU.b as the layout rules state them, for every part of the diffusion. The kit's KLayout deck as installed, which signoff runs, implements LU.b as `nact_fet.not_interacting` with the ptaps grown by 20 um, so it reports an n+ diffusion only when no part of it comes within 20 um of a ptap, while the SG13G2 layout rules (section 7.2.2) hold any portion of it. IHP-Open-PDK pull request 949 replaces the rule with a region subtraction upstream. The installed deck passed the four-row input pair with its inner tie row left out, although parts of two rows were 22.6 um from every tie. That weakness is listed in signoff/pending as `kelpair:tool:lu_b`, and the fault tie_row_removed plants the same drawing for the checker. The ties are grown with corners cut inside the circle, so the rule can report a part near a tie's corner a little early but never late.
 
 ### Edge-stress rule
 
