@@ -34,6 +34,11 @@ EXPECTED = {
     "ring_diffusion_gap": ["ring: the ntap ring diffusion (Activ in NWell, without pSD) is open"],
     "ring_contacts_missing": ["ring: the ntap ring's right side has no contact"],
     "ring_implant_gap": ["ring: the ptap ring diffusion (Activ with pSD, outside NWell) is open"],
+    "ring_bridged": ["ring: the ptap ring diffusion (Activ with pSD, outside NWell) has 2 holes inside its outline, "
+                     "not one",
+                     "ring: the ptap ring Metal1 has 2 holes inside its outline, not one"],
+    "island_dummy_missing": ["dummies: gate [8365, 1580, 8830, 1780] of unit U1B is the left end of its diffusion, "
+                             "with no dummy beside it"],
     "centroid_one_finger": ["centroids: A lies 905.00 nm left of B in x (1.000 gate pitches)"],
     "centroid_x_past_left": ["centroids: A lies 227.50 nm left of B in x"],
     "centroid_x_inside_left": PASS,
@@ -219,9 +224,19 @@ def test_unwired_gates_read_as_dummies(tmp_path):
 
 
 def test_miswired_gate(tmp_path):
-    report = check_layout(load_case("clean_row", tmp_path, relabel={"DA": "DB", "DB": "DA"}))
-    assert report.findings[0] == "gate [1360, 1580, 1490, 1780] of unit U0A is wired as gate on GA, source and " \
-                                 "drain on DB, which is neither A, B nor a dummy"
+    # every finding, so that a role table that reads one of the crossed wirings as A or B fails
+    path = load_case("clean_row", tmp_path, relabel={"DA": "DB", "DB": "DA"})
+    crossed = {"A": ("GA", "DB"), "B": ("GB", "DA")}
+    gates = sorted((box, unit["name"], unit["role"]) for unit in json.loads(path.read_text())["units"]
+                   if unit["role"] != "dummy" for box in unit["gates"])
+    expected = ["gate [%d, %d, %d, %d] of unit %s is wired as gate on %s, source and drain on %s, which is neither "
+                "A, B nor a dummy" % (*box, name, *crossed[role]) for box, name, role in gates]
+    expected += ["order: the row has no active gate, but ABBA at nf 8 asks for ABBABAAB",
+                 "device A has no gate wired as A, so the centroids cannot be compared",
+                 "dummies: the left end of the row has 4 dummy gates, 2 requested",
+                 "dummies: the right end of the row has 4 dummy gates, 2 requested"]
+    assert len(gates) == 16
+    assert check_layout(path).findings == expected
 
 
 def test_closure_counts_holes():

@@ -6,7 +6,7 @@ import pytest
 
 from kelpair import prim
 from kelpair.check import check_layout
-from kelpair.check.latchup import LIMIT_NM, latchup_findings, regions
+from kelpair.check.latchup import latchup_findings, regions
 from kelpair.tech.layers import gds
 
 
@@ -24,8 +24,11 @@ def cell_layers(path):
 
 # LIMIT
 
+LU_NM = 20000   # LU.a and LU.b of the SG13G2 layout rules, written here and not taken from the module
+
+
 @pytest.mark.parametrize("kind", ["n", "p"])
-@pytest.mark.parametrize("gap, found", [(LIMIT_NM, False), (LIMIT_NM + 5, True), (LIMIT_NM - 5, False)])
+@pytest.mark.parametrize("gap, found", [(LU_NM, False), (LU_NM + 5, True), (LU_NM - 5, False)])
 def test_distance_at_the_limit(kind, gap, found):
     tie = box(0, 0, 100000, 400)
     diffusion = box(1000, 400 + 1000, 99000, 400 + gap)

@@ -244,6 +244,14 @@ def strip_ring_contacts(cell):
         cell.boxes.remove(box)
 
 
+def bridge_ring(cell, width=300, gap=100):
+    """A tie bar from the ring's bottom to its top, gap inside its left side, so that the ring has a second hole."""
+    (left, bottom), (_, top) = cell.record["ring"]["inner"]
+    x0, x1 = left + gap, left + gap + width
+    layers = ["Activ", "Metal1"] + (["pSD"] if cell.record["ring"]["tie"] == "ptap" else [])
+    cell.boxes += [[layer, x0, bottom, x1, top] for layer in layers]
+
+
 def cut_ring(cell, layer, length=600):
     """Cut a gap of length out of one layer of the ring's right side, half way up."""
     x0, y0, x1, y1 = ring_side(cell)
@@ -370,6 +378,8 @@ def cases(draw):
     case("clean_row", "row", "the drawn NMOS pair, row style, passes")
     case("dummy_missing", "row", "the outer dummy gate at the left end is left out; fails on the dummies",
          lambda c: remove_gate(c, "DL", 0))
+    case("island_dummy_missing", "islands", "the left dummy gate of the second island (U1L) is left out, so unit "
+         "U1B ends its diffusion; fails on the dummies", lambda c: remove_gate(c, "U1L", 0))
     case("gate_moved", "row", "one gate stripe of U0A is drawn 10 nm right of its recorded box; fails on the positions",
          lambda c: shift_gate(c, "U0A", 1, 10))
     case("ring_metal1_missing", "islands", "the Metal1 of the ring's right side is left out; fails on the ring Metal1",
@@ -378,6 +388,8 @@ def cases(draw):
          "the ring diffusion", lambda c: cut_ring(c, "Activ"))
     case("ring_contacts_missing", "islands", "the ring's right side has no contact between its closed diffusion and "
          "its closed Metal1; should fail on the ring contacts", strip_ring_contacts)
+    case("ring_bridged", "row", "a ptap bar joins the ring's bottom and top 100 nm inside its left side, so the ring "
+         "of one row has two holes; fails on the ring", bridge_ring)
     case("ring_implant_gap", "row", "the ptap ring's right pSD has a gap over continuous Activ and Metal1; fails on "
          "the ring diffusion", lambda c: cut_ring(c, "pSD"))
 
