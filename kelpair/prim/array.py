@@ -88,7 +88,7 @@ def draw(g, name, dev, finger, l_nm, sequences, style, dummies, ring, sides, end
     for k, ((_, below), (above, _)) in enumerate(zip(groups, groups[1:])):
         y = below + (above - below - t.TIE_WIDTH) // 2
         inst = segment.generate(name="T%d" % k, params={"length": right - left, "orient": "h",
-                                                       "margin": r.CNT_B // 2 + 30})
+                                                       "margin": t.TIE_CONTACT_MARGIN})
         inst.xy = np.array((left, y))
         design.append(inst)
         ties.append({"tie": kind, "box": [left, y, right, y + t.TIE_WIDTH]})

@@ -241,7 +241,7 @@ def _ring(g, design, shapes, dev, ring):
     segment = g.templates[kind + "_segment"]
     span_x = inner[1][0] - inner[0][0] + 2 * tw
     span_y = inner[1][1] - inner[0][1]
-    margin = r.CNT_B // 2 + 30
+    margin = t.TIE_CONTACT_MARGIN
     for label, xy, length, orient in (("RB", (inner[0][0] - tw, inner[0][1] - tw), span_x, "h"),
                                       ("RT", (inner[0][0] - tw, inner[1][1]), span_x, "h")):
         inst = segment.generate(name=label, params={"length": length, "orient": orient, "margin": margin})

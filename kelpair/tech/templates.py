@@ -19,6 +19,7 @@ SD_WIDTH = 210          # source/drain Metal1 strip, holds Via1 with V1.c
 CONT_PITCH = r.CNT_A + r.CNT_B
 TIE_WIDTH = 400         # ring diffusion and Metal1
 TIE_BAND = 960          # height added below a row by its own body tie
+TIE_CONTACT_MARGIN = r.CNT_B // 2 + 30  # Cont kept off each end of a ring side or tie row, where segments meet
 
 
 def contact_gate_space(w):
