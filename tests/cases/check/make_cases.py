@@ -9,6 +9,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from kelpair import grid, prim
+from kelpair.tech import templates
 from kelpair.tech.layers import gds
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
@@ -139,6 +140,10 @@ def stretch(cell, split, amount):
             box[0], box[2] = move(box[0], box[2])
         route["length_nm"] = sum(max(b[2] - b[0], b[3] - b[1]) for _, b in route["segments"])
 
+    # the widened bars and tie rows get the contacts that the generator draws for their new length
+    for box in ring_bars(cell) + [tie["box"] for tie in cell.record.get("ties", [])]:
+        redraw_contacts(cell, box)
+
 
 def gap_between(cell, left_unit, right_unit):
     """An x in the empty slot between two islands that no box crosses except long ones.
@@ -222,6 +227,29 @@ def open_diode(cell):
     assert len(bars) == 2, bars
     for bar in bars:
         cell.boxes.remove(bar)
+
+
+def ring_bars(cell):
+    """The bottom and top bars of the ring, across its whole outline."""
+    (x0, y0), (x1, y1) = cell.record["ring"]["outline"]
+    (_, inner_y0), (_, inner_y1) = cell.record["ring"]["inner"]
+    return [[x0, y0, x1, inner_y0], [x0, inner_y1, x1, y1]]
+
+
+def contacts_in(cell, box):
+    x0, y0, x1, y1 = box
+    return sorted((b for b in cell.boxes if b[0] == "Cont" and x0 <= b[1] and b[3] <= x1 and y0 <= b[2]
+                   and b[4] <= y1), key=lambda b: (b[1], b[2]))
+
+
+def redraw_contacts(cell, box):
+    """Replace the contacts of a horizontal tie segment by those that the generator draws over its length."""
+    for contact in contacts_in(cell, box):
+        cell.boxes.remove(contact)
+    rects, _, _ = templates.tap_geometry({"kind": cell.record["ring"]["tie"], "length": box[2] - box[0],
+                                          "margin": templates.TIE_CONTACT_MARGIN})
+    cell.boxes += [["Cont", box[0] + a[0], box[1] + a[1], box[0] + b[0], box[1] + b[1]]
+                   for layer, (a, b), _ in rects if layer == "Cont"]
 
 
 def ring_side(cell):
