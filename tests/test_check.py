@@ -30,10 +30,25 @@ EXPECTED = {
                    "dummies: gates [1360, 1580, 1490, 1780] and [1940, 1580, 2070, 1780] on one diffusion are 580 nm",
                    "dummies: gates [1940, 1580, 2070, 1780] and [2500, 1580, 2630, 1780] on one diffusion are 560 nm",
                    "edge stress: the mean 1/(SA+L/2)+1/(SB+L/2) of A is 0.4398/um and of B 0.4562/um"],
-    "ring_metal1_missing": ["ring: the ntap ring Metal1 is open: no polygon of it goes round the devices"],
-    "ring_diffusion_gap": ["ring: the ntap ring diffusion (Activ in NWell, without pSD) is open"],
-    "ring_contacts_missing": ["ring: the ntap ring's right side has no contact"],
-    "ring_implant_gap": ["ring: the ptap ring diffusion (Activ with pSD, outside NWell) is open"],
+    "ring_metal1_missing": ["ring: the ntap ring Metal1 is open: no polygon of it goes round the devices",
+                            "ring: the ntap ring's right side has no contact, but the generator draws 1.92 um (12 "
+                            "contacts)"],
+    "ring_diffusion_gap": ["ring: the ntap ring diffusion (Activ in NWell, without pSD) is open",
+                           "ring: the ntap ring's right side is contacted over 1.60 um (10 contacts), but the "
+                           "generator draws 1.92 um (12 contacts)"],
+    "ring_contacts_missing": ["ring: the ntap ring's right side has no contact, but the generator draws 1.92 um (12 "
+                              "contacts)"],
+    "ring_contacts_half": ["ring: the ntap ring's right side is contacted over 0.96 um (6 contacts), but the generator "
+                           "draws 1.92 um (12 contacts)"],
+    "ring_top_contact_missing": ["ring: the ntap ring's top side is contacted over 11.68 um (73 contacts), but the "
+                                 "generator draws 11.84 um (74 contacts)"],
+    "ring_top_contact_extra": ["ring: the ntap ring's top side is contacted over 12.00 um (75 contacts), but the "
+                               "generator draws 11.84 um (74 contacts)"],
+    "ring_none_bar_contacts_missing": ["ring: the ntap tie bar below the devices has no contact, but the generator "
+                                       "draws 11.84 um (74 contacts)"],
+    "ring_implant_gap": ["ring: the ptap ring diffusion (Activ with pSD, outside NWell) is open",
+                         "ring: the ptap ring's right side is contacted over 1.60 um (10 contacts), but the generator "
+                         "draws 1.92 um (12 contacts)"],
     "centroid_one_finger": ["centroids: A lies 905.00 nm left of B in x (1.000 gate pitches)"],
     "centroid_x_past_left": ["centroids: A lies 227.50 nm left of B in x"],
     "centroid_x_inside_left": PASS,
@@ -69,9 +84,13 @@ EXPECTED = {
                           "ring: the ptap ring Metal1 has 1 hole inside its outline, not 2",
                           "ties: the recorded ptap tie row [-3385, 7960, 19705, 8360] has no ptap diffusion (Activ "
                           "with pSD, outside NWell) in the GDS, so the record and the GDS disagree",
-                          "ties: the recorded ptap tie row [-3385, 7960, 19705, 8360] has no Metal1 in the GDS"],
+                          "ties: the recorded ptap tie row [-3385, 7960, 19705, 8360] has no Metal1 in the GDS",
+                          "ties: the recorded ptap tie row [-3385, 7960, 19705, 8360] has no contact, but the "
+                          "generator draws 10.72 um (67 contacts)"],
     "array_tie_missing_ring_none": ["ties: the recorded ptap tie row [-3385, 7960, 6265, 8360] has no ptap diffusion",
-                                    "ties: the recorded ptap tie row [-3385, 7960, 6265, 8360] has no Metal1"],
+                                    "ties: the recorded ptap tie row [-3385, 7960, 6265, 8360] has no Metal1",
+                                    "ties: the recorded ptap tie row [-3385, 7960, 6265, 8360] has no contact, but "
+                                    "the generator draws 4.32 um (27 contacts)"],
     "array_tie_extra": ["ring: the ptap ring diffusion (Activ with pSD, outside NWell) has 3 holes inside its "
                         "outline, not 2",
                         "ring: the ptap ring Metal1 has 3 holes inside its outline, not 2"],
@@ -89,7 +108,10 @@ EXPECTED = {
                                       "not hold, at [17400, 14305, 17640, 15305]"],
     "array_route_metal2_unrecorded": ["routes: DB has Metal2 outside the array in the GDS that its recorded route does "
                                       "not hold, at [17665, 14040, 18665, 14280]"],
-    "array_tie_contacts_missing": ["ties: the recorded ptap tie row [-3385, 7960, 19705, 8360] has no contact"],
+    "array_tie_contacts_missing": ["ties: the recorded ptap tie row [-3385, 7960, 19705, 8360] has no contact, but "
+                                   "the generator draws 10.72 um (67 contacts)"],
+    "array_tie_contacts_half": ["ties: the recorded ptap tie row [-3385, 7960, 19705, 8360] is contacted over 5.44 um "
+                                "(34 contacts), but the generator draws 10.72 um (67 contacts)"],
     "array_via2_missing": ["routes: DB has 7 Via2 cuts between its Metal2 and Metal3 in the GDS, but the record "
                            "gives 8",
                            "routes: DA has 8 Via2 cuts in the GDS and DB has 7"],
@@ -144,13 +166,7 @@ def test_every_case_is_expected():
     assert sorted(p.stem for p in CASES.glob("*.case")) == sorted(EXPECTED)
 
 
-MISSES = {
-    "ring_contacts_missing": "listed miss: the checker tests the ring's diffusion and Metal1 for closure but not the "
-                             "contacts between them, so a side without contacts passes with no finding",
-    "array_tie_contacts_missing": "listed miss: the inner tie rows are held for closure and for their diffusion and "
-                                  "Metal1 but not for their contacts, so a tie row without its 75 contacts passes "
-                                  "with no finding",
-}
+MISSES = {}
 
 
 @pytest.mark.parametrize("name", [pytest.param(name, marks=pytest.mark.xfail(strict=True, reason=MISSES[name]))

@@ -7,7 +7,7 @@ import klayout.db as kdb
 from ..prim import common, currentmirror
 from ..tech import grids
 from ..tech.templates import DEVICES
-from . import edges, latchup
+from . import contacts, edges, latchup
 from .edges import EdgeCheckError
 
 KINDS = ("diff_pair", "mirror", "transistor")
@@ -163,6 +163,7 @@ def _finish(report, record, layers, matched, parts, nets=None):
         report.findings += tie_findings(record, ties, layers)
         if nets is not None:
             report.findings += route_findings(report.kind, parts["routes"], nets, layers["Via2"])
+    report.findings += contacts.contact_findings(record, layers, ties)
 
     # every part of the source and drain diffusion within reach of a tie
     device = DEVICES.get(record["device"].get("dev"))

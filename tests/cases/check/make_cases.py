@@ -9,7 +9,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from kelpair import grid, prim
-from kelpair.tech import templates
+from kelpair.tech import rules, templates
 from kelpair.tech.layers import gds
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
@@ -24,6 +24,8 @@ ARRAY_TEXTS = TEXTS + ("Metal3",)
 BASES = {
     "islands": ("diff_pair", dict(dev="sg13_lv_pmos", w="0.8u", l="0.465u", nf=4, order="ABBA", dummies=2,
                                   ring="ntap")),
+    "islands_none": ("diff_pair", dict(dev="sg13_lv_pmos", w="0.8u", l="0.465u", nf=4, order="ABBA", dummies=2,
+                                       ring="none")),
     "row": ("diff_pair", dict(dev="sg13_lv_nmos", w="1.6u", l="0.13u", nf=8, order="ABBA", dummies=2, ring="ptap")),
     "row16": ("diff_pair", dict(dev="sg13_lv_nmos", w="3.2u", l="0.13u", nf=16, order="ABAB", dummies=2,
                                 ring="ptap")),
@@ -272,6 +274,33 @@ def strip_ring_contacts(cell):
         cell.boxes.remove(box)
 
 
+def thin_ring_contacts(cell):
+    """Take every other contact out of the ring's right side, starting with the second from the bottom."""
+    for contact in contacts_in(cell, ring_side(cell))[1::2]:
+        cell.boxes.remove(contact)
+
+
+def strip_bar_contacts(cell, index):
+    """Take every contact out of the bottom (0) or top (1) bar of the ring."""
+    for contact in contacts_in(cell, ring_bars(cell)[index]):
+        cell.boxes.remove(contact)
+
+
+def remove_top_contact(cell):
+    """Take the middle contact out of the ring's top side."""
+    row = contacts_in(cell, ring_bars(cell)[1])
+    cell.boxes.remove(row[len(row) // 2])
+
+
+def add_top_contact(cell):
+    """One more contact on the ring's top side, in its free right end: Cnt.c from the end, clear of the last one."""
+    bar = ring_bars(cell)[1]
+    last = contacts_in(cell, bar)[-1]
+    x1 = bar[2] - rules.CNT_C
+    assert x1 - rules.CNT_A > last[3], (bar, last)
+    cell.boxes.append(["Cont", x1 - rules.CNT_A, last[2], x1, last[4]])
+
+
 def cut_ring(cell, layer, length=600):
     """Cut a gap of length out of one layer of the ring's right side, half way up."""
     x0, y0, x1, y1 = ring_side(cell)
@@ -375,6 +404,13 @@ def strip_tie_contacts(cell, index=0):
         cell.boxes.remove(box)
 
 
+def halve_tie_contacts(cell, index=0):
+    """Take out the contacts of the left half of an inner tie row, those that end left of its middle."""
+    x0, _, x1, _ = cell.record["ties"][index]["box"]
+    for box in [b for b in tie_shapes(cell, index) if b[0] == "Cont" and b[3] <= (x0 + x1) // 2]:
+        cell.boxes.remove(box)
+
+
 def remove_via2(cell, net):
     """Take out the Via2 cut at the top wire of net on its right trunk."""
     trunk = right_trunk(cell, net)
@@ -405,7 +441,15 @@ def cases(draw):
     case("ring_diffusion_gap", "islands", "the ring's right diffusion has a gap under continuous Metal1; fails on "
          "the ring diffusion", lambda c: cut_ring(c, "Activ"))
     case("ring_contacts_missing", "islands", "the ring's right side has no contact between its closed diffusion and "
-         "its closed Metal1; should fail on the ring contacts", strip_ring_contacts)
+         "its closed Metal1; fails on the ring contacts", strip_ring_contacts)
+    case("ring_contacts_half", "islands", "every other contact of the ring's right side is left out, 6 of 12; fails "
+         "on the ring contacts", thin_ring_contacts)
+    case("ring_top_contact_missing", "islands", "the middle contact of the ring's top side is left out, 73 of 74 "
+         "remain; fails on the ring contacts", remove_top_contact)
+    case("ring_top_contact_extra", "islands", "one contact more than drawn stands in the free right end of the ring's "
+         "top side, 75 against 74; fails on the ring contacts", add_top_contact)
+    case("ring_none_bar_contacts_missing", "islands_none", "the tie bar below the devices of a pair with ring none "
+         "has no contact; fails on the ring contacts", lambda c: strip_bar_contacts(c, 0))
     case("ring_implant_gap", "row", "the ptap ring's right pSD has a gap over continuous Activ and Metal1; fails on "
          "the ring diffusion", lambda c: cut_ring(c, "pSD"))
 
@@ -501,7 +545,9 @@ def cases(draw):
     case("array_route_metal2_unrecorded", "array4", "the top wire of DB runs on 1000 nm past its right trunk in the "
          "drawing only; fails on the routes", lambda c: add_stub(c, "DB", "Metal2", 1000))
     case("array_tie_contacts_missing", "array4", "the inner tie row has no contact between its diffusion and its "
-         "Metal1; should fail on the tie row", strip_tie_contacts)
+         "Metal1; fails on the tie row contacts", strip_tie_contacts)
+    case("array_tie_contacts_half", "array4", "the contacts of the left half of the inner tie row are left out, 33 of "
+         "67; fails on the tie row contacts", halve_tie_contacts)
     case("array_via2_missing", "array4", "the Via2 cut at the top wire of DB on its right trunk is left out; fails on "
          "the routes", lambda c: remove_via2(c, "DB"))
 
