@@ -168,7 +168,7 @@ A removed dummy or an opened ring leaves every netlist simulation unchanged, and
 kelpair check build/prim/dp_nlv_w40u_l4u_nf8_abba_d2_ptap.json
 ```
 
-A cell without findings prints nothing. The exit status is 0 when no cell has a finding, 1 when one has, and 2 when a cell cannot be judged at all: a missing or unreadable record or GDS, a GDS without the record's cell, or a record of a kind the checker does not know (it knows `diff_pair`, `mirror` and `transistor`). `make test` runs it on every cell listed in `signoff/ia.toml` before the unit tests.
+A cell without findings prints nothing. The exit status is 0 when no cell has a finding, 1 when one has, and 2 when a cell cannot be judged at all: a missing or unreadable record or GDS, a GDS without the record's cell, a missing or garbled ring record, or a record of a kind the checker does not know (it knows `diff_pair`, `mirror` and `transistor`). `make test` runs it on every cell listed in `signoff/ia.toml` before the unit tests.
 
 The role of each gate is read from the wiring in the GDS, not from the record. Starting from the pin labels on Metal1 and Metal2 (and Metal3 in an array), each net is followed through Metal3, Via2, Metal2, Via1, Metal1 and Cont into the poly and into the diffusion beside the channels. In a pair, an A gate has its poly on GA and a side on DA, a B gate has GB and DB, and a dummy has neither. In a mirror, A and B gates have their poly on DA and a side on DA or DB.
 
@@ -183,12 +183,15 @@ The role of each gate is read from the wiring in the GDS, not from the record. S
 | edges | the edge-stress rule below |
 | ring | the ring's diffusion (ptap: Activ with pSD outside NWell, ntap: Activ in NWell without pSD) or, on its own, its Metal1 is not one polygon with one hole for each pair of rows (one hole in a single row) that together hold every channel |
 | tie rows | an array's recorded inner tie row is not covered by tie diffusion and Metal1 in the GDS, the GDS holds a tie row that the record does not, or the record holds other than rows/2 - 1 of them |
+| contacts | a ring side (bottom, top, left or right), a tie bar of a pair or mirror with ring none, or an inner tie row of an array holds another number or added-up length of contacts, inside both its tie diffusion and its Metal1, than the generator draws for the side's recorded length |
 | routes | in an array, a recorded wire of DA, DB, GA or GB is not on that net's metal, the net has Metal3 or outer Metal2 that the record does not hold, the recorded length is not the sum of its wires, the lengths of DA and DB (or GA and GB) differ by more than 480 nm (one track pitch), their layers differ, or the Via2 count in the GDS differs from the record or between the two |
 | latch-up | any part of a source or drain diffusion lies more than 20 um from a tie of the body's kind (ptap for n+, ntap for p+ in NWell) |
 
-The checker's own cases are in `tests/cases/check`. `make_cases.py` there draws pairs, mirrors and small arrays with the generator and edits each copy as its case needs (a dummy gate taken out, a ring side cut, an island moved by a few nanometres past or inside the quarter-pitch limit, an inner tie row removed or added, a trunk cut 480 nm or 485 nm short), and writes it as text with its record.
+The checker's own cases are in `tests/cases/check`. `make_cases.py` there draws pairs, mirrors and small arrays with the generator and edits each copy as its case needs (a dummy gate taken out, a ring side cut, every other contact of a ring side taken out, an island moved by a few nanometres past or inside the quarter-pitch limit, an inner tie row removed or added, a trunk cut 480 nm or 485 nm short), and writes it as text with its record.
 
-A pair with ring none and a transistor have no ring to test, and a single row has no routes to test, because its pins are on the row's own tracks and straps. The contacts between a tie's diffusion and its Metal1 are not tested, so a ring side or an inner tie row without contacts passes (the cases ring_contacts_missing and array_tie_contacts_missing are listed misses in tests/test_check.py).
+A transistor has no ring to test, and a pair or mirror with ring none has only its two tie bars, whose Metal1 sides carry no contacts. A single row has no routes to test, because its pins are on the row's own tracks and straps.
+
+The contacts rule takes each side from the record's ring outline and inner box. The bottom and top run across the whole outline and the left and right lie between them, as the generator draws its segments. A contact counts only when it lies wholly inside the side, its tie diffusion and its Metal1, and the contacted length adds up the contacts' extents along the side. The count and the length must equal those of the generator's own tie segment of that length, which keeps 120 nm free of contacts at each end (`TIE_CONTACT_MARGIN`), so a side one contact short or one contact over fails. Contacts are read merged, so two that touch count as one, with their length still added up.
 
 The latch-up rule holds the kit's LU.a and LU.b as the layout rules state them, for every part of the diffusion. The kit's KLayout deck as installed, which signoff runs, implements LU.b as `nact_fet.not_interacting` with the ptaps grown by 20 um, so it reports an n+ diffusion only when no part of it comes within 20 um of a ptap, while the SG13G2 layout rules (section 7.2.2) hold any portion of it. IHP-Open-PDK pull request 949 replaces the rule with a region subtraction upstream. The installed deck passed the four-row input pair with its inner tie row left out, although parts of two rows were 22.6 um from every tie. That weakness is listed in signoff/pending as `kelpair:tool:lu_b`, and the fault tie_row_removed plants the same drawing for the checker. The ties are grown with corners cut inside the circle, so the rule can report a part near a tie's corner a little early but never late.
 
