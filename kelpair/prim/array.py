@@ -77,10 +77,11 @@ def draw(g, name, dev, finger, l_nm, sequences, style, dummies, ring, sides, end
                    [max(b[1][0] for b in mine) + r.PSD_I, max(b[1][1] for b in mine) + r.PSD_I]]
             design.append(Rect(xy=np.array(box), layer=list(implant)))
 
+    units = [unit for part in parts for unit in part["units"]]
     routes = _routes(g, design, parts, routed, strap_x0 - reach, strap_x1 + reach, strap_x0, strap_x1)
 
     # ring, then the tie rows between the pairs of rows, joined to its sides
-    ring_record, body_box = rw._ring(g, design, export.flatten(design), dev, ring)
+    ring_record, body_box = rw._ring(g, design, export.flatten(design), dev, ring, rw.active_span(units))
     kind = c.RING_FOR[t.DEVICES[dev]["kind"]]
     segment = g.templates[kind + "_segment"]
     (left, _), (right, _) = ring_record["inner"]
@@ -103,7 +104,6 @@ def draw(g, name, dev, finger, l_nm, sequences, style, dummies, ring, sides, end
     for net, pin in pins.items():
         design.append(Pin(xy=np.array(pin["box"]), layer=[pin["layer"], "pin"], netname=net, name=net))
 
-    units = [unit for part in parts for unit in part["units"]]
     tracks = [[g.track_y(part["bottom"] + k), net] for part in parts for k, net in enumerate(part["nets"])]
     return {"design": design, "pitch": pitch, "height": height, "units": units,
             "sequence": " ".join("".join(sequence) for sequence in sequences), "style": style,

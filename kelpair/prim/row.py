@@ -197,7 +197,7 @@ def draw(g, name, dev, finger, l_nm, sequence, style, dummies, ring, sides, ends
         design.append(Rect(xy=np.array(box), layer=list(implant)))
         shapes = export.flatten(design)
 
-    ring_record, body_box = _ring(g, design, shapes, dev, ring)
+    ring_record, body_box = _ring(g, design, shapes, dev, ring, active_span(units))
 
     # pins
     pins = {}
@@ -228,8 +228,17 @@ def centroids(units):
     return found
 
 
-def _ring(g, design, shapes, dev, ring):
-    """A closed tie ring, or for ring none tie bars above and below joined by Metal1 sides."""
+def active_span(units):
+    """x extent of the channels of A and B."""
+    boxes = [box for unit in units if unit["role"] != "dummy" for box in unit["gates"]]
+    return min(box[0] for box in boxes), max(box[2] for box in boxes)
+
+
+def _ring(g, design, shapes, dev, ring, active):
+    """A closed tie ring, or for ring none tie bars above and below joined by Metal1 sides.
+
+    active is the x extent of the channels of A and B.
+    """
     xmin = min(b[0][0] for _, _, b, _ in shapes)
     xmax = max(b[1][0] for _, _, b, _ in shapes)
     ymin = min(b[0][1] for _, _, b, _ in shapes)
@@ -237,6 +246,17 @@ def _ring(g, design, shapes, dev, ring):
     inner = [[r.snap(xmin - RING_CLEARANCE), r.snap(ymin - RING_CLEARANCE)],
              [-r.snap(-(xmax + RING_CLEARANCE)), -r.snap(-(ymax + RING_CLEARANCE))]]
     tw = t.TIE_WIDTH
+    well = tw + r.NW_E + 60     # inner box to the NWell's outer edge
+
+    # The side edges of the NWell are kept out of the well rule's reach of every active channel, so that A and B
+    # see no side edge at all. A channel exactly at the reach still sees the edge, hence one grid step more.
+    if t.DEVICES[dev]["kind"] == "p":
+        clear = r.WELL_REACH + r.GRID
+        short = max(inner[0][0] - well - (active[0] - clear), active[1] + clear - (inner[1][0] + well), 0)
+        widen = -r.snap(-short)
+        inner[0][0] -= widen
+        inner[1][0] += widen
+
     kind = c.RING_FOR[t.DEVICES[dev]["kind"]]
     segment = g.templates[kind + "_segment"]
     span_x = inner[1][0] - inner[0][0] + 2 * tw
@@ -258,9 +278,8 @@ def _ring(g, design, shapes, dev, ring):
     outer = [[inner[0][0] - tw, inner[0][1] - tw], [inner[1][0] + tw, inner[1][1] + tw]]
 
     if t.DEVICES[dev]["kind"] == "p":
-        enclosure = r.NW_E + 60
-        design.append(Rect(xy=np.array([[outer[0][0] - enclosure, outer[0][1] - enclosure],
-                                        [outer[1][0] + enclosure, outer[1][1] + enclosure]]),
+        design.append(Rect(xy=np.array([[inner[0][0] - well, inner[0][1] - well],
+                                        [inner[1][0] + well, inner[1][1] + well]]),
                            layer=["NWell", "drawing"]))
     record = {"kind": ring, "tie": kind, "sides": "Metal1" if ring == "none" else kind,
               "outline": outer, "inner": inner, "width_nm": tw}

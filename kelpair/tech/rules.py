@@ -44,6 +44,11 @@ NW_F = 240              # NW.f   NWell space to a substrate tie
 NW_D = 310              # NW.d   NWell space to external n+Activ
 LU_A = 20000            # LU.a   p+Activ in NWell to the nearest ntap
 
+# The kit's PSP cards give 1 um as the reference distance of the well edge (scref), and a well edge more than
+# five reference distances from a channel is taken as out of sight. The checker's well rule and the ring of a
+# PMOS row both use it.
+WELL_REACH = 5000
+
 # finger width and length limits of the lv devices
 W_MIN = 150
 L_MIN = 130
