@@ -7,7 +7,7 @@ import klayout.db as kdb
 from ..prim import common, currentmirror
 from ..tech import grids
 from ..tech.templates import DEVICES
-from . import edges, latchup
+from . import edges, latchup, wells
 from .edges import EdgeCheckError
 
 KINDS = ("diff_pair", "mirror", "transistor")
@@ -170,6 +170,13 @@ def _finish(report, record, layers, matched, parts, nets=None):
         raise CheckError("%s: the record's device %r is not one the checker knows, so its body tie cannot be "
                          "told" % (record["cell"], record["device"].get("dev")))
     report.findings += latchup.latchup_findings(*latchup.regions(layers, device["kind"]), device["kind"])
+
+    # well edges seen by A and B
+    if report.kind != "transistor":
+        try:
+            report.findings += wells.well_rule(record["cell"], *matched, layers["NWell"], device["kind"]).findings
+        except wells.WellCheckError as error:
+            raise CheckError(str(error)) from None
     return report
 
 
