@@ -21,6 +21,12 @@ class Has(str):
 
 
 NEITHER = Has(", which is neither A, B nor a dummy")
+
+# B lies 2880 nm from the top and bottom edges of the NWell, and A 225 or 230 nm nearer one of them
+WELL_Y_225 = "well proximity: the mean 1/dy to the nearest NWell edge in y of A is 0.3766/um and of B 0.3472/um, " \
+             "8.1301 % apart relative to their mean, over the 1 % limit"
+WELL_Y_230 = "well proximity: the mean 1/dy to the nearest NWell edge in y of A is 0.3774/um and of B 0.3472/um, " \
+             "8.3183 % apart relative to their mean, over the 1 % limit"
 EXPECTED = {
     "clean_islands": PASS,
     "clean_row": PASS,
@@ -39,10 +45,10 @@ EXPECTED = {
     "centroid_x_inside_left": PASS,
     "centroid_x_past_right": ["centroids: A lies 227.50 nm right of B in x"],
     "centroid_x_inside_right": PASS,
-    "centroid_y_past_up": ["centroids: A lies 230.00 nm above B in y"],
-    "centroid_y_inside_up": PASS,
-    "centroid_y_past_down": ["centroids: A lies 230.00 nm below B in y"],
-    "centroid_y_inside_down": PASS,
+    "centroid_y_past_up": ["centroids: A lies 230.00 nm above B in y", WELL_Y_230],
+    "centroid_y_inside_up": [WELL_Y_225],
+    "centroid_y_past_down": ["centroids: A lies 230.00 nm below B in y", WELL_Y_230],
+    "centroid_y_inside_down": [WELL_Y_225],
     "order_swapped": ["order: the units read ABABBABABABAABAB, but ABBA at nf 16 asks for ABBAABBABAABBAAB"],
     "clean_mirror": PASS,
     "mirror_order_swapped": ["order: the units read BBABBABB, but ABBA at 1:3 asks for BBBAABBB"],
@@ -50,6 +56,8 @@ EXPECTED = {
                                            "device A has no gate wired as A, so the centroids cannot be compared"],
     "request_disagrees": ["the request asks for nf 8 but the record's drawing holds 4",
                           "order: the units read ABBA, but ABBA at nf 8 asks for ABBABAAB"],
+    "well_hole": ["well proximity: the mean 1/dx to the nearest NWell edge in x of A is 0.0000/um and of B "
+                  "0.1534/um, 200.0000 % apart relative to their mean, over the 1 % limit"],
 
     # arrays
     "clean_array4": PASS,

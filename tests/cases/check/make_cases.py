@@ -38,6 +38,7 @@ BASES = {
                                         dummies=2, ring="ntap", rows=2)),
     "mirror_1x3_rows2": ("mirror", dict(dev="sg13_lv_nmos", w="1.6u", l="0.13u", ratio="1:3", order="ABAB",
                                         dummies=1, ring="ptap", rows=2)),
+    "pair_none": ("diff_pair", dict(dev="sg13_lv_pmos", w="8u", l="2u", nf=4, order="ABBA", dummies=2, ring="none")),
 }
 
 
@@ -355,6 +356,17 @@ def remove_via2(cell, net):
     cell.boxes.remove(max(cuts, key=lambda b: b[2]))
 
 
+def cut_well(cell, hole):
+    """Cut a hole [x0, y0, x1, y1] out of the NWell box that holds it, leaving four boxes around it."""
+    x0, y0, x1, y1 = hole
+    wells = [b for b in cell.boxes if b[0] == "NWell" and b[1] < x0 and x1 < b[3] and b[2] < y0 and y1 < b[4]]
+    assert len(wells) == 1, wells
+    _, left, bottom, right, top = wells[0]
+    cell.boxes.remove(wells[0])
+    cell.boxes += [["NWell", left, bottom, x0, top], ["NWell", x1, bottom, right, top],
+                   ["NWell", x0, bottom, x1, y0], ["NWell", x0, y1, x1, top]]
+
+
 # CASES
 
 def cases(draw):
@@ -400,10 +412,11 @@ def cases(draw):
     case("centroid_x_inside_left", "islands", "A lies 225 nm left of B; passes", open_left(450))
     case("centroid_x_past_right", "islands", "A lies 227.5 nm right of B; fails on the centroids", open_right(455))
     case("centroid_x_inside_right", "islands", "A lies 225 nm right of B; passes", open_right(450))
+    # A then lies nearer one edge of the NWell than B, so every one of these also fails on the well rule in y
     for amount, words in ((230, "past_up"), (225, "inside_up"), (-230, "past_down"), (-225, "inside_down")):
-        verdict = "fails on the centroids" if abs(amount) > 226.25 else "passes"
-        case("centroid_y_" + words, "islands", "the diffusion of both A islands moves %+d nm, so A lies %d nm %s B; %s"
-             % (amount, abs(amount), "above" if amount > 0 else "below", verdict),
+        verdict = "fails on the centroids and on" if abs(amount) > 226.25 else "passes the centroids but fails on"
+        case("centroid_y_" + words, "islands", "the diffusion of both A islands moves %+d nm, so A lies %d nm %s B; %s "
+             "the well rule in y" % (amount, abs(amount), "above" if amount > 0 else "below", verdict),
              lambda c, amount=amount: lift_diffusion(c, c.units("A"), amount))
 
     def ask_abba(cell):
@@ -420,6 +433,10 @@ def cases(draw):
         cell.record["request"]["nf"] = 8
     case("request_disagrees", "islands", "the request asks for nf 8 of a drawing of nf 4; fails on the request",
          ask_nf8)
+
+    case("well_hole", "pair_none", "a hole from x 29.25 to 30.25 um and y -0.3 to 3.66 um is cut in the NWell "
+         "between the two B islands, 540 nm from both; fails on the well rule in x",
+         lambda c: cut_well(c, (29250, -300, 30250, 3660)))
 
     # arrays
     case("clean_array4", "array4", "the drawn 4-row NMOS pair with one inner tie row passes")
