@@ -52,6 +52,8 @@ ABBA repeats ABBA, and ABAB interdigitates the first half and mirrors it in the 
 
 The gate heads of A are at the top and those of B at the bottom, each joined by a Metal2 strap that spans the whole row, so both straps have the same length and neighbours. The drains run on Metal2 tracks in the upper half (DA) and the lower half (DB) of the row. The source tracks are stacked up to plates on Metal3, Metal4 and Metal5 over the whole row, which keeps the offset from the source drop under 0.5 uV at 5 uA a device (the pair rows below). The body tie is a closed ring (ptap for NMOS, ntap for PMOS). With `--ring none` the pair still ties its own body, with tie bars above and below the row joined by Metal1 at both ends, so that the cell is clean in DRC and LVS on its own.
 
+The ring of a PMOS row or array is widened in x where needed, by the same amount on both sides, so that every active channel lies more than 5 um from a side edge of the NWell (the well-proximity rule under Layout checks). The listed cells already did, and are drawn as before.
+
 | Port | Description |
 |---|---|
 | DA, DB | drains of devices A and B (Metal2 tracks) |
@@ -186,6 +188,7 @@ The role of each gate is read from the wiring in the GDS, not from the record. S
 | contacts | a ring side (bottom, top, left or right), a tie bar of a pair or mirror with ring none, or an inner tie row of an array holds another number or added-up length of contacts, inside both its tie diffusion and its Metal1, than the generator draws for the side's recorded length |
 | routes | in an array, a recorded wire of DA, DB, GA or GB is not on that net's metal, the net has Metal3 or outer Metal2 that the record does not hold, the recorded length is not the sum of its wires, the lengths of DA and DB (or GA and GB) differ by more than 480 nm (one track pitch), their layers differ, or the Via2 count in the GDS differs from the record or between the two |
 | latch-up | any part of a source or drain diffusion lies more than 20 um from a tie of the body's kind (ptap for n+, ntap for p+ in NWell) |
+| wells | the mean over A's channels of 1/d to the nearest NWell edge, in x or in y, differs from B's by more than 1 % of the mean of the two, counting only edges within 5 um (the well-proximity rule below) |
 
 The checker's own cases are in `tests/cases/check`. `make_cases.py` there draws pairs, mirrors and small arrays with the generator and edits each copy as its case needs (a dummy gate taken out, a ring side cut, every other contact of a ring side taken out, an island moved by a few nanometres past or inside the quarter-pitch limit, an inner tie row removed or added, a trunk cut 480 nm or 485 nm short), and writes it as text with its record.
 
@@ -209,6 +212,16 @@ Every channel (GatPoly over Activ) must match a recorded gate box exactly. SA an
 | `fingers` | role, unit, channel box, SA and SB of every measured channel, dummies included |
 
 A missing or unreadable record or GDS, a record without A or B fingers or a GDS without any channel raises `EdgeCheckError`, because the rule cannot be decided.
+
+### Well-proximity rule
+
+The kit's models set every well-proximity coefficient to zero, so a well edge that only one device sees is invisible to every simulation. `kelpair check` therefore holds that A and B of every pair and mirror see the same NWell edges. It works on the channels that the edge rule has matched to the record, and dummies are not counted.
+
+For each channel, the distance to the nearest NWell edge is measured along x within the channel's own y band, and along y within its own x band, and the nearer of the two sides counts. A PMOS channel sees the edge of the well that holds it, which is the first place where NWell no longer covers the whole band (an outer edge or the edge of a hole). An NMOS channel sees the first place where any NWell enters its band. An edge farther than 5 um is not seen, and its term is 0. The kit's PSP cards give 1 um as the reference distance of the well edge (scref), and we take an edge five reference distances away as out of sight. Note that without that reach no single row of islands could pass, because ABBA islands put A at both ends, nearer the side edges of the well than B (in the listed PMOS island pairs the x terms of A and B would differ by 55 to 68 %).
+
+The figure of a device is the mean of 1/d over its channels, for x and for y separately. When neither device sees an edge on an axis, the two are equal. Otherwise they must agree within 1 % of their mean. A PMOS channel that NWell does not cover, an NMOS channel in NWell, or a channel that touches an NWell edge cannot be measured, and the cell is not judged (exit status 2).
+
+The case well_hole cuts a hole of 1 um by 3.96 um in the NWell between the two B islands of dp_plv_w8u_l2u_nf4_abba_d2_none, 540 nm from both. The cell passes DRC and LVS, and the rule reports B at 0.1534/um against 0 for A in x. In y the rule is stricter than the centroid rule on small PMOS cells: the centroid cases that lift the A islands by 225 nm, inside the centroid limit, fail on it at 8.13 %.
 
 ## Pair bench
 
