@@ -1,6 +1,10 @@
+import datetime
 import errno
+import math
 import os
+import struct
 import subprocess
+import time
 from pathlib import Path
 
 import pytest
@@ -223,6 +227,86 @@ def test_rewrite_replaces_all_three(tmp_path, g):
     assert second["files"] == first["files"]
     assert [path.read_bytes() for path in second["files"]] == before
     assert tree(tmp_path) == ["out"] + ["out/%s%s" % (MOS_CELL, ext) for ext in (".gds", ".json", ".spice")]
+
+
+# REPRODUCIBLE CELLS
+
+BGNLIB, BGNSTR = 0x01, 0x05
+
+
+def gds_records(data):
+    """(record type, payload) of every record of a GDS stream, up to ENDLIB."""
+    records, at = [], 0
+    while True:
+        if at + 4 > len(data):
+            raise ValueError("GDS stream ends inside a record header at byte %d" % at)
+        length, kind, _ = struct.unpack(">HBB", data[at:at + 4])
+        if length < 4 or at + length > len(data):
+            raise ValueError("GDS record of length %d at byte %d runs past the stream" % (length, at))
+        records.append((kind, data[at + 4:at + length]))
+        at += length
+        if kind == 0x04:
+            return records
+
+
+def date_fields(path):
+    """The twelve date words of the BGNLIB record and of each BGNSTR record."""
+    found = [(kind, struct.unpack(">12h", payload)) for kind, payload in gds_records(Path(path).read_bytes())
+             if kind in (BGNLIB, BGNSTR)]
+    assert [kind for kind, _ in found].count(BGNLIB) == 1
+    assert BGNSTR in [kind for kind, _ in found]
+    return found
+
+
+def test_gds_dates_hold_no_clock_time(tmp_path, g):
+    result = prim.diff_pair(g, out=tmp_path)
+    found = date_fields(result["files"][0])
+    assert [kind for kind, _ in found] == [BGNLIB, BGNSTR]
+    for _, words in found:
+        assert words == (0,) * 12
+
+
+def test_gds_reader_refuses_a_cut_stream(tmp_path, g):
+    result = prim.transistor(g, w="2u", l="0.13u", nf=2, out=tmp_path)
+    data = result["files"][0].read_bytes()
+    with pytest.raises(ValueError, match="runs past the stream"):
+        gds_records(data[:20])
+    with pytest.raises(ValueError, match="inside a record header"):
+        gds_records(data[:-4])
+
+
+class ShiftedDatetime(datetime.datetime):
+    SHIFT = datetime.timedelta(days=400, seconds=3661)
+
+    @classmethod
+    def now(cls, tz=None):
+        return super().now(tz) + cls.SHIFT
+
+    @classmethod
+    def utcnow(cls):
+        return super().utcnow() + cls.SHIFT
+
+    @classmethod
+    def today(cls):
+        return super().today() + cls.SHIFT
+
+
+def test_same_request_gives_the_same_bytes_across_a_changed_clock(tmp_path, g, monkeypatch):
+    first = prim.diff_pair(g, out=tmp_path / "first")
+
+    # KLayout reads the clock in C++, so the second draw also waits for the next whole second.
+    now = time.time()
+    time.sleep(math.ceil(now) - now + 0.05)
+    shift = ShiftedDatetime.SHIFT.total_seconds()
+    real_time, real_time_ns = time.time, time.time_ns
+    monkeypatch.setattr(time, "time", lambda: real_time() + shift)
+    monkeypatch.setattr(time, "time_ns", lambda: real_time_ns() + int(shift * 1e9))
+    monkeypatch.setattr(datetime, "datetime", ShiftedDatetime)
+    second = prim.diff_pair(g, out=tmp_path / "second")
+
+    assert [path.name for path in second["files"]] == [path.name for path in first["files"]]
+    for one, other in zip(first["files"], second["files"]):
+        assert one.read_bytes() == other.read_bytes(), one.name
 
 
 # UNEXPECTED FAULTS

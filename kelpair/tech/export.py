@@ -70,5 +70,10 @@ def write_gds(design, path, cellname, extra=()):
         text.size = LABEL_SIZE
         cell.shapes(layer(metal, TEXT_PURPOSE[metal])).insert(text)
 
-    layout.write(str(path))
+    # KLayout stamps BGNLIB and BGNSTR with the clock unless told not to, and then writes zeros. A cell
+    # must depend only on its request and the kelpair version, so the stamps are left out.
+    options = kdb.SaveLayoutOptions()
+    options.format = "GDS2"
+    options.gds2_write_timestamps = False
+    layout.write(str(path), options)
     return layout
