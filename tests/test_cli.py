@@ -217,6 +217,40 @@ def test_failed_rename_restores_the_older_files(tmp_path, g, monkeypatch):
         assert (out / (MOS_CELL + ext)).read_text() == "old" + ext
 
 
+def failing_rename(out, ext):
+    """os.replace that fails when it would place the new CELL.ext into out."""
+    real = os.replace
+
+    def replace(source, target):
+        if str(target) == str(out / (MOS_CELL + ext)) and ".old" not in str(source):
+            raise OSError(errno.EXDEV, "Invalid cross-device link")
+        return real(source, target)
+    return replace
+
+
+@pytest.mark.parametrize("ext", [".spice", ".json"])
+@pytest.mark.parametrize("made", [False, True], ids=["empty folder", "folder made by the write"])
+def test_failed_rename_into_an_empty_folder_leaves_nothing(tmp_path, g, monkeypatch, ext, made):
+    out = tmp_path / "out"
+    if not made:
+        out.mkdir()
+    monkeypatch.setattr(common.os, "replace", failing_rename(out, ext))
+    with pytest.raises(prim.WriteError, match=r"^cannot write .*%s: Invalid cross-device link$" % ext):
+        prim.transistor(g, w="2u", l="0.13u", nf=2, out=out)
+    assert tree(tmp_path) == ([] if made else ["out"])
+
+
+def test_failed_rename_keeps_only_the_older_files(tmp_path, g, monkeypatch):
+    out = tmp_path / "out"
+    out.mkdir()
+    (out / (MOS_CELL + ".spice")).write_text("old.spice")
+    monkeypatch.setattr(common.os, "replace", failing_rename(out, ".json"))
+    with pytest.raises(prim.WriteError):
+        prim.transistor(g, w="2u", l="0.13u", nf=2, out=out)
+    assert tree(tmp_path) == ["out", "out/%s.spice" % MOS_CELL]
+    assert (out / (MOS_CELL + ".spice")).read_text() == "old.spice"
+
+
 def test_rewrite_replaces_all_three(tmp_path, g):
     out = tmp_path / "out"
     first = prim.transistor(g, w="2u", l="0.13u", nf=2, out=out)
