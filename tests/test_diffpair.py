@@ -1,9 +1,11 @@
 import json
 import subprocess
+from pathlib import Path
 
 import pytest
 
 from kelpair import grid, prim
+from kelpair.check import check_layout
 from kelpair.prim import diffpair
 
 import klayout.db as kdb
@@ -31,8 +33,34 @@ def test_spec_python_call(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     g = grid.sg13g2()
     result = prim.diff_pair(g, w=8e-6, order='ABBA')
-    assert all(path.exists() for path in result["files"])
-    assert result["record"]["request"]["order"] == "ABBA"
+
+    # cell name and files from the defaults
+    cell = "dp_nlv_w8u_l2u_nf4_abba_d2_ptap"
+    assert result["cell"] == cell
+    assert result["files"] == [Path("build/dp") / (cell + ext) for ext in (".gds", ".spice", ".json")]
+    assert sorted(p.name for p in (tmp_path / "build" / "dp").iterdir()) == \
+        [cell + ext for ext in (".gds", ".json", ".spice")]
+
+    record = record_of(result)
+    assert record["kind"] == "diff_pair"
+    assert record["cell"] == cell
+    assert record["request"] == {"dev": "sg13_lv_nmos", "w": 8e-6, "l": 2e-6, "nf": 4, "order": "ABBA",
+                                 "dummies": 2, "ring": "ptap"}
+    assert {key: record["device"][key] for key in ("dev", "w_nm", "l_nm", "nf", "finger_w_nm")} == \
+        {"dev": "sg13_lv_nmos", "w_nm": 8000, "l_nm": 2000, "nf": 4, "finger_w_nm": 2000}
+    assert record["order"] == "ABBA"
+    assert record["ring"]["kind"] == "ptap"
+    assert record["files"] == {"gds": cell + ".gds", "spice": cell + ".spice"}
+    netlist = result["files"][1].read_text().splitlines()
+    assert "XMA DA GA S B sg13_lv_nmos w=8u l=2u ng=4" in netlist
+    assert "XMB DB GB S B sg13_lv_nmos w=8u l=2u ng=4" in netlist
+
+    report = check_layout(result["files"][2])
+    assert (report.cell, report.findings) == (cell, [])
+    # islands at two units a device: 4 + 4 active, one dummy at each end of 4 islands, 2 at each row end
+    assert [channel.role for channel in report.channels].count("dummy") == 4 * 2 + 2 * 2
+    assert len(report.channels) == 4 + 4 + 4 * 2 + 2 * 2
+    assert report.centroids["A"] == report.centroids["B"]
 
 
 def test_record_agrees_with_gds(tmp_path, g):

@@ -296,10 +296,13 @@ def test_ratio_given_as_a_number_is_refused(g, tmp_path):
         prim.mirror(g, ratio=4, out=tmp_path / "out")
 
 
-def test_limits_just_inside_are_accepted():
-    inside = [("20u", "10u", "1:2", "ABAB", 1, 10000), ("40u", "0.13u", "1:3", "ABAB", 1, 10000),
-              ("0.3u", "0.13u", "1:64", "ABAB", 1, 150), ("0.6u", "2u", " 1 : 1 ", "ABBA", 1, 150)]
-    for w, l, ratio, order, dummies, finger in inside:
-        checked = currentmirror.check_request("sg13_lv_nmos", w, l, ratio, order, dummies, "none")
-        assert checked[-1] == finger, (w, ratio)
-    assert checked[2] == 1
+INSIDE = [("20u", "10u", "1:2", "ABAB", 20000, 10000, 2, 10000),
+          ("40u", "0.13u", "1:3", "ABAB", 40000, 130, 3, 10000),
+          ("0.3u", "0.13u", "1:64", "ABAB", 300, 130, 64, 150),
+          ("0.6u", "2u", " 1 : 1 ", "ABBA", 600, 2000, 1, 150)]
+
+
+@pytest.mark.parametrize("w,l,ratio,order,w_nm,l_nm,n,finger", INSIDE, ids=[case[2].strip() for case in INSIDE])
+def test_limits_just_inside_are_accepted(w, l, ratio, order, w_nm, l_nm, n, finger):
+    checked = currentmirror.check_request("sg13_lv_nmos", w, l, ratio, order, 1, "none")
+    assert (checked[0], checked[1], checked[2], checked[3], checked[-1]) == (w_nm, l_nm, n, 1, finger)
