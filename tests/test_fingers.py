@@ -6,7 +6,7 @@ from kelpair.tech import rules
 
 
 def smallest_by_hand(w_nm, step):
-    for nf in range(step, common.NF_OFFER_MAX + 1, step):
+    for nf in range(step, common.FINGERS_MAX + 1, step):
         if w_nm % nf == 0 and (w_nm // nf) % rules.GRID == 0 and rules.W_MIN <= w_nm // nf <= rules.W_FINGER_MAX:
             return nf
     return None
@@ -28,8 +28,10 @@ def test_finger_count_skips_candidates_that_do_not_split():
 
 @pytest.mark.parametrize("step", [1, 4])
 def test_finger_count_stops_at_its_bound(step):
-    assert finger_count(common.NF_OFFER_MAX * rules.W_FINGER_MAX, step) == common.NF_OFFER_MAX
-    assert finger_count(common.NF_OFFER_MAX * rules.W_FINGER_MAX + rules.GRID, step) is None
+    assert finger_count(common.FINGERS_MAX * rules.W_FINGER_MAX, step) == common.FINGERS_MAX
+    assert finger_count(common.FINGERS_MAX * rules.W_FINGER_MAX + rules.GRID, step) is None
+    assert finger_count(64 * rules.W_FINGER_MAX, step, most=64) == 64
+    assert finger_count(64 * rules.W_FINGER_MAX + 4 * rules.GRID, step, most=64) is None
 
 
 def test_finger_at_the_limits():
@@ -43,13 +45,13 @@ def test_finger_at_the_limits():
 
 
 def test_refusal_names_the_bound_only_when_it_cut_the_search():
-    # 150.055u and 150.235u are 5 nm times a prime, so only the bound of the search differs
+    # 38.515u and 38.585u are 5 nm times a prime, and their fingers of 0.15u would number 256 and 257
     with pytest.raises(Refused) as inside:
-        check_finger(150055, 1)
-    assert "no nf splits w=150.055u" in str(inside.value)
+        check_finger(38515, 1)
+    assert "no nf splits w=38.515u" in str(inside.value)
     with pytest.raises(Refused) as past:
-        check_finger(150235, 1)
-    assert "no nf up to 1000 splits w=150.235u" in str(past.value)
+        check_finger(38585, 1)
+    assert "no nf up to 256 splits w=38.585u" in str(past.value)
 
 
 @pytest.mark.parametrize("w_nm,nf,step", [(40020, 4, 4), (88000, 8, 4), (20010, 2, 1), (250000, 1, 1)])

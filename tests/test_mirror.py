@@ -232,10 +232,10 @@ REFUSED = [
     ("not reduced", dict(ratio="2:8"), "ratio=2:8 is not written as 1:N; give it as 1:4"),
     ("not reduced and fractional", dict(ratio="2:9"), "ratio=2:9 is not 1:N with N a whole number; use 1:4 or 1:5"),
     ("zero N", dict(ratio="1:0"), "ratio=1:0 must have two positive sides; use 1:1"),
-    ("zero A", dict(ratio="0:4"), "ratio=0:4 must have two positive sides; use 1:64"),
+    ("zero A", dict(ratio="0:4"), "ratio=0:4 must have two positive sides; use 1:1"),
     ("negative N", dict(ratio="1:-4"), "ratio=1:-4 must have two positive sides; use 1:1"),
     ("negative A", dict(ratio="-1:4"), "ratio=-1:4 must have two positive sides; use 1:1"),
-    ("both negative", dict(ratio="-1:-4"), "ratio=-1:-4 must have two positive sides; use 1:4"),
+    ("both negative", dict(ratio="-1:-4"), "ratio=-1:-4 must have two positive sides; use 1:1"),
     ("just over the largest", dict(ratio="1:65"), "ratio=1:65 is over the largest ratio of 1:64; use 1:64"),
     ("fraction over the largest", dict(ratio="1:64.5"), "ratio=1:64.5 is over the largest ratio of 1:64; use 1:64"),
     ("garbled ratio", dict(ratio="one to four"), "ratio='one to four' is not a ratio (give it as 1:N, as in 1:4)"),
@@ -259,7 +259,30 @@ REFUSED = [
     ("finger under minimum, even N", dict(w="0.29u"), "finger width w/2=0.145u is under the kit's minimum of 0.15u"),
     ("finger under minimum, odd N", dict(w="0.58u", ratio="1:1"),
      "finger width w/4=0.145u is under the kit's minimum of 0.15u"),
-    ("finger off the grid", dict(w="4.01u", ratio="1:3"), "w=4.01u does not split into 4 equal fingers on whole nm"),
+    ("finger off the grid", dict(w="4.01u", ratio="1:3"),
+     "w=4.01u does not split into 4 equal fingers on whole nm; use w=4u or w=4.02u"),
+    ("finger width off the grid", dict(w="8.02u", ratio="1:3", nf="20"),
+     "finger width w/20=0.401u is off the kit's 5 nm grid; use w=8u or w=8.1u"),
+    ("zero A of one", dict(ratio="0:1"), "ratio=0:1 must have two positive sides; use 1:1"),
+    ("dummies past the bound", dict(dummies="17"), "dummies=17 is over the bound of 16 dummy gates a row end; "
+                                                   "use dummies=16"),
+    ("rows past the bound", dict(ratio="1:1", nf="20", rows="10"), "rows=10 is over the bound of 8 rows; use rows=8"),
+    ("fingers past the bound at 1:1", dict(w="130u", ratio="1:1", nf="130"),
+     "nf=130 draws 260 fingers of A and B at 1:1, over the bound of 256 a cell; use nf=128"),
+    ("fingers past the bound at 1:64", dict(ratio="1:64", nf="4"),
+     "nf=4 draws 260 fingers of A and B at 1:64, over the bound of 256 a cell; use nf=2"),
+    ("fingers past the bound at 1:4 in 2 rows", dict(w="104u", ratio="1:4", nf="52", rows="2"),
+     "nf=52 draws 260 fingers of A and B at 1:4, over the bound of 256 a cell; use nf=48"),
+    ("1:63 in 2 rows", dict(w="8u", ratio="1:63", rows="2"),
+     "ratio=1:63 in 2 rows draws at least 512 fingers, over the bound of 256 a cell; use rows=1"),
+    ("1:21 in 4 rows", dict(w="16u", ratio="1:21", rows="4"),
+     "ratio=1:21 in 4 rows draws at least 352 fingers, over the bound of 256 a cell; use rows=2"),
+    ("nf offered within the bound", dict(w="100u", ratio="1:4", nf="50", rows="2"),
+     "nf=50 fingers of A cannot be drawn as BBABB repeated in each of 2 rows; use nf=48"),
+    ("Arabic-Indic digit in the ratio", dict(ratio="1:\u0664"), "ratio='1:\u0664' holds U+0664, which is not ASCII"),
+    ("full-width digit in the ratio", dict(ratio="\uff11:4"), "ratio='\uff11:4' holds U+FF11, which is not ASCII"),
+    ("full-width digit in w", dict(w="\uff18u"), "w='\uff18u' holds U+FF18, which is not ASCII"),
+    ("Arabic-Indic dummies", dict(dummies="\u0662"), "dummies='\u0662' holds U+0662, which is not ASCII"),
 ]
 
 
@@ -277,7 +300,9 @@ def test_python_refuses(g, tmp_path, label, change, message):
     assert not out.exists()
 
 
-CLI_REFUSED = [case for case in REFUSED if case[0] in ("fractional N", "not reduced", "finger over maximum, even N")]
+CLI_REFUSED = [case for case in REFUSED if case[0] in ("fractional N", "not reduced", "finger over maximum, even N",
+                                                      "zero A of one", "Arabic-Indic digit in the ratio",
+                                                      "fingers past the bound at 1:64", "1:63 in 2 rows")]
 
 
 @pytest.mark.parametrize("label,change,message", CLI_REFUSED, ids=[case[0] for case in CLI_REFUSED])
@@ -306,3 +331,13 @@ INSIDE = [("20u", "10u", "1:2", "ABAB", 20000, 10000, 2, 10000),
 def test_limits_just_inside_are_accepted(w, l, ratio, order, w_nm, l_nm, n, finger):
     checked = currentmirror.check_request("sg13_lv_nmos", w, l, ratio, order, 1, "none")
     assert (checked[0], checked[1], checked[2], checked[3], checked[-1]) == (w_nm, l_nm, n, 1, finger)
+
+
+BOUNDS_INSIDE = [("1:63", None, 1, 4), ("1:64", None, 1, 2), ("1:64", 2, 1, 2), ("1:1", 128, 1, 128),
+                 ("1:1", 128, 8, 128), ("1:4", 48, 2, 48), ("1:21", None, 2, 8), ("1:3", None, 8, 32)]
+
+
+@pytest.mark.parametrize("ratio,nf,rows,fingers", BOUNDS_INSIDE)
+def test_bounds_just_inside_are_accepted(ratio, nf, rows, fingers):
+    checked = currentmirror.check_request("sg13_lv_nmos", "%du" % fingers, "2u", ratio, "ABAB", 16, "none", nf, rows)
+    assert (checked[2], checked[3], checked[6], checked[7], checked[8]) == (int(ratio[2:]), 16, fingers, rows, 1000)

@@ -37,8 +37,24 @@ def test_mos_command_refuses_uneven_fingers(tmp_path):
                                               "--nf", "3", "-o", str(tmp_path / "out")], capture_output=True,
                          text=True)
     assert run.returncode != 0
-    assert "w=5u does not split into 3 equal fingers" in run.stderr
+    assert run.stderr == ("kelpair: refused: w=5u does not split into 3 equal fingers on whole nm; "
+                          "use w=4.995u or w=5.01u\n")
     assert not (tmp_path / "out").exists()
+
+
+def test_fingers_past_the_bound_are_refused(tmp_path, g):
+    with pytest.raises(prim.Refused) as refusal:
+        prim.transistor(g, w="257u", l="0.13u", nf=257, out=tmp_path / "out")
+    assert str(refusal.value) == "nf=257 is over the bound of 256 fingers a cell; use nf=256"
+    with pytest.raises(prim.Refused) as refusal:
+        prim.transistor(g, w="\u0662u", l="0.13u", nf=2, out=tmp_path / "out")
+    assert str(refusal.value) == "w='\u0662u' holds U+0662, which is not ASCII"
+    assert not (tmp_path / "out").exists()
+
+
+def test_fingers_at_the_bound_are_drawn(tmp_path, g):
+    result = prim.transistor(g, w="38.4u", l="0.13u", nf=256, out=tmp_path)
+    assert len(gate_stripes(result["files"][0])) == 256
 
 
 @pytest.mark.parametrize("dev,w,nf", [("sg13_lv_nmos", "10u", 1), ("sg13_lv_pmos", "20u", 2)])
@@ -62,7 +78,7 @@ MOS_REFUSED = [
      "finger width w/nf=10.015u is over the kit's maximum of 10u, and no nf splits w=10.015u into equal fingers "
      "of 0.15u to 10u on the 5 nm grid"),
     ("no nf up to the bound", "sg13_lv_pmos", "5000.005u", 4,
-     "finger width w/nf=5000.005u/4 is over the kit's maximum of 10u, and no nf up to 1000 splits w=5000.005u "
+     "finger width w/nf=5000.005u/4 is over the kit's maximum of 10u, and no nf up to 256 splits w=5000.005u "
      "into equal fingers of 0.15u to 10u on the 5 nm grid"),
 ]
 

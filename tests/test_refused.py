@@ -1,8 +1,10 @@
+import re
 import subprocess
 
 import pytest
 
 from kelpair import prim
+from kelpair.prim import diffpair
 
 from conftest import gate_stripes, kelpair_command
 
@@ -32,12 +34,35 @@ REFUSED = [
     ("finger over maximum at nf 8", dict(w="88u", nf="8"),
      "finger width w/nf=11u is over the kit's maximum of 10u; use nf=16"),
     ("finger over maximum with no nf", dict(w="50.005u"),
-     "finger width w/nf=50.005u/4 is over the kit's maximum of 10u, and no nf that is a multiple of 4 splits "
-     "w=50.005u into equal fingers of 0.15u to 10u on the 5 nm grid"),
+     "finger width w/nf=50.005u/4 is over the kit's maximum of 10u, and no nf that is a multiple of 4 up to 128 "
+     "splits w=50.005u into equal fingers of 0.15u to 10u on the 5 nm grid"),
     ("infinite width", dict(w="1e400u"), "w=1e400u is not a finite size"),
     ("infinite length", dict(l="1e400u"), "l=1e400u is not a finite size"),
     ("nan width", dict(w="nan"), "w='nan' is not a size"),
     ("negative zero width", dict(w="-0"), "w=-0 must be positive"),
+    ("dummies past the bound", dict(dummies="17"), "dummies=17 is over the bound of 16 dummy gates a row end; "
+                                                   "use dummies=16"),
+    ("nf past the bound", dict(w="264u", nf="132"), "nf=132 is over the bound of 128 fingers a device (256 a cell); "
+                                                    "use nf=128"),
+    ("nf past the bound in 6 rows", dict(w="264u", nf="132", rows="6"),
+     "nf=132 is over the bound of 128 fingers a device (256 a cell); use nf=120"),
+    ("nf offered within the bound", dict(w="248u", nf="124", rows="6"),
+     "nf=124 cannot be split into 6 rows with the same number of two-finger units of each device; use nf=120$"),
+    ("rows past the bound", dict(w="80u", nf="40", rows="10"), "rows=10 is over the bound of 8 rows; use rows=8"),
+    ("odd rows past the bound", dict(w="80u", nf="40", rows="9"), "rows=9 is over the bound of 8 rows; use rows=8"),
+    ("full-width digit", dict(w="\uff18u"), "w='\uff18u' holds U\\+FF18, which is not ASCII"),
+    ("Arabic-Indic digit in w", dict(w="\u0668u"), "w='\u0668u' holds U\\+0668, which is not ASCII"),
+    ("Arabic-Indic dummies", dict(dummies="\u0662"), "dummies='\u0662' holds U\\+0662, which is not ASCII"),
+    ("Arabic-Indic nf", dict(nf="\u0664"), "nf='\u0664' holds U\\+0664, which is not ASCII"),
+    ("separated digits", dict(nf="1_2"), "nf='1_2' is not a whole number"),
+    ("w not split into nf", dict(w="8.42u", nf="8"),
+     "w=8.42u does not split into 8 equal fingers on whole nm; use w=8.4u or w=8.44u$"),
+    ("finger off the grid", dict(w="8.02u", nf="20"),
+     "finger width w/nf=0.401u is off the kit's 5 nm grid; use w=8u or w=8.1u$"),
+    ("w not split, near the least finger", dict(w="0.61u"),
+     "w=0.61u does not split into 4 equal fingers on whole nm; use w=0.6u or w=0.62u$"),
+    ("w not split, under the least finger", dict(w="2.39u", nf="16"),
+     "w=2.39u does not split into 16 equal fingers on whole nm; use w=2.4u$"),
 ]
 
 
@@ -53,7 +78,7 @@ def test_cli_refuses(tmp_path, label, change, message):
     out = tmp_path / "out"
     run = subprocess.run(kelpair_command() + argv(dict(GOOD, **change), out), capture_output=True, text=True)
     assert run.returncode != 0
-    assert message in run.stderr
+    assert re.search(message.replace("(", r"\(").replace(")", r"\)").replace(".", r"\."), run.stderr.rstrip("\n"))
     assert run.stderr.count("\n") == 1
     assert not out.exists()
 
@@ -62,8 +87,9 @@ def test_cli_refuses(tmp_path, label, change, message):
 def test_python_refuses(tmp_path, g, label, change, message):
     out = tmp_path / "out"
     request = dict(GOOD, **change)
-    request["nf"] = int(request["nf"]) if request["nf"].lstrip("-").isdigit() else request["nf"]
-    with pytest.raises(prim.Refused, match=message.replace("(", r"\(").replace(".", r"\.")):
+    # str.isdigit() and int() take every Unicode digit, so only ASCII digits are converted here
+    request["nf"] = int(request["nf"]) if re.fullmatch("-?[0-9]+", request["nf"]) else request["nf"]
+    with pytest.raises(prim.Refused, match=message.replace("(", r"\(").replace(")", r"\)").replace(".", r"\.")):
         prim.diff_pair(g, out=out, **request)
     assert not out.exists()
 
@@ -71,7 +97,15 @@ def test_python_refuses(tmp_path, g, label, change, message):
 def test_limits_just_inside_are_drawn(tmp_path, g):
     prim.diff_pair(g, dev="sg13_lv_nmos", w="0.6u", l="0.13u", nf=4, dummies=1, out=tmp_path)
     prim.diff_pair(g, dev="sg13_lv_nmos", w="8u", l="10u", nf=4, out=tmp_path)
-    assert len(list(tmp_path.iterdir())) == 6
+    result = prim.diff_pair(g, dev="sg13_lv_nmos", w="0.6u", l="0.13u", nf=4, dummies=16, out=tmp_path)
+    assert len(list(tmp_path.iterdir())) == 9
+    assert [unit["fingers"] for unit in result["record"]["units"] if unit["name"] in ("DL", "DR")] == [16, 16]
+
+
+@pytest.mark.parametrize("nf,rows", [(128, 1), (128, 2), (128, 4), (128, 8), (120, 6)])
+def test_bounds_just_inside_are_accepted(nf, rows):
+    checked = diffpair.check_request("sg13_lv_nmos", "%du" % (2 * nf), "2u", nf, "ABBA", 16, "ptap", rows)
+    assert checked == (2000 * nf, 2000, nf, 16, 2000, rows)
 
 
 def test_nearest_nf_is_named(g, tmp_path):

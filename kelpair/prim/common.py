@@ -15,7 +15,15 @@ from ..tech.templates import DEVICES
 RING_KINDS = ("ntap", "ptap", "none")
 ORDERS = ("ABBA", "ABAB")
 RING_FOR = {"n": "ptap", "p": "ntap"}
-NF_OFFER_MAX = 1000     # largest nf that a refusal searches for and names
+
+# BOUNDS OF A REQUEST
+# A 1:63 mirror at its fewest fingers draws 4 for A and 252 for B, the most that any ratio needs, so a cell
+# holds at most 256 active fingers. That is a pair of nf=128, or 1.6 times the load mirror array.
+FINGERS_MAX = 256
+ROWS_MAX = 8            # the load mirror array, the largest that the amplifier needs
+# Every drawn order gives A and B the same edges with a single dummy. A shared row without the complementary
+# order would need about 16 an end to bring them within 0.5 %, so no row can use more.
+DUMMIES_MAX = 16
 
 
 class Refused(ValueError):
@@ -26,13 +34,22 @@ class WriteError(OSError):
     """An output folder or cell file that cannot be written; nothing is left behind."""
 
 
-_SIZE = re.compile(r"^\s*([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)\s*([munp]?)\s*$")
+_SIZE = re.compile(r"^\s*([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)\s*([munp]?)\s*$", re.ASCII)
+_COUNT = re.compile(r"^\s*[+-]?\d+\s*$", re.ASCII)
 _SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
+
+
+def check_ascii(name, text):
+    """Refuse text outside ASCII before it is parsed, because float() and int() take any Unicode digit."""
+    for char in text:
+        if ord(char) > 127:
+            raise Refused("%s=%r holds U+%04X, which is not ASCII" % (name, text, ord(char)))
 
 
 def to_nm(name, value):
     """A size given as metres (8e-6) or with a suffix ('8u') in whole nm on the 5 nm grid."""
     if isinstance(value, str):
+        check_ascii(name, value)
         match = _SIZE.match(value)
         if not match:
             raise Refused("%s=%r is not a size (give metres or a suffix, as in 8u)" % (name, value))
@@ -81,29 +98,52 @@ def check_ring(dev, ring):
 
 def check_count(name, value, least, why=None):
     if isinstance(value, bool) or not isinstance(value, int):
-        try:
-            as_int = int(str(value), 10)
-        except ValueError:
-            raise Refused("%s=%r is not a whole number" % (name, value)) from None
-        value = as_int
+        text = str(value)
+        check_ascii(name, text)
+        if not _COUNT.match(text):
+            raise Refused("%s=%r is not a whole number" % (name, value))
+        value = int(text)
     if value < least:
         raise Refused("%s=%d must be at least %d%s" % (name, value, least, " " + why if why else ""))
     return value
 
 
-def check_rows(rows):
+def check_most(name, value, most, what):
+    if value > most:
+        raise Refused("%s=%d is over the bound of %d %s; use %s=%d" % (name, value, most, what, name, most))
+    return value
+
+
+def check_dummies(dummies):
+    dummies = check_count("dummies", dummies, 1,
+                          why="so that every active finger has poly on both sides at the gate pitch")
+    return check_most("dummies", dummies, DUMMIES_MAX, "dummy gates a row end")
+
+
+def check_rows(rows, most=None):
     """Rows of an array: one, or an even number so that every row has its complement beside it."""
     rows = check_count("rows", rows, 1)
+    if most is not None:
+        check_most("rows", rows, most, "rows")
     if rows > 1 and rows % 2:
-        raise Refused("rows=%d cannot alternate each row with its complement; use rows=%d or rows=%d"
-                      % (rows, rows - 1, rows + 1))
+        raise Refused("rows=%d cannot alternate each row with its complement; use %s"
+                      % (rows, nearest_multiples("rows", rows, 2, most)))
     return rows
 
 
-def nearest_multiples(name, value, step):
-    """'nf=8 or nf=12' around value, for a refusal."""
+def nearest_multiples(name, value, step, most=None):
+    """'nf=8 or nf=12' around value, for a refusal, leaving out a multiple over most."""
     lower, upper = value // step * step, value // step * step + step
-    return "%s=%d" % (name, upper) if lower == 0 else "%s=%d or %s=%d" % (name, lower, name, upper)
+    offers = [number for number in (lower, upper) if number > 0 and (most is None or number <= most)]
+    return " or ".join("%s=%d" % (name, number) for number in offers)
+
+
+def split_widths(w_nm, nf):
+    """'w=8.4u or w=8.44u', the nearest widths that split into nf fingers on the grid within the kit's limits."""
+    unit = nf * r.GRID
+    lower = w_nm // unit * unit
+    offers = [width for width in (lower, lower + unit) if nf * r.W_MIN <= width <= nf * r.W_FINGER_MAX]
+    return " or ".join("w=%s" % format_nm(width) for width in offers)
 
 
 def check_length(l_nm):
@@ -113,18 +153,20 @@ def check_length(l_nm):
         raise Refused("l=%s is over the model's maximum length of %s" % (format_nm(l_nm), format_nm(r.L_MAX)))
 
 
-def finger_count(w_nm, step=1):
-    """Smallest nf, a multiple of step, that splits w into equal fingers on the grid within the kit's limits."""
+def finger_count(w_nm, step=1, most=FINGERS_MAX):
+    """Smallest nf up to most, a multiple of step, that splits w into equal fingers on the grid within the
+    kit's limits."""
     least = max(step, -(-w_nm // (r.W_FINGER_MAX * step)) * step)
-    most = min(NF_OFFER_MAX, w_nm // r.W_MIN)
+    most = min(most, w_nm // r.W_MIN)
     for nf in range(least, most + 1, step):
         if w_nm % (nf * r.GRID) == 0:
             return nf
     return None
 
 
-def check_finger(w_nm, nf, step=1, split="w/nf", advice=None):
-    """Finger width of w split into nf fingers; step is the multiple of nf that the generator draws.
+def check_finger(w_nm, nf, step=1, split="w/nf", advice=None, most=FINGERS_MAX):
+    """Finger width of w split into nf fingers; step is the multiple of nf that the generator draws, and most
+    the largest nf of the request's bound.
 
     split names the division in a refusal. advice, when given, ends the refusal of a finger over the
     maximum in place of the nf that fits.
@@ -134,22 +176,24 @@ def check_finger(w_nm, nf, step=1, split="w/nf", advice=None):
         message = "finger width %s=%s is over the kit's maximum of %s" % (split, shown, format_nm(r.W_FINGER_MAX))
         if advice is not None:
             raise Refused("%s; %s" % (message, advice))
-        better = finger_count(w_nm, step)
+        better = finger_count(w_nm, step, most)
         if better is not None:
             raise Refused("%s; use nf=%d" % (message, better))
         kind = "nf" if step == 1 else "nf that is a multiple of %d" % step
-        bound = "" if w_nm // r.W_MIN <= NF_OFFER_MAX else " up to %d" % NF_OFFER_MAX
+        bound = "" if w_nm // r.W_MIN <= most else " up to %d" % most
         raise Refused("%s, and no %s%s splits w=%s into equal fingers of %s to %s on the %d nm grid"
                       % (message, kind, bound, format_nm(w_nm), format_nm(r.W_MIN), format_nm(r.W_FINGER_MAX),
                          r.GRID))
     if w_nm % nf:
-        raise Refused("w=%s does not split into %d equal fingers on whole nm" % (format_nm(w_nm), nf))
+        raise Refused("w=%s does not split into %d equal fingers on whole nm; use %s"
+                      % (format_nm(w_nm), nf, split_widths(w_nm, nf)))
     finger = w_nm // nf
     if finger < r.W_MIN:
         raise Refused("finger width %s=%s is under the kit's minimum of %s"
                       % (split, format_nm(finger), format_nm(r.W_MIN)))
     if finger % r.GRID:
-        raise Refused("finger width %s=%s is off the kit's %d nm grid" % (split, format_nm(finger), r.GRID))
+        raise Refused("finger width %s=%s is off the kit's %d nm grid; use %s"
+                      % (split, format_nm(finger), r.GRID, split_widths(w_nm, nf)))
     return finger
 
 

@@ -16,7 +16,7 @@ SIDES = {"A": "top", "B": "top"}    # every gate head under the one DA strap
 ENDS = ("top", "top")
 STRAPS = {"top": "DA"}
 
-_RATIO = re.compile(r"^\s*([+-]?(?:\d+\.?\d*|\.\d+))\s*:\s*([+-]?(?:\d+\.?\d*|\.\d+))\s*$")
+_RATIO = re.compile(r"^\s*([+-]?(?:\d+\.?\d*|\.\d+))\s*:\s*([+-]?(?:\d+\.?\d*|\.\d+))\s*$", re.ASCII)
 
 
 def _offer(ratios):
@@ -25,6 +25,8 @@ def _offer(ratios):
 
 def parse_ratio(ratio):
     """N of a ratio 1:N. A refusal names the nearest ratio that is drawn."""
+    if isinstance(ratio, str):
+        c.check_ascii("ratio", ratio)
     match = _RATIO.match(ratio) if isinstance(ratio, str) else None
     if not match:
         raise c.Refused("ratio=%r is not a ratio (give it as 1:N, as in 1:4)" % (ratio,))
@@ -32,12 +34,11 @@ def parse_ratio(ratio):
     shown = ratio.strip()
     if left == 0 and right == 0:
         raise c.Refused("ratio=%s is not a ratio (give it as 1:N, as in 1:4)" % shown)
+    if left <= 0 or right <= 0:
+        raise c.Refused("ratio=%s must have two positive sides; use 1:1" % shown)
 
     # nearest ratio by the value of N, held to 1:1 .. 1:64
-    if left == 0:
-        value = math.inf if right > 0 else -math.inf
-    else:
-        value = right / left
+    value = right / left
     if value > RATIO_MAX:
         nearest = [RATIO_MAX]
     elif value < 1:
@@ -47,8 +48,6 @@ def parse_ratio(ratio):
     else:
         nearest = [math.floor(value), math.ceil(value)]
 
-    if left <= 0 or right <= 0:
-        raise c.Refused("ratio=%s must have two positive sides; use %s" % (shown, _offer(nearest)))
     if value > RATIO_MAX:
         raise c.Refused("ratio=%s is over the largest ratio of 1:%d; use %s" % (shown, RATIO_MAX, _offer(nearest)))
     if value < 1 or value.denominator != 1:
@@ -76,9 +75,8 @@ def check_request(dev, w, l, ratio, order, dummies, ring, nf=None, rows=1):
     n = parse_ratio(ratio)
     if order not in c.ORDERS:
         raise c.Refused("unknown order %r (known: %s)" % (order, ", ".join(c.ORDERS)))
-    rows = c.check_rows(rows)
-    dummies = c.check_count("dummies", dummies, 1,
-                            why="so that every active finger has poly on both sides at the gate pitch")
+    rows = c.check_rows(rows, c.ROWS_MAX)
+    dummies = c.check_dummies(dummies)
     c.check_ring(dev, ring)
     c.check_length(l_nm)
 
@@ -87,17 +85,27 @@ def check_request(dev, w, l, ratio, order, dummies, ring, nf=None, rows=1):
     paired = n == 1 and rows > 1
     step = 2 * rows if paired else 2 * k * rows
     fingers = step if nf is None else c.check_count("nf", nf, 1)
+
+    # bound on the fingers of A and B together
+    most = c.FINGERS_MAX // (1 + n) // step * step
+    if most == 0:
+        fit = c.FINGERS_MAX // ((1 + n) * 2 * k)
+        raise c.Refused("ratio=1:%d in %d rows draws at least %d fingers, over the bound of %d a cell; use rows=%d"
+                        % (n, rows, (1 + n) * step, c.FINGERS_MAX, fit if fit == 1 else fit // 2 * 2))
+    if (1 + n) * fingers > c.FINGERS_MAX:
+        raise c.Refused("nf=%d draws %d fingers of A and B at 1:%d, over the bound of %d a cell; use nf=%d"
+                        % (fingers, (1 + n) * fingers, n, c.FINGERS_MAX, most))
     if fingers % step:
         why = "rows with the same number of units of A and B" if paired else \
             "%s repeated in each of %d row%s" % (base, rows, "" if rows == 1 else "s")
         raise c.Refused("nf=%d fingers of A cannot be drawn as %s; use %s"
-                        % (fingers, why, c.nearest_multiples("nf", fingers, step)))
+                        % (fingers, why, c.nearest_multiples("nf", fingers, step, most)))
     if paired:
         sequences, style = diffpair.array_sequences(order, fingers // 2 // rows, rows), "row"
     else:
         sequences, style = [list(base * (fingers // step))] * rows, STYLE
     advice = "use w=%s or less" % c.format_nm(fingers * r.W_FINGER_MAX) if nf is None else None
-    finger = c.check_finger(w_nm, fingers, step=step, split="w/%d" % fingers, advice=advice)
+    finger = c.check_finger(w_nm, fingers, step=step, split="w/%d" % fingers, advice=advice, most=most)
     return w_nm, l_nm, n, dummies, sequences, style, fingers, rows, finger
 
 

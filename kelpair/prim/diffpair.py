@@ -53,19 +53,23 @@ def check_request(dev, w, l, nf, order, dummies, ring, rows=1):
     nf = c.check_count("nf", nf, 1)
     if order not in c.ORDERS:
         raise c.Refused("unknown order %r (known: %s)" % (order, ", ".join(c.ORDERS)))
-    rows = c.check_rows(rows)
+    rows = c.check_rows(rows, c.ROWS_MAX)
     step = 4 if rows == 1 else 2 * rows
+    most = c.FINGERS_MAX // 2 // step * step
+    if nf > c.FINGERS_MAX // 2:
+        raise c.Refused("nf=%d is over the bound of %d fingers a device (%d a cell); use nf=%d"
+                        % (nf, c.FINGERS_MAX // 2, c.FINGERS_MAX, most))
     if rows > 1 and nf % step:
         raise c.Refused("nf=%d cannot be split into %d rows with the same number of two-finger units of each "
-                        "device; use %s" % (nf, rows, c.nearest_multiples("nf", nf, step)))
+                        "device; use %s" % (nf, rows, c.nearest_multiples("nf", nf, step, most)))
     if nf % 4:
         raise c.Refused("nf=%d cannot be split evenly for %s: each device needs an even number of "
-                        "two-finger units about the centre; use %s" % (nf, order, c.nearest_multiples("nf", nf, 4)))
-    dummies = c.check_count("dummies", dummies, 1,
-                            why="so that every active finger has poly on both sides at the gate pitch")
+                        "two-finger units about the centre; use %s"
+                        % (nf, order, c.nearest_multiples("nf", nf, 4, most)))
+    dummies = c.check_dummies(dummies)
     c.check_ring(dev, ring)
     c.check_length(l_nm)
-    finger = c.check_finger(w_nm, nf, step=step)
+    finger = c.check_finger(w_nm, nf, step=step, most=most)
     return w_nm, l_nm, nf, dummies, finger, rows
 
 

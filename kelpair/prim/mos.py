@@ -17,7 +17,7 @@ def transistor(g, dev="sg13_lv_nmos", w=2e-6, l=0.13e-6, nf=1, out="build/mos"):
     request = {"dev": dev, "w": w, "l": l, "nf": nf}
     c.check_device(dev)
     w_nm, l_nm = c.to_nm("w", w), c.to_nm("l", l)
-    nf = c.check_count("nf", nf, 1)
+    nf = c.check_most("nf", c.check_count("nf", nf, 1), c.FINGERS_MAX, "fingers a cell")
     c.check_length(l_nm)
     finger = c.check_finger(w_nm, nf)
     name = cell_name(dev, w_nm, l_nm, nf)
