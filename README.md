@@ -97,9 +97,12 @@ Every ratio from 1:1 to 1:64 is drawn. Any other ratio is refused, and the refus
 |---|---|
 | 1:2.5 (N is not whole) | use 1:2 or 1:3 |
 | 2:8 (not written as 1:N) | give it as 1:4 |
-| 1:0 or 1:-4 (a side is not positive) | use 1:1 |
+| 0:1, 1:0, -1:4 or 1:-4 (a side is not positive) | use 1:1 |
 | 1:65 (over 1:64) | use 1:64 |
+| 1:4 at nf=52 in 2 rows (260 fingers of A and B, over 256 a cell) | use nf=48 |
+| w=4.01u at 1:3 (does not split into 4 fingers on the 5 nm grid) | use w=4u or w=4.02u |
 | text that is not two numbers about a colon | (give it as 1:N, as in 1:4) |
+| a digit that is not ASCII, as in 1:٤ | holds U+0664, which is not ASCII |
 
 The device, sizes, order, ring and dummies are checked as for the pair. A finger that is too wide is refused with the largest w that fits, which is 20u for an even N and 40u for an odd N.
 
@@ -119,8 +122,11 @@ Every row of a pair holds nf/(2N) units of each device in the order's pattern (A
 | Request | Refusal ends with |
 |---|---|
 | rows=3 | use rows=2 or rows=4 |
+| rows=10 (over 8 rows) | use rows=8 |
 | pair nf=20 in 4 rows (not a multiple of 2N) | use nf=16 or nf=24 |
+| pair nf=132 (over 128 fingers a device) | use nf=128 |
 | 1:3 mirror, nf=6 in 2 rows | use nf=8 |
+| 1:63 mirror in 2 rows (at least 512 fingers, over 256 a cell) | use rows=1 |
 
 The rows stand in pairs, 480 nm apart. Between two pairs of rows lies a tie band of 1.92 um with a full-width tie row (ptap for NMOS, ntap for PMOS) joined to both sides of the ring on Activ and Metal1, so every row has a tie or the ring beside it and the tie rows are placed symmetrically about the centre. No part of a source or drain diffusion is then more than 11.3 um from a tie in the listed arrays, against the 20 um of the kit's LU.a and LU.b. A pair of rows is 24 um tall at most, so its source plates on Metal3 to Metal5 stay under the 30 um width at which the rules ask for slits. The plates of the row pairs are joined on Metal5 by three stripes at the ends and the centre.
 
