@@ -251,6 +251,31 @@ def test_failed_rename_keeps_only_the_older_files(tmp_path, g, monkeypatch):
     assert (out / (MOS_CELL + ".spice")).read_text() == "old.spice"
 
 
+def test_older_copy_that_cannot_be_moved_back_is_kept(tmp_path, g, monkeypatch):
+    # the new record cannot be placed, and the older CELL.spice cannot be moved back either
+    out = tmp_path / "out"
+    out.mkdir()
+    for ext in (".gds", ".spice", ".json"):
+        (out / (MOS_CELL + ext)).write_text("old" + ext)
+    real = os.replace
+
+    def replace(source, target):
+        if str(target) == str(out / (MOS_CELL + ".json")) and ".old" not in str(source):
+            raise OSError(errno.EXDEV, "Invalid cross-device link")
+        if str(source).endswith(MOS_CELL + ".spice.old"):
+            raise OSError(errno.EIO, "Input/output error")
+        return real(source, target)
+    monkeypatch.setattr(common.os, "replace", replace)
+    with pytest.raises(prim.WriteError, match=r"^cannot write .*\.json: Invalid cross-device link; the older "
+                                              r"%s\.spice is kept in .*out/\.%s\.\w+$" % (MOS_CELL, MOS_CELL)):
+        prim.transistor(g, w="2u", l="0.13u", nf=2, out=out)
+    kept = [path for path in out.glob("." + MOS_CELL + ".*")]
+    assert len(kept) == 1 and (kept[0] / (MOS_CELL + ".spice.old")).read_text() == "old.spice"
+    for ext in (".gds", ".json"):
+        assert (out / (MOS_CELL + ext)).read_text() == "old" + ext
+    assert not (out / (MOS_CELL + ".spice")).exists()
+
+
 def test_rewrite_replaces_all_three(tmp_path, g):
     out = tmp_path / "out"
     first = prim.transistor(g, w="2u", l="0.13u", nf=2, out=out)

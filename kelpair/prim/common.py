@@ -257,23 +257,34 @@ def _publish(staging, out, names):
             os.replace(staging / file_name, target)
             placed.append(file_name)
     except BaseException as error:
-        _restore(staging, out, placed, kept)
+        stranded = _restore(staging, out, placed, kept)
+        if stranded:
+            # The older copies that could not be moved back are left in the staging folder, and the
+            # error names it, because removing it would lose them.
+            failure = WriteError("cannot write %s: %s; the older %s %s kept in %s"
+                                 % (target, _reason(error) if isinstance(error, OSError) else type(error).__name__,
+                                    " and ".join(stranded), "is" if len(stranded) == 1 else "are", staging))
+            failure.keep_staging = True
+            raise failure from None
         if isinstance(error, OSError):
             raise WriteError("cannot write %s: %s" % (target, _reason(error))) from None
         raise
 
 
 def _restore(staging, out, placed, kept):
+    """Take the placed files out and move the older ones back; returns the older files left in staging."""
     for file_name in placed:
         try:
             os.unlink(out / file_name)
         except OSError:
             pass
+    stranded = []
     for file_name in kept:
         try:
             os.replace(staging / (file_name + ".old"), out / file_name)
         except OSError:
-            pass
+            stranded.append(file_name)
+    return stranded
 
 
 def write_cell(out, name, design, ports, devices, record, extra=()):
@@ -308,7 +319,9 @@ def write_cell(out, name, design, ports, devices, record, extra=()):
         except (OSError, RuntimeError) as error:
             raise WriteError("cannot write %s: %s" % (out / step, _reason(error))) from None
         _publish(staging, out, names)
-    except BaseException:
+    except BaseException as error:
+        if getattr(error, "keep_staging", False):
+            raise
         if staging is not None:
             shutil.rmtree(staging, ignore_errors=True)
         _remove_folders(made)
