@@ -39,7 +39,7 @@ prim.diff_pair(g, w=8e-6, order='ABBA')
 
 `kelpair prim mos --dev sg13_lv_nmos --w 2u --l 0.13u --nf 2` draws one transistor template on its own body tie, with the ports D, G, S and B.
 
-Each call writes CELL.gds, CELL.spice and CELL.json (the placement record) into the output folder, and the cell name encodes every parameter. `w` is the width of each device and is split into `nf` equal fingers. The fingers are drawn as two-finger units that share their source, so each device needs an even number of units about the centre and `nf` must be a multiple of 4.
+Each call writes CELL.gds, CELL.spice and CELL.json (the placement record) into the output folder, and the cell name encodes every parameter. Every GDS is written without the time stamps of its BGNLIB and BGNSTR records, so two calls with the same request write the same bytes. `w` is the width of each device and is split into `nf` equal fingers. The fingers are drawn as two-finger units that share their source, so each device needs an even number of units about the centre and `nf` must be a multiple of 4.
 
 The kit's models set every layout-stress coefficient to zero, so the pair is matched by construction. A and B must see the same diffusion edges, and the order decides how that is done:
 
@@ -151,14 +151,33 @@ The areas are from the sign-off run of `signoff/ia.toml` on commit 322d691, and 
 
 ### Refusals and failures
 
-Every request is checked before anything is drawn. A request outside the kit's limits is refused with one line on stderr that starts with `kelpair: refused:` and names the limit. The finger width w/nf must lie between 0.15 um and 10 um on the 5 nm grid (10 um is nmos_maxW and pmos_maxW of the kit's PCells), and the length between 0.13 um and 10 um. When a finger is too wide, the refusal names the smallest nf that the command accepts (for the pair a multiple of 4), or says that there is none. The search for it stops at nf=1000.
+Every request is checked before anything is drawn. A request outside the kit's limits is refused with one line on stderr that starts with `kelpair: refused:` and names the limit. The finger width w/nf must lie between 0.15 um and 10 um on the 5 nm grid (10 um is nmos_maxW and pmos_maxW of the kit's PCells), and the length between 0.13 um and 10 um. When a finger is too wide, the refusal names the smallest nf that the command accepts (for the pair a multiple of 4), or says that there is none. The search for it stops at the nf bound below.
+
+A request is also held to what a matched cell can use, and the refusal names the bound and the value to use.
+
+| Bound | Value | Reason |
+|---|---|---|
+| dummy gates at each row end | 16 | every drawn order gives A and B the same edges with one dummy, and a shared row without the complementary order would need about 16 an end for 0.5 % |
+| rows of an array | 8 | the load mirror array, the largest that the amplifier needs |
+| active fingers of a cell | 256 (pair nf 128, mirror (1+N) nf, transistor nf 256) | a 1:63 mirror at its fewest fingers draws 4 fingers for A and 252 for B |
+
+Sizes, counts and ratios are read in the ASCII digits 0 to 9 only. A width that does not split into nf fingers on the grid is refused with the nearest widths that do.
+
+| Request | Refusal ends with |
+|---|---|
+| --dummies 17 | use dummies=16 |
+| pair --nf 132 | use nf=128 |
+| --w ８u | holds U+FF18, which is not ASCII |
+| pair --w 8.42u --nf 8 | use w=8.4u or w=8.44u |
+
+The bounds do not bound the drawing time, which follows the area. The largest accepted cells, with fingers of 10 um by 10 um, took 30 to 45 s and up to 814 MB (a 1:63 mirror at its fewest fingers) in one `kelpair prim` call on this machine.
 
 ```
 $ kelpair prim mos --dev sg13_lv_nmos --w 20u --l 0.13u
 kelpair: refused: finger width w/nf=20u is over the kit's maximum of 10u; use nf=2
 ```
 
-The three files are written into a hidden folder inside the output folder and renamed together at the end. A folder or file that cannot be written is reported in one line, and the command leaves no file behind, removes any folder that it made, and keeps older copies of the cell as they were. A malformed command line is reported in one line too, without the usage text (`--help` prints it). Note that argparse reads a value that starts with a minus sign as an option, so such a value is given as `--w=-8u`.
+The three files are written into a hidden folder inside the output folder and renamed together at the end. A folder or file that cannot be written is reported in one line, and the command leaves no file behind, removes any folder that it made, and keeps older copies of the cell as they were. An older copy that cannot be moved back is left in the hidden folder, and the message names that folder. A malformed command line is reported in one line too, without the usage text (`--help` prints it). Note that argparse reads a value that starts with a minus sign as an option, so such a value is given as `--w=-8u`.
 
 | Exit status | Meaning |
 |---|---|
