@@ -214,7 +214,11 @@ def test_dummy_count_as_the_command_gives_it(asked, finding, tmp_path):
     ("clean_islands", "w", "wide", "the request's w='wide' is not a size (give metres or a suffix, as in 8u)"),
     ("clean_islands", "ring", "none", "the request asks for ring none but the record's drawing holds ntap"),
     ("clean_islands", "order", "AABB", "the request's order 'AABB' is not one of ABBA, ABAB"),
-    ("clean_islands", "dummies", 0, "the request's dummies=0 must be at least 1"),
+    ("clean_islands", "dummies", 0, "the request's dummies=0 must be at least 1 so that every active finger has poly "
+                                    "on both sides at the gate pitch"),
+    ("clean_islands", "dummies", "17", "the request's dummies=17 is over the bound of 16 dummy gates a row end; use "
+                                       "dummies=16"),
+    ("clean_array2", "rows", 10, "the request's rows=10 is over the bound of 8 rows; use rows=8"),
     ("clean_mirror", "ratio", "1:5", "the request asks for ratio 1:5 but the record's drawing holds [1, 3]"),
     ("clean_mirror", "ratio", "2:6", "the request's ratio '2:6' is not 1:N"),
     ("clean_mirror", "ratio", " 1:3.0 ", None),

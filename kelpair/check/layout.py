@@ -296,11 +296,11 @@ def request_findings(record):
         if request.get("ring") != drawn:
             differ("ring", request.get("ring"), drawn)
         try:
-            common.check_count("dummies", request.get("dummies"), 1)
+            common.check_dummies(request.get("dummies"))
         except common.Refused as error:
             found.append("the request's %s" % error)
         try:
-            rows = common.check_rows(request.get("rows", 1))
+            rows = common.check_rows(request.get("rows", 1), common.ROWS_MAX)
         except common.Refused as error:
             found.append("the request's %s" % error)
         else:
