@@ -37,10 +37,14 @@ def run_bench(tmp_path, netlist, header, cell="dp_case"):
 
 
 # NUMBERS
-@pytest.mark.parametrize("text, value", [("1.7p", 1.7e-12), ("5.38u", 5.38e-6), ("0.52838m", 5.2838e-4),
-                                         ("2e-15", 2e-15), ("4.8185", 4.8185), ("3Meg", 3e6), ("10f", 1e-14)])
+@pytest.mark.parametrize("text, value", [
+    ("1.7p", 1.7e-12), ("1.7P", 1.7e-12), ("5.38u", 5.38e-6), ("5.38U", 5.38e-6), ("0.52838m", 5.2838e-4),
+    ("2M", 2e-3), ("2e-15", 2e-15), ("4.8185", 4.8185), ("10f", 1e-14), ("10F", 1e-14), ("3n", 3e-9),
+    ("3N", 3e-9), ("2k", 2e3), ("2K", 2e3), ("1.5k", 1.5e3), ("3g", 3e9), ("3G", 3e9), ("4t", 4e12),
+    ("4T", 4e12), ("3meg", 3e6), ("3Meg", 3e6), ("3MEG", 3e6), ("2.5e-3k", 2.5), ("-1.5k", -1.5e3),
+])
 def test_spice_numbers(text, value):
-    assert pair.spice_number(text) == pytest.approx(value, rel=1e-12)
+    assert pair.spice_number(text) == pytest.approx(value, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("text", ["", "1.2x", "f", "1e", "nan", "1..2"])
