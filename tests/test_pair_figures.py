@@ -56,12 +56,21 @@ def test_garbled_numbers_fail(text):
 # CAPACITANCE FIGURES
 def test_pieces_add_up(tmp_path):
     figures = pair.capacitance_figures(cell_from(tmp_path, case_text()))
-    assert figures["cga_ff"] == pytest.approx(13.5)          # 10 + 2 + 1 to GB + 0.5 to DB, not 5 within GA
-    assert figures["cgb_ff"] == pytest.approx(10.4)
-    assert figures["cdagb_ff"] == pytest.approx(0.4)
-    assert figures["cdbga_ff"] == pytest.approx(0.5)
-    assert figures["cg_mismatch_pct"] == pytest.approx(100 * 3.1 / 11.95)
-    assert figures["cross_mismatch_pct"] == pytest.approx(100 * 0.1 / 0.45)
+    assert figures["cga_ff"] == pytest.approx(13.55)         # 10 + 2 + 1 to GB + 0.55 to DB, not 5 within GA
+    assert figures["cgb_ff"] == pytest.approx(10.6)
+    assert figures["cg_mismatch_pct"] == pytest.approx(100 * 2.95 / 12.075)
+
+    # Cw9 and Cw10 name the gate first, the others the drain
+    assert figures["cdagb_ff"] == pytest.approx(0.6)
+    assert figures["cdbga_ff"] == pytest.approx(0.55)
+    assert figures["cross_mismatch_pct"] == pytest.approx(100 * 0.05 / 0.575)
+
+
+@pytest.mark.parametrize("first, second", [("DA", "GB"), ("GB", "DA"), ("DB", "GA"), ("GA", "DB")])
+def test_coupling_takes_the_nets_in_either_order(tmp_path, first, second):
+    cell = cell_from(tmp_path, case_text())
+    expected = {frozenset(("DA", "GB")): 0.6, frozenset(("DB", "GA")): 0.55}[frozenset((first, second))]
+    assert pair.coupling(cell["capacitors"], first, second) * 1e15 == pytest.approx(expected)
 
 
 def test_a_and_b_exchanged_give_the_same_mismatch(tmp_path):

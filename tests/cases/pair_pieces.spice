@@ -18,4 +18,6 @@ Cw5 DA__p1 GB__p1 0.3f
 Cw6 DA GB 1e-16
 Cw7 DB GA__p1 0.5f
 Cw8 DA S 1f
+Cw9 GB__p1 DA__p1 0.2f
+Cw10 GA DB 0.05f
 .ends dp_case
