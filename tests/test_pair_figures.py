@@ -10,7 +10,9 @@ import pair
 from conftest import ROOT, corner_header, damaged_header
 
 CASE = ROOT / "tests" / "cases" / "pair_pieces.spice"
+DEGENERATED = ROOT / "tests" / "cases" / "pair_degenerated.spice"
 TAIL = pair.TAIL
+SOURCE_OHMS = 2.0        # 10 uV of source drop at 5 uA
 
 
 def case_text():
@@ -257,3 +259,54 @@ def test_deck_without_a_printed_current_fails(tmp_path):
     deck.write_text("short deck\nr1 a 0 1k\nv1 a 0 dc 1\n.control\nop\nlet ia0 = i(v1)\nprint ia0\n.endc\n.end\n")
     with pytest.raises(pair.BenchError, match="printed no ib0"):
         pair.drain_currents(deck, 1)
+
+
+# OFFSET SIGN
+def degenerated(tmp_path, device, ohms):
+    """Both schematic pairs with ohms in series with the source of device a or b."""
+    plain = "R%s S__%s S 1m" % (device, device)
+    text = DEGENERATED.read_text().replace(plain, plain.replace("1m", "%g" % ohms))
+    path = tmp_path / ("degenerated_%s_%g.spice" % (device, ohms))
+    path.write_text(text)
+    return path
+
+
+@pytest.fixture(scope="module")
+def weights(tmp_path_factory):
+    """(gm + gmb + gds) / gm of A in each plain pair of the case at tt, which B shares."""
+    folder = pair.prepare(tmp_path_factory.mktemp("weights"))
+    header = corner_header(folder, "tt")
+    result = {}
+    for name in ("dp_nlv_w40u_l4u_nf8_abba_d2_ptap", "dp_plv_w8u_l2u_nf4_abba_d2_ntap"):
+        cell = pair.load_cell(DEGENERATED, name)
+        device = cell["devices"][0]
+        assert device["name"] == "XMA"
+        quantities = ("gm", "gmb", "gds")
+        lines = ["pair probes"] + pair.circuit(header, DEGENERATED, cell, pair.polarity(cell))
+        lines += [".control", "set numdgt=15", "op"]
+        lines += ["let %s = @n.xdut.xma.n%s[%s]" % (quantity, device["model"], quantity) for quantity in quantities]
+        lines += ["print %s" % " ".join(quantities), ".endc", ".end", ""]
+        deck = folder / ("probes_%s.sp" % cell["name"])
+        deck.write_text("\n".join(lines))
+        values = pair.run_ngspice(deck)
+        point = {quantity: pair.printed(values, quantity, deck) for quantity in quantities}
+        result[name] = (point["gm"] + point["gmb"] + point["gds"]) / point["gm"]
+    return result
+
+
+@pytest.mark.parametrize("cell_name, device, sign", [
+    ("dp_nlv_w40u_l4u_nf8_abba_d2_ptap", "a", 1),
+    ("dp_nlv_w40u_l4u_nf8_abba_d2_ptap", "b", -1),
+    ("dp_plv_w8u_l2u_nf4_abba_d2_ntap", "a", -1),
+    ("dp_plv_w8u_l2u_nf4_abba_d2_ntap", "b", 1),
+])
+def test_printed_offset_against_a_source_resistor(tmp_path, weights, cell_name, device, sign):
+    # The resistor moves the source of its device by I R, up for NMOS and down for PMOS. With the drains and
+    # the body held, that device's gate must follow by I R (gm + gmb + gds) / gm, so a resistor under A of an
+    # NMOS pair needs V(GA) above V(GB).
+    expected_uv = sign * TAIL / 2 * SOURCE_OHMS * weights[cell_name] * 1e6
+    run = run_bench(tmp_path, degenerated(tmp_path, device, SOURCE_OHMS), corner_header(tmp_path, "tt"), cell_name)
+    assert run.returncode == 0, run.stderr
+    figures = dict(line.split(" = ") for line in run.stdout.splitlines())
+    assert float(figures["vos_uv"]) == pytest.approx(expected_uv, rel=0.01), "printed %s uV, hand value %.4f uV" % (
+        figures["vos_uv"], expected_uv)
