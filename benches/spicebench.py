@@ -8,7 +8,16 @@ from pathlib import Path
 
 KIT = "ihp-sg13g2"
 POLARITY = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
-OPTIONS = "reltol=1e-6 abstol=1e-14 vntol=1e-9"
+# Newton stops once no unknown moves by more than reltol of its value plus abstol (a current) or vntol (a
+# voltage) in one step. Every figure is read from currents of 5 uA or more and voltages of 0.25 V or more,
+# where abstol and vntol add at most a fiftieth to what reltol allows. The error left after the last step is
+# far less than the step, so reltol was set by measurement against reltol 1e-8 on every listed cell at every
+# corner. At 1e-5 vos_uv moves by 6e-6 uV at most (its last printed digit is 1e-4 uV) and ratio_err_pct by
+# 1e-6 % on the extracted mirrors (last digit 1e-5 %). The eight-row mirror's schematic converges slowly and
+# moves by 2e-5 % at both 1e-5 and 1e-6, and by 2.7e-5 % at 1e-4. abstol from 1e-13 to 1e-10 and vntol from
+# 1e-9 to 1e-6 left every figure we compared unchanged to the last bit. With abstol 1e-14 the four-row input
+# pair's schematic at ss_hot has no operating point with its gates 10 uV apart.
+OPTIONS = "reltol=1e-5 abstol=1e-12 vntol=1e-8"
 TIMEOUT = 300
 
 _NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)(meg|[fpnumkgt])?$", re.IGNORECASE)

@@ -37,6 +37,7 @@ LISTED = {
                                                      dummies=2, ring="ptap", rows=4),
 }
 MAIN = ["dp_plv_w8u_l2u_nf4_abba_d2_ntap", "dp_nlv_w40u_l4u_nf8_abba_d2_ptap"]
+ARRAY = "dp_nlv_w400u_l4u_nf40_abba_d2_ptap_rows4"
 BENCHED = "dp_nlv_w40u_l4u_nf8_abba_d2_ptap"
 # islands with A at both ends, so a source network without its plates gives microvolts
 COMPARED = "dp_plv_w8u_l2u_nf4_abba_d2_ntap"
@@ -44,6 +45,7 @@ METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMet
 VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]       # VIAS[k] joins METALS[k] and METALS[k + 1]
 AC_HZ = 1e6
 RESOLUTION_UV = 1e-3
+TIGHT = "reltol=1e-8 abstol=1e-13 vntol=1e-11"
 
 
 def configuration():
@@ -190,17 +192,7 @@ def test_bench_prints_every_figure(drawn, tmp_path):
 
 
 # RESOLUTION AND BIAS
-def schematic_offset_case(cell_name, corner):
-    if (cell_name, corner) == ("dp_nlv_w400u_l4u_nf40_abba_d2_ptap_rows4", "ss_hot"):
-        # Listed miss: ngspice finds no operating point of this schematic at ss_hot with the gates 5 uV apart
-        # (gmin stepping, source stepping and the transient start all fail, with V(S) at nan), while the
-        # other points of the bench and the extracted netlist at every corner solve.
-        return pytest.param(cell_name, corner, marks=pytest.mark.xfail(
-            strict=True, raises=pair.BenchError, reason="no operating point at -5 uV on the schematic at ss_hot"))
-    return pytest.param(cell_name, corner)
-
-
-@pytest.mark.parametrize("cell_name, corner", [schematic_offset_case(cell_name, corner) for cell_name in LISTED
+@pytest.mark.parametrize("cell_name, corner", [(cell_name, corner) for cell_name in LISTED
                                                for corner in ("tt", "ss", "ss_hot", "ff")])
 def test_schematic_offset_is_below_the_resolution(drawn, tmp_path, cell_name, corner):
     header = corner_header(tmp_path, corner)
@@ -210,16 +202,44 @@ def test_schematic_offset_is_below_the_resolution(drawn, tmp_path, cell_name, co
     assert abs(vos) * 1e6 < RESOLUTION_UV, "%s at %s: %.3g uV" % (cell_name, corner, vos * 1e6)
 
 
-def test_tighter_tolerances_move_the_offset_by_less_than_the_resolution(cut, tmp_path, monkeypatch):
+def tolerances(options):
+    return {key: float(value) for key, value in (word.split("=") for word in options.split())}
+
+
+def test_tight_options_are_tighter_in_every_tolerance():
+    product, tight = tolerances(pair.OPTIONS), tolerances(TIGHT)
+    assert set(product) == set(tight) == {"reltol", "abstol", "vntol"}
+    assert all(tight[key] < product[key] for key in product)
+
+
+def with_source_resistor(netlist, target, ohms):
+    """A copy of a drawn pair's schematic with ohms in series with the source of A."""
+    text = netlist.read_text()
+    assert text.count("XMA DA GA S B ") == 1
+    text = text.replace("XMA DA GA S B ", "XMA DA GA S__a B ").replace(".ends", "Ra S__a S %g\n.ends" % ohms)
+    target.write_text(text)
+    return target
+
+
+@pytest.mark.parametrize("case", ["cut", "array", "array_with_source_resistor"])
+def test_tighter_tolerances_move_the_offset_by_less_than_the_resolution(request, tmp_path, monkeypatch, case):
     header = corner_header(tmp_path, "ss_hot")
-    for cell_name, netlist in cut["extracted"].items():
-        cell = pair.load_cell(netlist, cell_name)
-        kind = pair.polarity(cell)
-        product = pair.offset(run_folder(tmp_path, cell_name + "_product"), header, netlist, cell, kind)
-        with monkeypatch.context() as patch:
-            patch.setattr(pair, "OPTIONS", "reltol=1e-8 abstol=1e-14 vntol=1e-11")
-            tight = pair.offset(run_folder(tmp_path, cell_name + "_tight"), header, netlist, cell, kind)
-        assert abs(product - tight) * 1e6 < RESOLUTION_UV
+    if case == "cut":
+        cell_name = COMPARED
+        netlist = request.getfixturevalue("cut")["extracted"][cell_name]
+    else:
+        cell_name = ARRAY
+        netlist = request.getfixturevalue("drawn")["gds"] / (cell_name + ".spice")
+        if case == "array_with_source_resistor":
+            netlist = with_source_resistor(netlist, tmp_path / "degenerated.spice", 2.0)
+    cell = pair.load_cell(netlist, cell_name)
+    kind = pair.polarity(cell)
+    product = pair.offset(run_folder(tmp_path, "product"), header, netlist, cell, kind)
+    with monkeypatch.context() as patch:
+        patch.setattr(pair, "OPTIONS", TIGHT)
+        tight = pair.offset(run_folder(tmp_path, "tight"), header, netlist, cell, kind)
+    assert abs(product - tight) * 1e6 < RESOLUTION_UV, "%.6f uV against %.6f uV" % (product * 1e6, tight * 1e6)
+    if case != "array":
         assert abs(product) * 1e6 > 100 * RESOLUTION_UV
 
 
