@@ -25,6 +25,7 @@ LOAD = "cm_plv_w40u_l4u_r1x1_abba_d2_ntap"
 PIECES = ROOT / "tests" / "cases" / "mirror_pieces.spice"
 DEGENERATED = ROOT / "tests" / "cases" / "mirror_degenerated.spice"
 RESOLUTION_PCT = 1e-4
+TIGHT = "reltol=1e-8 abstol=1e-13 vntol=1e-11"
 HAND_OHMS = 136.0        # gm R of about 0.01 for B at 5 uA, tt
 LEAK = ("igs", "igd", "igb", "idb", "isb")
 
@@ -182,6 +183,23 @@ def test_schematic_channels_mirror_exactly(drawn, tmp_path, corner):
         shortfall = abs(figures["ratio_err_pct"]) / 100 * n * mirror.INPUT
         leak = sum(abs(value) for (_, quantity), value in values.items() if quantity in LEAK)
         assert shortfall <= (n + 1) * leak, "%s at %s" % (cell_name, corner)
+
+
+def test_tighter_tolerances_move_the_ratio_error_by_less_than_the_resolution(drawn, tmp_path, monkeypatch):
+    product_options, tight_options = [dict((key, float(value)) for key, value in
+                                           (word.split("=") for word in options.split()))
+                                      for options in (mirror.OPTIONS, TIGHT)]
+    assert set(product_options) == set(tight_options) == {"reltol", "abstol", "vntol"}
+    assert all(tight_options[key] < product_options[key] for key in product_options)
+
+    header = corner_header(tmp_path, "ff")
+    netlist, record = drawn / (LOAD + ".spice"), drawn / (LOAD + ".json")
+    product = mirror.measure(LOAD, netlist, header, tmp_path / "product", record)["ratio_err_pct"]
+    with monkeypatch.context() as patch:
+        patch.setattr(mirror, "OPTIONS", TIGHT)
+        tight = mirror.measure(LOAD, netlist, header, tmp_path / "tight", record)["ratio_err_pct"]
+    assert abs(product - tight) < RESOLUTION_PCT, "%.7f %% against %.7f %%" % (product, tight)
+    assert abs(product) > 10 * RESOLUTION_PCT
 
 
 # HAND CHECK
