@@ -10,7 +10,9 @@ import pair
 from conftest import ROOT, corner_header, damaged_header
 
 CASE = ROOT / "tests" / "cases" / "pair_pieces.spice"
+DEGENERATED = ROOT / "tests" / "cases" / "pair_degenerated.spice"
 TAIL = pair.TAIL
+SOURCE_OHMS = 2.0        # 10 uV of source drop at 5 uA
 
 
 def case_text():
@@ -37,10 +39,14 @@ def run_bench(tmp_path, netlist, header, cell="dp_case"):
 
 
 # NUMBERS
-@pytest.mark.parametrize("text, value", [("1.7p", 1.7e-12), ("5.38u", 5.38e-6), ("0.52838m", 5.2838e-4),
-                                         ("2e-15", 2e-15), ("4.8185", 4.8185), ("3Meg", 3e6), ("10f", 1e-14)])
+@pytest.mark.parametrize("text, value", [
+    ("1.7p", 1.7e-12), ("1.7P", 1.7e-12), ("5.38u", 5.38e-6), ("5.38U", 5.38e-6), ("0.52838m", 5.2838e-4),
+    ("2M", 2e-3), ("2e-15", 2e-15), ("4.8185", 4.8185), ("10f", 1e-14), ("10F", 1e-14), ("3n", 3e-9),
+    ("3N", 3e-9), ("2k", 2e3), ("2K", 2e3), ("1.5k", 1.5e3), ("3g", 3e9), ("3G", 3e9), ("4t", 4e12),
+    ("4T", 4e12), ("3meg", 3e6), ("3Meg", 3e6), ("3MEG", 3e6), ("2.5e-3k", 2.5), ("-1.5k", -1.5e3),
+])
 def test_spice_numbers(text, value):
-    assert pair.spice_number(text) == pytest.approx(value, rel=1e-12)
+    assert pair.spice_number(text) == pytest.approx(value, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("text", ["", "1.2x", "f", "1e", "nan", "1..2"])
@@ -52,12 +58,21 @@ def test_garbled_numbers_fail(text):
 # CAPACITANCE FIGURES
 def test_pieces_add_up(tmp_path):
     figures = pair.capacitance_figures(cell_from(tmp_path, case_text()))
-    assert figures["cga_ff"] == pytest.approx(13.5)          # 10 + 2 + 1 to GB + 0.5 to DB, not 5 within GA
-    assert figures["cgb_ff"] == pytest.approx(10.4)
-    assert figures["cdagb_ff"] == pytest.approx(0.4)
-    assert figures["cdbga_ff"] == pytest.approx(0.5)
-    assert figures["cg_mismatch_pct"] == pytest.approx(100 * 3.1 / 11.95)
-    assert figures["cross_mismatch_pct"] == pytest.approx(100 * 0.1 / 0.45)
+    assert figures["cga_ff"] == pytest.approx(13.55)         # 10 + 2 + 1 to GB + 0.55 to DB, not 5 within GA
+    assert figures["cgb_ff"] == pytest.approx(10.6)
+    assert figures["cg_mismatch_pct"] == pytest.approx(100 * 2.95 / 12.075)
+
+    # Cw9 and Cw10 name the gate first, the others the drain
+    assert figures["cdagb_ff"] == pytest.approx(0.6)
+    assert figures["cdbga_ff"] == pytest.approx(0.55)
+    assert figures["cross_mismatch_pct"] == pytest.approx(100 * 0.05 / 0.575)
+
+
+@pytest.mark.parametrize("first, second", [("DA", "GB"), ("GB", "DA"), ("DB", "GA"), ("GA", "DB")])
+def test_coupling_takes_the_nets_in_either_order(tmp_path, first, second):
+    cell = cell_from(tmp_path, case_text())
+    expected = {frozenset(("DA", "GB")): 0.6, frozenset(("DB", "GA")): 0.55}[frozenset((first, second))]
+    assert pair.coupling(cell["capacitors"], first, second) * 1e15 == pytest.approx(expected)
 
 
 def test_a_and_b_exchanged_give_the_same_mismatch(tmp_path):
@@ -244,3 +259,54 @@ def test_deck_without_a_printed_current_fails(tmp_path):
     deck.write_text("short deck\nr1 a 0 1k\nv1 a 0 dc 1\n.control\nop\nlet ia0 = i(v1)\nprint ia0\n.endc\n.end\n")
     with pytest.raises(pair.BenchError, match="printed no ib0"):
         pair.drain_currents(deck, 1)
+
+
+# OFFSET SIGN
+def degenerated(tmp_path, device, ohms):
+    """Both schematic pairs with ohms in series with the source of device a or b."""
+    plain = "R%s S__%s S 1m" % (device, device)
+    text = DEGENERATED.read_text().replace(plain, plain.replace("1m", "%g" % ohms))
+    path = tmp_path / ("degenerated_%s_%g.spice" % (device, ohms))
+    path.write_text(text)
+    return path
+
+
+@pytest.fixture(scope="module")
+def weights(tmp_path_factory):
+    """(gm + gmb + gds) / gm of A in each plain pair of the case at tt, which B shares."""
+    folder = pair.prepare(tmp_path_factory.mktemp("weights"))
+    header = corner_header(folder, "tt")
+    result = {}
+    for name in ("dp_nlv_w40u_l4u_nf8_abba_d2_ptap", "dp_plv_w8u_l2u_nf4_abba_d2_ntap"):
+        cell = pair.load_cell(DEGENERATED, name)
+        device = cell["devices"][0]
+        assert device["name"] == "XMA"
+        quantities = ("gm", "gmb", "gds")
+        lines = ["pair probes"] + pair.circuit(header, DEGENERATED, cell, pair.polarity(cell))
+        lines += [".control", "set numdgt=15", "op"]
+        lines += ["let %s = @n.xdut.xma.n%s[%s]" % (quantity, device["model"], quantity) for quantity in quantities]
+        lines += ["print %s" % " ".join(quantities), ".endc", ".end", ""]
+        deck = folder / ("probes_%s.sp" % cell["name"])
+        deck.write_text("\n".join(lines))
+        values = pair.run_ngspice(deck)
+        point = {quantity: pair.printed(values, quantity, deck) for quantity in quantities}
+        result[name] = (point["gm"] + point["gmb"] + point["gds"]) / point["gm"]
+    return result
+
+
+@pytest.mark.parametrize("cell_name, device, sign", [
+    ("dp_nlv_w40u_l4u_nf8_abba_d2_ptap", "a", 1),
+    ("dp_nlv_w40u_l4u_nf8_abba_d2_ptap", "b", -1),
+    ("dp_plv_w8u_l2u_nf4_abba_d2_ntap", "a", -1),
+    ("dp_plv_w8u_l2u_nf4_abba_d2_ntap", "b", 1),
+])
+def test_printed_offset_against_a_source_resistor(tmp_path, weights, cell_name, device, sign):
+    # The resistor moves the source of its device by I R, up for NMOS and down for PMOS. With the drains and
+    # the body held, that device's gate must follow by I R (gm + gmb + gds) / gm, so a resistor under A of an
+    # NMOS pair needs V(GA) above V(GB).
+    expected_uv = sign * TAIL / 2 * SOURCE_OHMS * weights[cell_name] * 1e6
+    run = run_bench(tmp_path, degenerated(tmp_path, device, SOURCE_OHMS), corner_header(tmp_path, "tt"), cell_name)
+    assert run.returncode == 0, run.stderr
+    figures = dict(line.split(" = ") for line in run.stdout.splitlines())
+    assert float(figures["vos_uv"]) == pytest.approx(expected_uv, rel=0.01), "printed %s uV, hand value %.4f uV" % (
+        figures["vos_uv"], expected_uv)
