@@ -10,7 +10,10 @@ import pytest
 from kelpair import grid
 
 ROOT = Path(__file__).resolve().parents[1]
+PENDING = ROOT / "signoff" / "pending"
+MISS = "kelpair:miss:"
 sys.path.insert(0, str(ROOT / "benches"))
+MISSES_USED = set()     # names given to listed_miss by the test modules imported so far
 
 
 @pytest.fixture(scope="session")
@@ -88,3 +91,32 @@ def damaged_header(folder, damage):
         text = text.replace("cornerMOSlv.lib", "cornerMOSnone.lib")
     header.write_text(text)
     return header
+
+
+# LISTED MISSES
+
+def pending_rows(path=PENDING):
+    """Key -> reason of every row of signoff/pending."""
+    rows = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        key, _, reason = line.strip().partition(" ")
+        if not reason.strip():
+            raise ValueError("%s line %d: row %s has no reason" % (path, number, key))
+        if key in rows:
+            raise ValueError("%s line %d: row %s is there twice" % (path, number, key))
+        rows[key] = reason.strip()
+    return rows
+
+
+def listed_miss(name, **options):
+    """The strict xfail of a listed miss, with the reason of its row kelpair:miss:NAME in signoff/pending.
+
+    A miss without its row fails the collection, so that every expected failure is printed by CI.
+    """
+    reason = pending_rows().get(MISS + name)
+    if reason is None:
+        raise LookupError("listed miss %s has no row %s%s in signoff/pending" % (name, MISS, name))
+    MISSES_USED.add(name)
+    return pytest.mark.xfail(strict=True, reason=reason, **options)

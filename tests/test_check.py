@@ -179,11 +179,7 @@ def test_every_case_is_expected():
     assert sorted(p.stem for p in CASES.glob("*.case")) == sorted(EXPECTED)
 
 
-MISSES = {}
-
-
-@pytest.mark.parametrize("name", [pytest.param(name, marks=pytest.mark.xfail(strict=True, reason=MISSES[name]))
-                                  if name in MISSES else name for name in sorted(EXPECTED)])
+@pytest.mark.parametrize("name", sorted(EXPECTED))
 def test_case(name, tmp_path):
     report = check_layout(load_case(name, tmp_path))
     expected = EXPECTED[name]

@@ -10,7 +10,7 @@ import pytest
 
 import mirror
 import spicebench
-from conftest import ROOT, corner_header, damaged_header
+from conftest import ROOT, corner_header, damaged_header, listed_miss
 from kelpair import prim
 
 LISTED = {
@@ -29,9 +29,7 @@ TIGHT = "reltol=1e-8 abstol=1e-13 vntol=1e-11"
 HAND_OHMS = 136.0        # gm R of about 0.01 for B at 5 uA, tt
 LEAK = ("igs", "igd", "igb", "idb", "isb")
 
-# Measured ratio errors on the schematic, in %, NMOS 1:4 then PMOS 1:1
-SCHEMATIC = {"tt": (-0.00033, -0.00322), "ss": (-0.00011, -0.00143), "ss_hot": (-0.00016, -0.00152),
-             "ff": (-0.00133, -0.00861)}
+CORNERS = ("tt", "ss", "ss_hot", "ff")
 
 
 def configuration():
@@ -150,14 +148,8 @@ def test_figures_of_a_point_above_and_below(iout, expected):
 
 
 # SCHEMATIC RESOLUTION
-def schematic_case(corner):
-    nmos, pmos = SCHEMATIC[corner]
-    reason = ("the kit's gate and junction currents leave %.5f %% (NMOS 1:4) and %.5f %% (PMOS 1:1) on the schematic "
-              "at %s" % (nmos, pmos, corner))
-    return pytest.param(corner, marks=pytest.mark.xfail(strict=True, reason=reason))
-
-
-@pytest.mark.parametrize("corner", [schematic_case(corner) for corner in SCHEMATIC])
+@pytest.mark.parametrize("corner", [pytest.param(corner, marks=listed_miss("mirror_schematic_" + corner))
+                                    for corner in CORNERS])
 def test_schematic_ratio_error_is_below_the_resolution(drawn, tmp_path, corner):
     header = corner_header(tmp_path, corner)
     for cell_name in LISTED:
@@ -167,7 +159,7 @@ def test_schematic_ratio_error_is_below_the_resolution(drawn, tmp_path, corner):
             cell_name, corner, figures["ratio_err_pct"])
 
 
-@pytest.mark.parametrize("corner", list(SCHEMATIC))
+@pytest.mark.parametrize("corner", CORNERS)
 def test_schematic_channels_mirror_exactly(drawn, tmp_path, corner):
     header = corner_header(tmp_path, corner)
     for cell_name in LISTED:
@@ -228,8 +220,7 @@ def test_source_resistor_of_b_against_the_hand_value(hand):
     assert hand["bench"] == pytest.approx(hand_value(conductance), rel=0.1)
 
 
-@pytest.mark.xfail(strict=True, reason="bench -1.1748 %, -100 gm R / (1 + gm R) = -0.9880 % with gm = 73.37 uS "
-                                       "and R = 136 ohm, 19 % apart because gmb adds 0.19 gm")
+@listed_miss("mirror_hand_gm_alone")
 def test_source_resistor_of_b_against_gm_alone(hand):
     assert hand["bench"] == pytest.approx(hand_value(hand["gm"]), rel=0.1)
 
