@@ -269,6 +269,8 @@ The bench holds both drains at one fixed voltage, ties the body to its rail and 
 | cdagb_ff, cdbga_ff | coupling between the pieces of DA and GB, and of DB and GA |
 | cross_mismatch_pct | 100 \|cdagb - cdbga\| / mean |
 
+We check the sign and size of vos_uv with a 2 ohm resistor in series with the source of A or B of the NMOS 40u/4u and PMOS 8u/2u schematics (`tests/cases/pair_degenerated.spice`), at tt. A resistor under A of the NMOS pair raises A's source by I R (10 uV), so GA must sit above GB. The bench reads +11.2896 uV there and -11.6987 uV under A of the PMOS pair, and the same figures with the opposite sign under B. The first-order value I R (gm + gmb + gds) / gm, with gm, gmb and gds of A from an operating point of the plain pair, is +11.2953 uV and -11.7046 uV.
+
 The bench exits non-zero and prints no figure when the netlist or header is missing, a netlist line is not understood, a port net has no piece, or ngspice fails or prints no current.
 
 ## Mirror bench
@@ -300,11 +302,11 @@ The row holds ratio_err_pct between -0.1 % and 0.1 % at every corner, which keep
 | ss_hot | -0.00278 | 19.99944 | 341.928 | -0.00174 | 4.99991 | 429.768 |
 | ff | -0.00429 | 19.99914 | 257.428 | -0.00831 | 4.99958 | 330.265 |
 
-Note that the schematic does not read zero either. The kit's models carry gate tunnelling and junction currents, which the input current feeds and the output device adds to or takes from its drain. The channel currents of A and B agree within one part in a million on the schematic, yet the figure reads from -0.00011 % (NMOS at ss) to -0.00861 % (PMOS at ff). The unit test that asks for under 0.0001 % on the schematic is therefore kept as an expected failure with these figures.
+Note that the schematic does not read zero either. The kit's models carry gate tunnelling and junction currents, which the input current feeds and the output device adds to or takes from its drain. The channel currents of A and B agree within one part in a million on the schematic, yet the figure reads from -0.00011 % (NMOS at ss) to -0.00861 % (PMOS at ff). The unit test that asks for under 0.0001 % on the schematic is therefore kept as an expected failure with these figures, one row a corner (`kelpair:miss:mirror_schematic_*`) in signoff/pending.
 
 We check the sense and scale of the figure with a resistor in series with the source of one device of the PMOS 1:1 schematic (`tests/cases/mirror_degenerated.spice`), at tt:
 
-- With 136 ohm under B the bench reads -1.1748 %. The first-order value -100 gs R / (1 + gs R) is -1.1761 %, where gs = gm + gmb + gds of B (87.50 uS) comes from an operating point of the plain mirror. A rise of the source moves Vsb and Vds as well as Vgs, so gm alone (73.37 uS) gives -0.9880 %, which is 19 % short and is kept as an expected failure.
+- With 136 ohm under B the bench reads -1.1748 %. The first-order value -100 gs R / (1 + gs R) is -1.1761 %, where gs = gm + gmb + gds of B (87.50 uS) comes from an operating point of the plain mirror. A rise of the source moves Vsb and Vds as well as Vgs, so gm alone (73.37 uS) gives -0.9880 %, which is 19 % short and is kept as an expected failure (`kelpair:miss:mirror_hand_gm_alone`).
 - 10.5 and 11.5 ohm under B give -0.0950 % and -0.1037 %, and 11.5 and 12 ohm under A give 0.0974 % and 0.1018 %, on either side of the row's limits.
 
 The bench exits non-zero and prints no figure when the netlist, header or record is missing or unreadable, a netlist line is not understood, a port net has no piece, a device is neither A, B nor a shorted dummy, the record and the widths disagree, ngspice fails or prints no current, or the rail current differs from Iin + Iout by more than 1 %.
@@ -322,4 +324,4 @@ The input pair and load mirror arrays are measured by the same benches on their 
 
 At tt the pair's gates read 401.1035 fF each and its cross couplings 15.5985 fF each. The two gate nets and the two drain nets are drawn alike about the array, with their trunks in swapped slots, so the extraction gives them the same capacitance to the last printed digit.
 
-On the schematic of the input pair at ss_hot, ngspice finds no operating point with the gates 5 uV apart. Gmin stepping, source stepping and the transient start all fail with V(S) at nan, although the other points of the same bench solve and the extracted netlist solves at every corner. The unit test of the schematic offset keeps that one case as an expected failure.
+The benches run ngspice with reltol 1e-5, abstol 1e-12 and vntol 1e-8. With the earlier abstol of 1e-14, ngspice found no operating point of the input pair's schematic at ss_hot with the gates 10 uV apart, although the points beside it and the extracted netlist solved. Against reltol 1e-8 on every listed cell at every corner, the present tolerances move vos_uv by at most 6e-6 uV and ratio_err_pct by at most 1e-6 % on the extracted netlists. The eight-row mirror's schematic converges slowly, and its ratio_err_pct moves by up to 2e-5 % between tolerance settings, as it did with the earlier ones.
