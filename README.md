@@ -242,7 +242,7 @@ A missing or unreadable record or GDS, a record without A or B fingers or a GDS 
 
 The kit's models set every well-proximity coefficient to zero, so a well edge that only one device sees is invisible to every simulation. `kelpair check` therefore holds that A and B of every pair and mirror see the same NWell edges. It works on the channels that the edge rule has matched to the record, and dummies are not counted.
 
-For each channel, the distance to the nearest NWell edge is measured along x within the channel's own y band, and along y within its own x band, and the nearer of the two sides counts. A PMOS channel sees the edge of the well that holds it, which is the first place where NWell no longer covers the whole band (an outer edge or the edge of a hole). An NMOS channel sees the first place where any NWell enters its band. An edge farther than 5 um is not seen, and its term is 0. The kit's PSP cards give 1 um as the reference distance of the well edge (scref), and we take an edge five reference distances away as out of sight. Note that without that reach no single row of islands could pass, because ABBA islands put A at both ends, nearer the side edges of the well than B (in the listed PMOS island pairs the x terms of A and B would differ by 55 to 68 %).
+For each channel, the distance to the nearest NWell edge is measured along x within the channel's own y band, and along y within its own x band, and the nearer of the two sides counts. A PMOS channel sees the edge of the well that holds it, which is the first place where NWell no longer covers the whole band (an outer edge or the edge of a hole). An NMOS channel sees the first place where any NWell enters its band. An edge farther than 5 um is not seen, and its term is 0. The kit's PSP cards give 1 um as the reference distance of the well edge (scref), and we take an edge five reference distances away as out of sight. Note that without that reach no single row of islands could pass, because ABBA islands put A at both ends, nearer the side edges of the well than B (in the listed PMOS island pairs the x terms of A and B would differ by 55 to 68 %, measured outside CI on commit fe29fd3).
 
 The figure of a device is the mean of 1/d over its channels, for x and for y separately. When neither device sees an edge on an axis, the two are equal. Otherwise they must agree within 1 % of their mean. A PMOS channel that NWell does not cover, an NMOS channel in NWell, or a channel that touches an NWell edge cannot be measured, and the cell is not judged (exit status 2).
 
@@ -269,7 +269,7 @@ The bench holds both drains at one fixed voltage, ties the body to its rail and 
 | cdagb_ff, cdbga_ff | coupling between the pieces of DA and GB, and of DB and GA |
 | cross_mismatch_pct | 100 \|cdagb - cdbga\| / mean |
 
-We check the sign and size of vos_uv with a 2 ohm resistor in series with the source of A or B of the NMOS 40u/4u and PMOS 8u/2u schematics (`tests/cases/pair_degenerated.spice`), at tt. A resistor under A of the NMOS pair raises A's source by I R (10 uV), so GA must sit above GB. The bench reads +11.2896 uV there and -11.6987 uV under A of the PMOS pair, and the same figures with the opposite sign under B. The first-order value I R (gm + gmb + gds) / gm, with gm, gmb and gds of A from an operating point of the plain pair, is +11.2953 uV and -11.7046 uV.
+We check the sign and size of vos_uv with a 2 ohm resistor in series with the source of A or B of the NMOS 40u/4u and PMOS 8u/2u schematics (`tests/cases/pair_degenerated.spice`), at tt. A resistor under A of the NMOS pair raises A's source by I R (10 uV), so GA must sit above GB. In tests/test_pair_figures.py on commit cd499d5 the bench reads +11.2896 uV there and -11.6987 uV under A of the PMOS pair, and the same figures with the opposite sign under B. The first-order value I R (gm + gmb + gds) / gm, with gm, gmb and gds of A from an operating point of the plain pair, is +11.2953 uV and -11.7046 uV.
 
 The bench exits non-zero and prints no figure when the netlist or header is missing, a netlist line is not understood, a port net has no piece, or ngspice fails or prints no current.
 
@@ -324,4 +324,4 @@ The input pair and load mirror arrays are measured by the same benches on their 
 
 At tt the pair's gates read 401.1035 fF each and its cross couplings 15.5985 fF each. The two gate nets and the two drain nets are drawn alike about the array, with their trunks in swapped slots, so the extraction gives them the same capacitance to the last printed digit.
 
-The benches run ngspice with reltol 1e-5, abstol 1e-12 and vntol 1e-8. With the earlier abstol of 1e-14, ngspice found no operating point of the input pair's schematic at ss_hot with the gates 10 uV apart, although the points beside it and the extracted netlist solved. Against reltol 1e-8 on every listed cell at every corner, the present tolerances move vos_uv by at most 6e-6 uV and ratio_err_pct by at most 1e-6 % on the extracted netlists. The eight-row mirror's schematic converges slowly, and its ratio_err_pct moves by up to 2e-5 % between tolerance settings, as it did with the earlier ones.
+The benches run ngspice with reltol 1e-5, abstol 1e-12 and vntol 1e-8. With the earlier abstol of 1e-14, ngspice found no operating point of the input pair's schematic at ss_hot with the gates 10 uV apart, although the points beside it and the extracted netlist solved. In a run outside CI on commit 74f9cc1, against reltol 1e-8 on every listed cell at every corner, the present tolerances move vos_uv by at most 6e-6 uV and ratio_err_pct by at most 1e-6 % on the extracted netlists. The eight-row mirror's schematic converges slowly, and its ratio_err_pct moves by up to 2e-5 % between tolerance settings, as it did with the earlier ones.
