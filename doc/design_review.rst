@@ -233,3 +233,134 @@ The input pair and load mirror arrays passed DRC and LVS as first drawn. Two rul
      - 105.4 um by 47.0 um as one plate on Metal3 to Metal5.
      - One plate on each pair of rows (22.6 um tall at most, since a row is at most 11.04 um), with Metal5 stripes across the tie bands.
      - ``tests/test_array.py``, which shrinks every Metal3, Metal4 and Metal5 shape of both listed arrays by 15 um from each side and finds nothing left.
+
+Third layout review
+-------------------
+
+A review of what had landed since the pair repairs drew 80 random requests, swept 80 PMOS pairs across the former pSD.b window and planted 272 layout faults into copies of the 14 listed cells. The checker caught every fault that moved a gate, a unit, a dummy, a tie row, a Via2 or a Metal3 route. The rows below are what it let through, with what else the review found. Before figures are from commit b3c6e05 unless a row says otherwise, and after figures from the commit that a row names or, where none is named, from the tests that cover it on the main line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - No.
+     - Failing case
+     - Before
+     - After
+     - Fix
+     - Covered by
+   * - 1
+     - Every GDS carried the time at which it was written (BGNLIB and BGNSTR), so the same request gave other bytes a second later.
+     - Two draws across a whole second differ, and the date words hold the clock (2026-12-22 23:16). Both new tests fail on the old exporter.
+     - The bytes of all three files are equal, and all twelve date words are zero (commit ce128dd).
+     - The exporter writes with ``gds2_write_timestamps`` off.
+     - ``tests/test_cli.py``: ``test_gds_dates_hold_no_clock_time`` and ``test_same_request_gives_the_same_bytes_across_a_changed_clock``.
+   * - 2
+     - A hole of 1 um by 3.96 um in the NWell between the two B islands of dp_plv_w8u_l2u_nf4_abba_d2_none puts well edges 540 nm from both B islands and from no A island. The models set every well-proximity coefficient to zero.
+     - No finding from the checker, and clean in DRC and LVS.
+     - ``well proximity``: the mean 1/dx of A is 0.0000/um and of B 0.1534/um, 200 % apart. Every listed PMOS cell sees no side edge within 5 um, and A and B agree exactly in y (0.3472 to 0.5495/um, 0.1172/um in the eight-row mirror). Without the 5 um reach, the x terms of the listed island pairs differ by 55 to 68 % (outside CI, commit fe29fd3).
+     - The well-proximity rule (``kelpair/check/wells.py``) in x and in y, within 1 %, counting edges within 5 um. A PMOS ring is widened in x where an active channel would lie within 5 um of a side edge of the well. The listed cells are drawn as before, and cells of the drawn sweeps grow by 220 to 2555 nm a side.
+     - The case well_hole, ``tests/test_wells.py`` (limits in both orders and axes, the reach, the widened cells in DRC and LVS), and ``kelpair check`` on every listed cell in ``make test``.
+   * - 3
+     - The contacts under a ring side or an inner tie row were not tested. All 49 planted faults that removed the contacts of one ring side survived.
+     - No finding on ring_contacts_missing, array_tie_contacts_missing, ring_contacts_half or array_tie_contacts_half. The first two were listed misses.
+     - The right side has no contact (1.92 um, 12 contacts drawn), the tie row has no contact (10.72 um, 67 drawn), and the half cases read 0.96 um against 1.92 um and 5.44 um against 10.72 um. One contact fewer or more on a top side reads 11.68 um or 12.00 um against 11.84 um. Every listed cell is contacted exactly as drawn (commit 2addd51).
+     - The contacts rule (``kelpair/check/contacts.py``) holds the count and the contacted length of every ring side, ring-none tie bar and inner tie row against the generator's own tie segment. One contact margin is shared by the generator and the checker.
+     - Seven contact cases in ``tests/test_check.py`` and ``tests/test_contacts.py``.
+   * - 4
+     - The strict expected failures of the tests were not in signoff/pending, the list that CI prints.
+     - 8 expected failures, none of them printed by CI.
+     - 3 are mended (the two contact cases and the schematic offset at ss_hot). The other 5 each have a row ``kelpair:miss:NAME`` whose reason is the expected failure's own.
+     - ``listed_miss`` in ``tests/conftest.py`` reads the reason from the row and fails the collection without one.
+     - ``tests/test_misses.py``, which holds the rows and the misses to each other and refuses an expected failure written in a test file.
+   * - 5
+     - On the schematic of dp_nlv_w400u_l4u_nf40_abba_d2_ptap_rows4 at mos_ss, 125 C and 1.08 V, with reltol 1e-6, abstol 1e-14 and vntol 1e-9, the pair bench found no operating point at a gate difference of -10 uV, even after an op at zero difference.
+     - No operating point at -10 uV (V(S) nan). Of 101 points from -50 to +50 uV only -10 uV failed. The extracted input pair read -0.0014 uV at ss_hot.
+     - Every point from -50 to +50 uV solves at all four corners, and ia at -10 uV is 4.999618e-6 A. The schematic reads 0.0000 uV and the extracted pair -0.0014 uV at ss_hot. All 120 row values of a spec run are unchanged (outside CI, commit 74f9cc1).
+     - reltol 1e-5, abstol 1e-12 and vntol 1e-8, set by measurement against reltol 1e-8 on every listed cell and corner (vos_uv within 6e-6 uV and ratio_err_pct within 1e-6 % on the extracted netlists).
+     - The schematic offset test at every corner for every listed pair, and the tighter-tolerance tests on the cut PMOS pair, on the array schematic with and without 2 ohm under A, and on the load mirror.
+   * - 6
+     - The row ``kelpair:tool:lu_b`` put the weakness in how signoff runs the deck, while it lies in the kit's KLayout deck as installed.
+     - The row named signoff's DRC.
+     - The row names the deck's ``nact_fet.not_interacting`` with the ptaps grown by 20 um, the layout rules' "any portion" (section 7.2.2), and IHP-Open-PDK pull request 949, which replaces the rule with a region subtraction upstream.
+     - The row and the README are reworded. The checker's latch-up rule stays the check that stands in.
+     - The row in signoff/pending, ``tests/test_latchup.py`` and the fault tie_row_removed.
+   * - 7a
+     - ``--dummies 1000`` drew a clean cell, and ``--dummies 20000`` was stopped after a minute.
+     - Drawn in 30.3 s and 441 MB on this machine.
+     - Refused in 1.1 s with ``use dummies=16``. Rows are held to 8 and the active fingers of a cell to 256, and the largest cells at the bounds took 30 to 45 s and up to 814 MB (commit 4bd4ded). The checker's request rule holds the same bounds.
+     - Bounds of 16 dummy gates a row end, 8 rows and 256 active fingers a cell, each named in its refusal with the value to use.
+     - ``tests/test_refused.py``, ``tests/test_mirror.py``, ``tests/test_mos.py``, ``tests/test_fingers.py`` and ``tests/test_check.py``, just past and just inside each bound.
+   * - 7b
+     - ``--w ８u``, ``--w ٨u`` and ``--dummies ٢`` drew cells, and the record kept ``"dummies": "\u0662"``.
+     - Drawn.
+     - Refused, naming the code point (``holds U+FF18, which is not ASCII``), and so is ``--ratio 1:٤``.
+     - Sizes, counts and ratios are read in ASCII digits only.
+     - ``tests/test_refused.py`` and ``tests/test_mirror.py``.
+   * - 7c
+     - ``--ratio 0:1`` ended with ``use 1:64``, while the README gave ``use 1:1`` for a side that is not positive.
+     - ``use 1:64`` (and ``use 1:4`` for -1:-4).
+     - ``use 1:1`` for 0:1, 1:0, -1:4, 1:-4 and -1:-4.
+     - The refusal follows the README.
+     - ``tests/test_mirror.py``.
+   * - 7d
+     - "w=8.42u does not split into 8 equal fingers on whole nm" named no width or nf that works.
+     - No advice.
+     - ``use w=8.4u or w=8.44u`` for the pair, and the nearest widths for the mirror and the transistor.
+     - The refusal names the nearest widths that split on the 5 nm grid.
+     - ``tests/test_refused.py``, ``tests/test_mirror.py`` and ``tests/test_mos.py``.
+   * - 8a
+     - A dummy missing beside an inner island (``if channel.role != "dummy":`` made ``if False:`` in the dummy rule) passed.
+     - Planted fault passed every test.
+     - Fails the case island_dummy_missing.
+     - A case with the left dummy of the second island removed.
+     - ``tests/test_check.py``.
+   * - 8b
+     - ``("GB", "DA"): "B"`` added to the pair's wiring roles passed, because the miswired test read only the first finding.
+     - Planted fault passed.
+     - Fails ``test_miswired_gate``, which now holds all 20 findings.
+     - Every finding is asserted.
+     - ``tests/test_check.py``.
+   * - 8c
+     - A failed rename of the record into an empty folder could leave CELL.gds and CELL.spice behind with a fault in ``_restore``, because the tests only wrote over older files.
+     - Planted fault passed.
+     - Fails 4 cases of ``test_failed_rename_into_an_empty_folder_leaves_nothing``. An older copy that cannot be moved back is now kept in the staging folder, and the error names it.
+     - Tests of a failed rename into an empty folder, into a folder the write made and over part of an older cell.
+     - ``tests/test_cli.py``.
+   * - 8d
+     - ``coupling`` matched in order passed, because every capacitor in the case named the drain first.
+     - Planted fault passed.
+     - Fails ``test_pieces_add_up`` and ``test_coupling_takes_the_nets_in_either_order``.
+     - Two capacitors in ``tests/cases/pair_pieces.spice`` name the gate first.
+     - ``tests/test_pair_figures.py``.
+   * - 8e
+     - The offset printed with its sign flipped passed, because the bench test checked only that vos_uv was finite.
+     - Planted fault passed.
+     - Fails all four source-resistor cases. With 2 ohm under A the bench reads +11.2896 uV (NMOS) and -11.6987 uV (PMOS) against +11.2953 uV and -11.7046 uV from I R (gm + gmb + gds) / gm.
+     - The whole bench runs on schematic pairs with a source resistor under A or B (``tests/cases/pair_degenerated.spice``).
+     - ``tests/test_pair_figures.py``.
+   * - 8f
+     - ``k`` read as 1e6 passed, because no case used k, g, t or a lower-case meg, and the comparison hid errors under 1e-12.
+     - Planted fault passed.
+     - Fails five number cases, and f read as 1e-18 now fails too.
+     - Cases for every suffix in both cases, compared with no absolute tolerance.
+     - ``tests/test_pair_figures.py``.
+   * - 8g
+     - ``LIMIT_NM`` moved from 20000 to 20040 passed, because the test took its limit from the module.
+     - Planted fault passed.
+     - Fails ``test_distance_at_the_limit`` for n and p.
+     - The test writes the 20 um of LU.a and LU.b.
+     - ``tests/test_latchup.py``.
+   * - 8h
+     - A single-row ring's hole count made ``None`` passed.
+     - Planted fault passed.
+     - Fails the case ring_bridged (a ptap bar across the ring of one row, two holes).
+     - A case of a single-row ring with two holes.
+     - ``tests/test_check.py``.
+   * - 8i
+     - ``test_spec_python_call`` could fail only on a crash, and ``test_limits_just_inside_are_accepted`` looked at the last item of its loop only.
+     - Weak tests.
+     - The first holds the cell name, files, record, netlist and a clean check of the specification's call, and the second checks every item.
+     - Tightened tests.
+     - ``tests/test_diffpair.py`` and ``tests/test_mirror.py``.
+
+The planted faults of 8a, 8b, 8g and 8h were run on commit aaddc4c, 8c on commit 7dae61f and 8d to 8f on commit cd499d5, each in a copy outside CI, one fault at a time.
