@@ -198,34 +198,30 @@ def test_interrupted_write_leaves_nothing(tmp_path, g, monkeypatch):
     assert tree(tmp_path) == []
 
 
-def test_failed_rename_restores_the_older_files(tmp_path, g, monkeypatch):
-    out = tmp_path / "out"
-    out.mkdir()
-    for ext in (".gds", ".spice", ".json"):
-        (out / (MOS_CELL + ext)).write_text("old" + ext)
-    real = os.replace
-
-    def replace(source, target):
-        if str(target) == str(out / (MOS_CELL + ".json")) and ".old" not in str(source):
-            raise OSError(errno.EXDEV, "Invalid cross-device link")
-        return real(source, target)
-    monkeypatch.setattr(common.os, "replace", replace)
-    with pytest.raises(prim.WriteError, match=r"^cannot write .*\.json: Invalid cross-device link$"):
-        prim.transistor(g, w="2u", l="0.13u", nf=2, out=out)
-    assert tree(tmp_path) == ["out"] + ["out/%s%s" % (MOS_CELL, ext) for ext in (".gds", ".json", ".spice")]
-    for ext in (".gds", ".spice", ".json"):
-        assert (out / (MOS_CELL + ext)).read_text() == "old" + ext
-
-
-def failing_rename(out, ext):
-    """os.replace that fails when it would place the new CELL.ext into out."""
+def failing_rename(out, ext, stuck=None):
+    """os.replace that fails when it would place the new CELL.ext into out, or move the older CELL.stuck back."""
     real = os.replace
 
     def replace(source, target):
         if str(target) == str(out / (MOS_CELL + ext)) and ".old" not in str(source):
             raise OSError(errno.EXDEV, "Invalid cross-device link")
+        if stuck and str(source).endswith(MOS_CELL + stuck + ".old"):
+            raise OSError(errno.EIO, "Input/output error")
         return real(source, target)
     return replace
+
+
+def test_failed_rename_restores_the_older_files(tmp_path, g, monkeypatch):
+    out = tmp_path / "out"
+    out.mkdir()
+    for ext in (".gds", ".spice", ".json"):
+        (out / (MOS_CELL + ext)).write_text("old" + ext)
+    monkeypatch.setattr(common.os, "replace", failing_rename(out, ".json"))
+    with pytest.raises(prim.WriteError, match=r"^cannot write .*\.json: Invalid cross-device link$"):
+        prim.transistor(g, w="2u", l="0.13u", nf=2, out=out)
+    assert tree(tmp_path) == ["out"] + ["out/%s%s" % (MOS_CELL, ext) for ext in (".gds", ".json", ".spice")]
+    for ext in (".gds", ".spice", ".json"):
+        assert (out / (MOS_CELL + ext)).read_text() == "old" + ext
 
 
 @pytest.mark.parametrize("ext", [".spice", ".json"])
@@ -257,15 +253,7 @@ def test_older_copy_that_cannot_be_moved_back_is_kept(tmp_path, g, monkeypatch):
     out.mkdir()
     for ext in (".gds", ".spice", ".json"):
         (out / (MOS_CELL + ext)).write_text("old" + ext)
-    real = os.replace
-
-    def replace(source, target):
-        if str(target) == str(out / (MOS_CELL + ".json")) and ".old" not in str(source):
-            raise OSError(errno.EXDEV, "Invalid cross-device link")
-        if str(source).endswith(MOS_CELL + ".spice.old"):
-            raise OSError(errno.EIO, "Input/output error")
-        return real(source, target)
-    monkeypatch.setattr(common.os, "replace", replace)
+    monkeypatch.setattr(common.os, "replace", failing_rename(out, ".json", stuck=".spice"))
     with pytest.raises(prim.WriteError, match=r"^cannot write .*\.json: Invalid cross-device link; the older "
                                               r"%s\.spice is kept in .*out/\.%s\.\w+$" % (MOS_CELL, MOS_CELL)):
         prim.transistor(g, w="2u", l="0.13u", nf=2, out=out)
