@@ -25,12 +25,22 @@ LAYERS = {
     ("Metal5", "drawing"): (67, 0),
     ("Metal5", "pin"): (67, 2),
     ("Metal5", "text"): (67, 25),
+    ("SalBlock", "drawing"): (28, 0),
+    ("MIM", "drawing"): (36, 0),
+    ("EXTBlock", "drawing"): (111, 0),
+    ("TopVia1", "drawing"): (125, 0),
+    ("TopMetal1", "drawing"): (126, 0),
+    ("TopMetal1", "pin"): (126, 2),
+    ("TopMetal1", "text"): (126, 25),
+    ("PolyRes", "drawing"): (128, 0),
+    ("Vmim", "drawing"): (129, 0),
     ("TEXT", "drawing"): (63, 0),
     ("prBoundary", "drawing"): (189, 0),
 }
 
 # pin shapes carry their label on the metal's text purpose
-TEXT_PURPOSE = {"Metal1": "text", "Metal2": "text", "Metal3": "text", "Metal4": "text", "Metal5": "text"}
+TEXT_PURPOSE = {"Metal1": "text", "Metal2": "text", "Metal3": "text", "Metal4": "text", "Metal5": "text",
+                "TopMetal1": "text"}
 
 
 def gds(name, purpose="drawing"):

@@ -44,6 +44,17 @@ NW_F = 240              # NW.f   NWell space to a substrate tie
 NW_D = 310              # NW.d   NWell space to external n+Activ
 LU_A = 20000            # LU.a   p+Activ in NWell to the nearest ntap
 
+# rppd, SG13G2 layout rules sections 5.12 EXTBlock, 5.13 SalBlock and 6.3 Rppd
+EXTB_A = 310            # EXTB.a EXTBlock width
+SAL_A = 420             # Sal.a  SalBlock width
+SAL_C = 200             # Sal.c  SalBlock extension over GatPoly
+SAL_E = 200             # Sal.e  SalBlock space to Cont
+RPPD_A = 500            # Rppd.a GatPoly width
+RPPD_B = 180            # Rppd.b pSD enclosure of GatPoly
+RPPD_C = 200            # Rppd.c SalBlock space to Cont, both least and most
+RPPD_D = 180            # Rppd.d EXTBlock enclosure of GatPoly
+RPPD_E = 500            # Rppd.e SalBlock length
+
 # The kit's PSP cards give 1 um as the reference distance of the well edge (scref), and a well edge more than
 # five reference distances from a channel is taken as out of sight. The checker's well rule and the ring of a
 # PMOS row both use it.

@@ -255,10 +255,77 @@ def _tap_template(kind):
                                generate_func=generate_func)
 
 
+# RPPD UNIT
+# The body is PolyRes under SalBlock, and the heads are GatPoly with one row of Cont each, held exactly Rppd.c
+# from the SalBlock edge. pSD and EXTBlock cover the whole poly by RES_ENCLOSURE. The kit's model takes l as
+# the SalBlock length and w as the poly width.
+
+RESISTORS = {"rppd": {"implant": ("pSD", "drawing")}}
+RES_HEAD = r.CNT_D + r.CNT_A + r.RPPD_C     # 430 nm of GatPoly beyond each end of the body
+RES_PAD = 300                               # height of the Metal1 pad over each head's contacts
+RES_ENCLOSURE = r.SAL_C                     # pSD, EXTBlock and SalBlock beyond the poly's sides
+RES_IMPLANTS = ("pSD", "EXTBlock")
+
+
+def res_height(l):
+    return l + 2 * RES_HEAD
+
+
+def res_geometry(params):
+    """Rectangles of one rppd unit: poly x 0..w, bottom head at y 0, body from RES_HEAD to RES_HEAD + l.
+
+    params: w, l (nm), implants (draw pSD, EXTBlock and SalBlock for this unit alone; an array draws them
+    once over all its units). Returns (rects, pins, bbox); the pins H0 and H1 are the bottom and top pads.
+    """
+    w, l = params["w"], params["l"]
+    height = res_height(l)
+    rects = []
+    pins = {}
+    for name, y0 in (("H0", 0), ("H1", RES_HEAD + l)):
+        head = ((0, y0), (w, y0 + RES_HEAD))
+        rects.append(("GatPoly", head, name))
+        yc = y0 + RES_HEAD - r.RPPD_C - r.CNT_A // 2 if name == "H0" else y0 + r.RPPD_C + r.CNT_A // 2
+        cuts = _contact_row(0, w, yc)
+        rects += [("Cont", cut, None) for cut in cuts]
+        pad_y0 = yc - RES_PAD // 2
+        pad = ((cuts[0][0][0] - r.M1_C1, pad_y0), (cuts[-1][1][0] + r.M1_C1, pad_y0 + RES_PAD))
+        rects.append(("Metal1", pad, name))
+        pins[name] = [pad]
+    rects.append(("PolyRes", ((0, RES_HEAD), (w, RES_HEAD + l)), None))
+    if params.get("implants", True):
+        rects += res_implants(((0, 0), (w, height)), [(RES_HEAD, RES_HEAD + l)])
+    return rects, pins, ((0, 0), (w, height))
+
+
+def res_implants(poly_box, bodies):
+    """pSD and EXTBlock over a box of poly, and SalBlock over each body band (y0, y1) across the box."""
+    (x0, y0), (x1, y1) = poly_box
+    e = RES_ENCLOSURE
+    rects = [(layer, ((x0 - e, y0 - e), (x1 + e, y1 + e)), None) for layer in RES_IMPLANTS]
+    rects += [("SalBlock", ((x0 - e, b0), (x1 + e, b1)), None) for b0, b1 in bodies]
+    return rects
+
+
+def _res_template(res):
+    def bbox_func(params):
+        return np.array(res_geometry(params)[2])
+
+    def pins_func(params):
+        _, pins, _ = res_geometry(params)
+        return {n: Pin(xy=np.array(boxes[0]), layer=["Metal1", "pin"], netname=n) for n, boxes in pins.items()}
+
+    def generate_func(name=None, shape=None, pitch=None, transform="R0", params=None):
+        rects, pins, bbox = res_geometry(params)
+        return _to_instance(name, res, rects, pins, bbox, dict(params, res=res), transform)
+
+    return UserDefinedTemplate(name=res, bbox_func=bbox_func, pins_func=pins_func, generate_func=generate_func)
+
+
 def load_templates():
     return {
         "sg13_lv_nmos": _mos_template("sg13_lv_nmos"),
         "sg13_lv_pmos": _mos_template("sg13_lv_pmos"),
         "ptap_segment": _tap_template("ptap"),
         "ntap_segment": _tap_template("ntap"),
+        "rppd": _res_template("rppd"),
     }

@@ -1,0 +1,227 @@
+import numpy as np
+from laygo2.object.database import Design
+from laygo2.object.physical import Pin, Rect
+
+from ..tech import export
+from ..tech import grids as gr
+from ..tech import rules as r
+from ..tech import templates as t
+from . import row as rowdraw
+
+RES_SPACE = 600             # poly to poly between the units of a row
+ROW_GAP = 600               # poly to poly between rows, when their channel holds no track
+STRIPE_SHIFT = 200          # pad to track stripes of the lower and upper head, either side of the column centre
+TRACK_GAP = 480             # end to end between two wires on one track
+TRACK_MIN = 800             # Metal2 area (M2.d) wants 0.144 um2, so no wire is shorter than this
+BODY = "SUB"                # the substrate under every unit, tied by the ring
+VIA1_REACH = r.V1_A // 2 + r.V1_C1      # Metal1 beyond the centre of a Via1 at a stripe's end
+
+
+def pitch(w):
+    return w + RES_SPACE
+
+
+def _segments(channel_terms, verticals):
+    """Metal2 wires of one channel, as {net: (x0, x1)} around its via positions."""
+    wires = {}
+    for net, xs in channel_terms.items():
+        xs = list(xs) + ([verticals[net]] if net in verticals else [])
+        x0, x1 = min(xs) - gr.M2_ENDCAP, max(xs) + gr.M2_ENDCAP
+        if x1 - x0 < TRACK_MIN:
+            centre = (x0 + x1) // 2
+            x0, x1 = centre - TRACK_MIN // 2, centre + TRACK_MIN // 2
+        wires[net] = (x0, x1)
+    return wires
+
+
+def _assign_tracks(wires):
+    """Left-edge packing: {net: track index}, with track 0 nearest the lower row."""
+    ends = []
+    tracks = {}
+    for net, (x0, x1) in sorted(wires.items(), key=lambda item: (item[1][0], item[1][1], item[0])):
+        for k, end in enumerate(ends):
+            if end + TRACK_GAP <= x0:
+                ends[k] = x1
+                tracks[net] = k
+                break
+        else:
+            tracks[net] = len(ends)
+            ends.append(x1)
+    return tracks, len(ends)
+
+
+def _choose_verticals(terms, columns_x, dummy_columns):
+    """One Metal3 column for every net that is wired in more than one channel.
+
+    terms[channel][net] holds the columns of the net's heads in that channel. A net takes one of its own head
+    columns when one is free, else the nearest free active column.
+    """
+    spread = {}
+    for channel, nets in enumerate(terms):
+        for net, cols in nets.items():
+            spread.setdefault(net, {})[channel] = cols
+    taken = set(dummy_columns)
+    chosen = {}
+    for net in sorted(spread, key=lambda n: (min(spread[n]), n)):
+        if len(spread[net]) < 2:
+            continue
+        own = sorted({c for cols in spread[net].values() for c in cols})
+        free = [c for c in own if c not in taken]
+        if not free:
+            centre = sum(own) / len(own)
+            free = sorted((c for c in range(len(columns_x)) if c not in taken), key=lambda c: (abs(c - centre), c))
+        if not free:
+            raise ValueError("no free column for the Metal3 link of %s" % net)
+        chosen[net] = free[0]
+        taken.add(free[0])
+    return chosen, spread
+
+
+def draw(g, name, w, l, rows, ports, res="rppd"):
+    """Rows of rppd units (bottom row first) wired through Metal2 channels between the rows.
+
+    Each unit is {"name", "role", "bottom", "top"}, the nets of its two heads; a dummy has role "dummy" and
+    both heads on the ring. Every head is taken by a Metal1 stripe to its net's Metal2 wire in the channel
+    beside it, and a net wired in several channels is joined by one Metal3 column over the array. ports lists
+    the nets that get a pin on their lowest wire.
+    """
+    design = Design(name=name, libname=t.LIBNAME)
+    template = g.templates[res]
+    step = pitch(w)
+    height = t.res_height(l)
+    count = len(rows)
+    width = max(len(units) for units in rows)
+    columns_x = [c * step for c in range(width)]
+    centre_x = [x + w // 2 for x in columns_x]
+
+    # heads in each channel: channel k lies below row k
+    terms = [dict() for _ in range(count + 1)]
+    dummy_columns = set()
+    for k, units in enumerate(rows):
+        for c, unit in enumerate(units):
+            if unit["role"] == "dummy":
+                dummy_columns.add(c)
+                continue
+            terms[k].setdefault(unit["bottom"], []).append((c, "upper"))
+            terms[k + 1].setdefault(unit["top"], []).append((c, "lower"))
+    columns_only = [{net: [c for c, _ in heads] for net, heads in nets.items()} for nets in terms]
+    verticals, spread = _choose_verticals(columns_only, columns_x, dummy_columns)
+    vertical_x = {net: centre_x[c] for net, c in verticals.items()}
+
+    def stripe_x(c, side):
+        return centre_x[c] + (STRIPE_SHIFT if side == "upper" else -STRIPE_SHIFT)
+
+    # tracks of each channel
+    channel_wires, channel_tracks, channel_height = [], [], []
+    for k, nets in enumerate(terms):
+        xs = {net: [stripe_x(c, side) for c, side in heads] for net, heads in nets.items()}
+        wires = _segments(xs, {net: x for net, x in vertical_x.items() if k in spread.get(net, {})})
+        tracks, used = _assign_tracks(wires)
+        channel_wires.append(wires)
+        channel_tracks.append(tracks)
+        channel_height.append(max(ROW_GAP, used * t.TRACK_PITCH + t.TRACK_PITCH) if used or 0 < k < count else 0)
+
+    # rows and channels bottom to top
+    row_y, channel_y = [], []
+    y = 0
+    for k in range(count + 1):
+        channel_y.append(y)
+        y += channel_height[k]
+        if k < count:
+            row_y.append(y)
+            y += height
+
+    def track_y(k, index):
+        used = max(channel_tracks[k].values()) + 1
+        first = channel_y[k] + (channel_height[k] - used * t.TRACK_PITCH) // 2 + t.TRACK_PITCH // 2
+        return r.snap(first) + index * t.TRACK_PITCH
+
+    # units
+    units_out = []
+    pads = {}
+    for k, units in enumerate(rows):
+        for c, unit in enumerate(units):
+            inst = template.generate(name=unit["name"], params={"w": w, "l": l, "implants": False})
+            inst.xy = np.array([columns_x[c], row_y[k]])
+            design.append(inst)
+            for pin in inst.pins.values():
+                box = np.asarray(pin.xy)
+                pads[(k, c, pin.netname)] = [[int(box[0][0]), int(box[0][1])], [int(box[1][0]), int(box[1][1])]]
+            body = [columns_x[c], row_y[k] + t.RES_HEAD, columns_x[c] + w, row_y[k] + t.RES_HEAD + l]
+            units_out.append({"name": unit["name"], "role": unit["role"], "row": k, "column": c,
+                              "x_nm": int(columns_x[c]), "y_nm": int(row_y[k]), "orientation": "R0",
+                              "body": body, "bottom": unit["bottom"], "top": unit["top"]})
+
+    # stripes from the pads to their wires, and the wires
+    routes = {}
+    for k, nets in enumerate(terms):
+        for net, heads in nets.items():
+            y_track = track_y(k, channel_tracks[k][net])
+            for c, side in heads:
+                pad = pads[(k, c, "H0")] if side == "upper" else pads[(k - 1, c, "H1")]
+                x = stripe_x(c, side)
+                if side == "upper":
+                    y0, y1 = y_track - VIA1_REACH, pad[1][1]
+                else:
+                    y0, y1 = pad[0][1], y_track + VIA1_REACH
+                design.append(Rect(xy=np.array([[x - t.SD_WIDTH // 2, y0], [x + t.SD_WIDTH // 2, y1]]),
+                                   layer=["Metal1", "drawing"], netname=net))
+                gr.place_via(design, gr.VIA1, (x, y_track))
+            x0, x1 = channel_wires[k][net]
+            box = [[x0, y_track - gr.M2_WIDTH // 2], [x1, y_track + gr.M2_WIDTH // 2]]
+            design.append(Rect(xy=np.array(box), layer=["Metal2", "drawing"], netname=net))
+            routes.setdefault(net, {"wires": [], "column": None})["wires"].append({"channel": k, "box": box})
+
+    # Metal3 links between the channels of one net
+    for net, c in verticals.items():
+        ys = [track_y(k, channel_tracks[k][net]) for k in spread[net]]
+        x = vertical_x[net]
+        half = gr.M3_WIDTH // 2
+        box = [[x - half, min(ys) - 95 - r.M2_C1], [x + half, max(ys) + 95 + r.M2_C1]]
+        design.append(Rect(xy=np.array(box), layer=["Metal3", "drawing"], netname=net))
+        for y_track in ys:
+            gr.place_via(design, gr.VIA2, (x, y_track))
+        routes[net]["column"] = {"column": c, "box": box}
+
+    # one pSD and one EXTBlock over every unit, SalBlock over the bodies of each row
+    poly = ((0, row_y[0]), (columns_x[width - 1] + w, row_y[-1] + height))
+    bodies = [(y_row + t.RES_HEAD, y_row + t.RES_HEAD + l) for y_row in row_y]
+    for layer, box, _ in t.res_implants(poly, bodies):
+        design.append(Rect(xy=np.array(box), layer=[layer, "drawing"]))
+
+    shapes = export.flatten(design)
+    ring, body_box = rowdraw._ring(g, design, shapes, "sg13_lv_nmos", "ptap", (0, 0))
+
+    # dummy heads to the ring sides, through a Metal1 bar over every dummy pad of that row end
+    inner = ring["inner"]
+    for k, units in enumerate(rows):
+        for side, columns in (("left", range(len(units))), ("right", reversed(range(len(units))))):
+            run = []
+            for c in columns:
+                if units[c]["role"] != "dummy":
+                    break
+                run.append(c)
+            if not run:
+                continue
+            for pin_name in ("H0", "H1"):
+                pad = pads[(k, run[-1], pin_name)]
+                if side == "left":
+                    x0, x1 = inner[0][0], pad[1][0]
+                else:
+                    x0, x1 = pad[0][0], inner[1][0]
+                design.append(Rect(xy=np.array([[x0, pad[0][1]], [x1, pad[1][1]]]), layer=["Metal1", "drawing"],
+                                   netname=BODY))
+
+    # pins on the lowest wire of each port net, and the body on the ring's bottom side
+    pins = {}
+    for net in ports:
+        if net == BODY:
+            continue
+        wire = min(routes[net]["wires"], key=lambda item: (item["channel"], item["box"][0][0]))
+        pins[net] = {"layer": "Metal2", "box": wire["box"]}
+    pins[BODY] = {"layer": "Metal1", "box": body_box}
+    for net, pin in pins.items():
+        design.append(Pin(xy=np.array(pin["box"]), layer=[pin["layer"], "pin"], netname=net, name=net))
+
+    return {"design": design, "pitch": step, "height": height, "units": units_out, "ring": ring, "pins": pins,
+            "routes": routes, "row_y": row_y, "channel_y": channel_y, "channel_height": channel_height}
