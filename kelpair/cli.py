@@ -36,6 +36,11 @@ def _mos(args):
     return prim.transistor(grid.sg13g2(), dev=args.dev, w=args.w, l=args.l, nf=args.nf, out=args.o)
 
 
+def _ladder(args):
+    return prim.ladder(grid.sg13g2(), res=args.res, bits=args.bits, dummies=args.dummies, w=args.w, l=args.l,
+                       out=args.o)
+
+
 def _check(args):
     """One line for each finding of each cell; exit 1 on any finding, 2 when a cell cannot be judged."""
     status = 0
@@ -57,7 +62,7 @@ def parser():
     top = Parser(prog="kelpair", description="Matched-layout primitives for IHP SG13G2.")
     groups = top.add_subparsers(dest="group", metavar="{prim,check}", required=True)
     prim_parser = groups.add_parser("prim", help="draw a primitive")
-    kinds = prim_parser.add_subparsers(dest="kind", metavar="{diffpair,mirror,mos}", required=True)
+    kinds = prim_parser.add_subparsers(dest="kind", metavar="{diffpair,mirror,mos,ladder}", required=True)
 
     pair = kinds.add_parser("diffpair", help="common-centroid differential pair")
     pair.add_argument("--dev", required=True, help="sg13_lv_nmos or sg13_lv_pmos")
@@ -91,6 +96,15 @@ def parser():
     mos.add_argument("--nf", default="1", help="fingers")
     mos.add_argument("-o", default="build/mos", help="output folder")
     mos.set_defaults(run=_mos)
+
+    ladder = kinds.add_parser("ladder", help="R-2R ladder of rppd units")
+    ladder.add_argument("--res", default="rppd", help="the kit's resistor, rppd")
+    ladder.add_argument("--bits", default="8", help="bits, B0 to B(bits-1)")
+    ladder.add_argument("--dummies", default="1", help="dummy units at each row end")
+    ladder.add_argument("--w", default="1.4u", help="unit width")
+    ladder.add_argument("--l", default="20.2u", help="unit length")
+    ladder.add_argument("-o", default="build/ladder", help="output folder")
+    ladder.set_defaults(run=_ladder)
 
     checker = groups.add_parser("check", help="judge primitives from their placement records and GDS")
     checker.add_argument("records", nargs="+", metavar="CELL.json", help="placement record")

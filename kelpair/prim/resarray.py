@@ -6,6 +6,7 @@ from ..tech import export
 from ..tech import grids as gr
 from ..tech import rules as r
 from ..tech import templates as t
+from . import common as c
 from . import row as rowdraw
 
 RES_SPACE = 600             # poly to poly between the units of a row
@@ -93,6 +94,14 @@ def draw(g, name, w, l, rows, ports, res="rppd"):
     width = max(len(units) for units in rows)
     columns_x = [c * step for c in range(width)]
     centre_x = [x + w // 2 for x in columns_x]
+
+    # SPICE and netgen fold case, so nets that differ in case only would be one net in LVS
+    folded = {}
+    for units in rows:
+        for unit in units:
+            for net in (unit["bottom"], unit["top"]):
+                if folded.setdefault(net.lower(), net) != net:
+                    raise ValueError("nets %s and %s differ in case only" % (folded[net.lower()], net))
 
     # heads in each channel: channel k lies below row k
     terms = [dict() for _ in range(count + 1)]
@@ -225,3 +234,38 @@ def draw(g, name, w, l, rows, ports, res="rppd"):
 
     return {"design": design, "pitch": step, "height": height, "units": units_out, "ring": ring, "pins": pins,
             "routes": routes, "row_y": row_y, "channel_y": channel_y, "channel_height": channel_height}
+
+
+def dummy_row(active, dummies, row=None):
+    """A row of active units with `dummies` dummy units at each end, their heads on the ring."""
+    tag = "" if row is None else "_%d" % row
+
+    def dummy(label):
+        return {"name": label, "role": "dummy", "bottom": BODY, "top": BODY}
+
+    return ([dummy("DL%d%s" % (k, tag)) for k in range(dummies)] + list(active)
+            + [dummy("DR%d%s" % (k, tag)) for k in range(dummies)])
+
+
+def centroids(units, roles):
+    """Body-area-weighted centre of each role."""
+    found = {}
+    for role in roles:
+        boxes = [u["body"] for u in units if u["role"] == role]
+        area = sum((b[2] - b[0]) * (b[3] - b[1]) for b in boxes)
+        found[role] = [sum((b[0] + b[2]) / 2 * (b[2] - b[0]) * (b[3] - b[1]) for b in boxes) / area,
+                       sum((b[1] + b[3]) / 2 * (b[2] - b[0]) * (b[3] - b[1]) for b in boxes) / area]
+    return found
+
+
+def record(kind, name, request, res, w_nm, l_nm, dummies, drawing, **extra):
+    """The placement record of a resistor array: the request, the unit and the drawing."""
+    rows = {}
+    for unit in drawing["units"]:
+        rows.setdefault(unit["row"], []).append(unit)
+    return {"kind": kind, "cell": name, "generator": c.generator_info(), "request": request,
+            "device": {"res": res, "w_nm": w_nm, "l_nm": l_nm, "pitch_nm": drawing["pitch"],
+                       "unit_height_nm": drawing["height"], "dummies": dummies},
+            "rows": [[u["role"] for u in sorted(rows[k], key=lambda u: u["column"])] for k in sorted(rows)],
+            "units": drawing["units"], "ring": drawing["ring"], "pins": drawing["pins"],
+            "routes": drawing["routes"], **extra}
