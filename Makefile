@@ -33,6 +33,9 @@ prims: $(STAMP)
 	$(KELPAIR) prim mirror --dev sg13_lv_pmos --w 750u --l 4u --ratio 1:1 --nf 80 --order ABBA --dummies 2 --ring ntap --rows 8 -o $(PRIM)
 	$(KELPAIR) prim mos --dev sg13_lv_nmos --w 2u --l 0.13u --nf 2 -o $(PRIM)
 	$(KELPAIR) prim mos --dev sg13_lv_pmos --w 0.3u --l 0.135u --nf 2 -o $(PRIM)
+	$(KELPAIR) prim ladder --res rppd --bits 8 --dummies 1 -o $(PRIM)
+	$(KELPAIR) prim string --res rppd --units 118 --taps 4,8,16,32 --dummies 1 -o $(PRIM)
+	$(KELPAIR) prim ratio --res rppd --a 32 --b 256 --dummies 1 -o $(PRIM)
 
 # every listed primitive through the layout checker
 check: prims

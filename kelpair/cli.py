@@ -41,6 +41,17 @@ def _ladder(args):
                        out=args.o)
 
 
+def _string(args):
+    taps = [span.strip() for span in args.taps.split(",")] if args.taps.strip() else []
+    return prim.resistor_string(grid.sg13g2(), res=args.res, units=args.units, taps=taps, dummies=args.dummies,
+                                w=args.w, l=args.l, out=args.o)
+
+
+def _ratio(args):
+    return prim.resistor_ratio(grid.sg13g2(), res=args.res, a=args.a, b=args.b, rows=args.rows,
+                               dummies=args.dummies, w=args.w, l=args.l, out=args.o)
+
+
 def _check(args):
     """One line for each finding of each cell; exit 1 on any finding, 2 when a cell cannot be judged."""
     status = 0
@@ -62,7 +73,7 @@ def parser():
     top = Parser(prog="kelpair", description="Matched-layout primitives for IHP SG13G2.")
     groups = top.add_subparsers(dest="group", metavar="{prim,check}", required=True)
     prim_parser = groups.add_parser("prim", help="draw a primitive")
-    kinds = prim_parser.add_subparsers(dest="kind", metavar="{diffpair,mirror,mos,ladder}", required=True)
+    kinds = prim_parser.add_subparsers(dest="kind", metavar="{diffpair,mirror,mos,ladder,string,ratio}", required=True)
 
     pair = kinds.add_parser("diffpair", help="common-centroid differential pair")
     pair.add_argument("--dev", required=True, help="sg13_lv_nmos or sg13_lv_pmos")
@@ -105,6 +116,27 @@ def parser():
     ladder.add_argument("--l", default="20.2u", help="unit length")
     ladder.add_argument("-o", default="build/ladder", help="output folder")
     ladder.set_defaults(run=_ladder)
+
+    string = kinds.add_parser("string", help="string of rppd units with taps symmetric about its centre")
+    string.add_argument("--res", default="rppd", help="the kit's resistor, rppd")
+    string.add_argument("--units", default="118", help="units from E1 to E2")
+    string.add_argument("--taps", default="4,8,16,32", help="tap spans in units, as 4,8,16,32")
+    string.add_argument("--dummies", default="1", help="dummy units at each row end")
+    string.add_argument("--w", default="1.4u", help="unit width")
+    string.add_argument("--l", default="20.2u", help="unit length")
+    string.add_argument("-o", default="build/gain", help="output folder")
+    string.set_defaults(run=_string)
+
+    ratio = kinds.add_parser("ratio", help="two interleaved common-centroid strings of a and b rppd units")
+    ratio.add_argument("--res", default="rppd", help="the kit's resistor, rppd")
+    ratio.add_argument("--a", default="32", help="units of the string A1 to A2")
+    ratio.add_argument("--b", default="256", help="units of the string B1 to B2")
+    ratio.add_argument("--rows", default=None, help="rows (default: the count that keeps the array nearest square)")
+    ratio.add_argument("--dummies", default="1", help="dummy units at each row end")
+    ratio.add_argument("--w", default="1.4u", help="unit width")
+    ratio.add_argument("--l", default="20.2u", help="unit length")
+    ratio.add_argument("-o", default="build/gain", help="output folder")
+    ratio.set_defaults(run=_ratio)
 
     checker = groups.add_parser("check", help="judge primitives from their placement records and GDS")
     checker.add_argument("records", nargs="+", metavar="CELL.json", help="placement record")

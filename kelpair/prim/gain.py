@@ -100,11 +100,18 @@ def ratio_rows(a, b, rows):
     return [["A" if column in columns else "B" for column in range(width)] for _ in range(rows)]
 
 
+def symmetric_rows(a, b):
+    """Row counts up to the bound that split a and b evenly with the A units symmetric in every row."""
+    return [rows for rows in range(1, c.ROWS_MAX + 1) if a % rows == 0 and b % rows == 0
+            and ((a // rows) % 2 == 0 or ((a + b) // rows) % 2 == 1)]
+
+
 def auto_rows(a, b):
-    """The row count that divides both a and b and keeps the array nearest to square."""
+    """The row count that keeps the array nearest to square, or None when no row count serves."""
     unit_aspect = 0.1       # a unit's pitch over its row height with channels, about 2 um by 20 um
-    choices = [rows for rows in range(1, min(a, b) + 1) if a % rows == 0 and b % rows == 0
-               and ((a // rows) % 2 == 0 or ((a + b) // rows) % 2 == 1)]
+    choices = symmetric_rows(a, b)
+    if not choices:
+        return None
     return min(choices, key=lambda rows: (abs(math.log((a + b) / rows * unit_aspect / rows)), rows))
 
 
@@ -113,17 +120,21 @@ def check_ratio(res, a, b, rows, dummies, w, l):
     a = c.check_count("a", a, 1)
     b = c.check_count("b", b, 1)
     c.check_most("a+b", a + b, UNITS_MAX, "units a cell")
+    offers = symmetric_rows(a, b)
+    if not offers:
+        raise c.Refused("a=%d and b=%d give no row count up to %d with the A units symmetric about the centre of "
+                        "every row (an even number of A units a row, or an odd number of units a row)"
+                        % (a, b, c.ROWS_MAX))
     if rows is None:
         rows = auto_rows(a, b)
     rows = c.check_most("rows", c.check_count("rows", rows, 1), c.ROWS_MAX, "rows")
+    use = " or ".join("rows=%d" % n for n in offers)
     for side, count in (("a", a), ("b", b)):
         if count % rows:
-            offers = [n for n in range(1, c.ROWS_MAX + 1) if a % n == 0 and b % n == 0]
-            raise c.Refused("%s=%d cannot be split into %d rows of equal units; use rows=%s"
-                            % (side, count, rows, " or rows=".join(str(n) for n in offers)))
+            raise c.Refused("%s=%d cannot be split into %d rows of equal units; use %s" % (side, count, rows, use))
     if (a // rows) % 2 and ((a + b) // rows) % 2 == 0:
-        raise c.Refused("%d A units a row cannot stand symmetric about the centre of a row of %d; "
-                        "use rows=%d" % (a // rows, (a + b) // rows, auto_rows(a, b)))
+        raise c.Refused("%d A units a row cannot stand symmetric about the centre of a row of %d; use %s"
+                        % (a // rows, (a + b) // rows, use))
     return w_nm, l_nm, a, b, rows, check_res_dummies(dummies)
 
 
