@@ -9,7 +9,7 @@ import pytest
 
 from kelpair import grid, prim
 from kelpair.cli import main
-from kelpair.prim import gain, ladder, resarray
+from kelpair.prim import gain, resarray, resladder
 
 ROOT = Path(__file__).resolve().parents[1]
 

@@ -3,7 +3,7 @@ import math
 from . import common as c
 from . import resarray
 from . import resistor as unit
-from .ladder import check_res_dummies
+from .resladder import check_res_dummies
 
 UNITS_MAX = 512         # units of one string or of one ratio cell
 TAPS = (4, 8, 16, 32)   # tap spans of the four gain codes, top code first

@@ -22,10 +22,16 @@ def pitch(w):
     return w + RES_SPACE
 
 
-def _segments(channel_terms, verticals):
-    """Metal2 wires of one channel, as {net: (x0, x1)} around its via positions."""
+def _segments(channel_terms, verticals, span):
+    """Metal2 wires of one channel, as {net: (x0, x1)} around its via positions.
+
+    The body net runs over the whole span, because it is tied to the ring at both ends.
+    """
     wires = {}
     for net, xs in channel_terms.items():
+        if net == BODY:
+            wires[net] = span
+            continue
         xs = list(xs) + ([verticals[net]] if net in verticals else [])
         x0, x1 = min(xs) - gr.M2_ENDCAP, max(xs) + gr.M2_ENDCAP
         if x1 - x0 < TRACK_MIN:
@@ -35,36 +41,40 @@ def _segments(channel_terms, verticals):
     return wires
 
 
-def _assign_tracks(wires):
-    """Left-edge packing: {net: track index}, with track 0 nearest the lower row."""
+def _assign_tracks(wires, parallel):
+    """Left-edge packing: {net: [track indices]}, track 0 nearest the lower row.
+
+    A net in parallel takes that many tracks, which its stripes join with a via on each.
+    """
     ends = []
     tracks = {}
-    for net, (x0, x1) in sorted(wires.items(), key=lambda item: (item[1][0], item[1][1], item[0])):
+    copies = [(net, box) for net, box in wires.items() for _ in range(parallel.get(net, 1))]
+    for net, (x0, x1) in sorted(copies, key=lambda item: (item[1][0], item[1][1], item[0])):
         for k, end in enumerate(ends):
             if end + TRACK_GAP <= x0:
                 ends[k] = x1
-                tracks[net] = k
+                tracks.setdefault(net, []).append(k)
                 break
         else:
-            tracks[net] = len(ends)
+            tracks.setdefault(net, []).append(len(ends))
             ends.append(x1)
     return tracks, len(ends)
 
 
-def _choose_verticals(terms, columns_x, dummy_columns):
-    """One Metal3 column for every net that is wired in more than one channel.
+def _choose_verticals(terms, columns_x, taken):
+    """One Metal3 column for every net but the body that is wired in more than one channel.
 
     terms[channel][net] holds the columns of the net's heads in that channel. A net takes one of its own head
-    columns when one is free, else the nearest free active column.
+    columns when one is free, else the nearest free column that no dummy holds.
     """
     spread = {}
     for channel, nets in enumerate(terms):
         for net, cols in nets.items():
             spread.setdefault(net, {})[channel] = cols
-    taken = set(dummy_columns)
+    taken = set(taken)
     chosen = {}
     for net in sorted(spread, key=lambda n: (min(spread[n]), n)):
-        if len(spread[net]) < 2:
+        if len(spread[net]) < 2 or net == BODY:
             continue
         own = sorted({c for cols in spread[net].values() for c in cols})
         free = [c for c in own if c not in taken]
@@ -78,14 +88,30 @@ def _choose_verticals(terms, columns_x, dummy_columns):
     return chosen, spread
 
 
-def draw(g, name, w, l, rows, ports, res="rppd"):
+def end_runs(units):
+    """Columns of the dummies at the left and at the right end of a row."""
+    runs = []
+    for columns in (range(len(units)), reversed(range(len(units)))):
+        run = []
+        for c in columns:
+            if units[c]["role"] != "dummy":
+                break
+            run.append(c)
+        runs.append(run)
+    return runs
+
+
+def draw(g, name, w, l, rows, ports, res="rppd", parallel=None):
     """Rows of rppd units (bottom row first) wired through Metal2 channels between the rows.
 
     Each unit is {"name", "role", "bottom", "top"}, the nets of its two heads; a dummy has role "dummy" and
-    both heads on the ring. Every head is taken by a Metal1 stripe to its net's Metal2 wire in the channel
-    beside it, and a net wired in several channels is joined by one Metal3 column over the array. ports lists
-    the nets that get a pin on their lowest wire.
+    both heads on the body. Every head is taken by a Metal1 stripe to its net's Metal2 wire in the channel
+    beside it, and a net wired in several channels is joined by one Metal3 column over the array. The
+    dummies at the row ends are tied to the ring by Metal1 bars, and any other dummy through a body wire across
+    its channel. parallel gives the nets that run on several tracks at once, to cut their resistance. ports
+    lists the nets that get a pin on their lowest wire.
     """
+    parallel = parallel or {}
     design = Design(name=name, libname=t.LIBNAME)
     template = g.templates[res]
     step = pitch(w)
@@ -94,6 +120,7 @@ def draw(g, name, w, l, rows, ports, res="rppd"):
     width = max(len(units) for units in rows)
     columns_x = [c * step for c in range(width)]
     centre_x = [x + w // 2 for x in columns_x]
+    span = (columns_x[0] - gr.M2_ENDCAP, columns_x[-1] + w + gr.M2_ENDCAP)
 
     # SPICE and netgen fold case, so nets that differ in case only would be one net in LVS
     folded = {}
@@ -105,16 +132,19 @@ def draw(g, name, w, l, rows, ports, res="rppd"):
 
     # heads in each channel: channel k lies below row k
     terms = [dict() for _ in range(count + 1)]
+    tied = [end_runs(units) for units in rows]
+    tied_columns = {c for runs in tied for run in runs for c in run}
     dummy_columns = set()
     for k, units in enumerate(rows):
         for c, unit in enumerate(units):
             if unit["role"] == "dummy":
                 dummy_columns.add(c)
-                continue
+                if c in tied[k][0] or c in tied[k][1]:
+                    continue
             terms[k].setdefault(unit["bottom"], []).append((c, "upper"))
             terms[k + 1].setdefault(unit["top"], []).append((c, "lower"))
     columns_only = [{net: [c for c, _ in heads] for net, heads in nets.items()} for nets in terms]
-    verticals, spread = _choose_verticals(columns_only, columns_x, dummy_columns)
+    verticals, spread = _choose_verticals(columns_only, columns_x, dummy_columns | tied_columns)
     vertical_x = {net: centre_x[c] for net, c in verticals.items()}
 
     def stripe_x(c, side):
@@ -124,8 +154,8 @@ def draw(g, name, w, l, rows, ports, res="rppd"):
     channel_wires, channel_tracks, channel_height = [], [], []
     for k, nets in enumerate(terms):
         xs = {net: [stripe_x(c, side) for c, side in heads] for net, heads in nets.items()}
-        wires = _segments(xs, {net: x for net, x in vertical_x.items() if k in spread.get(net, {})})
-        tracks, used = _assign_tracks(wires)
+        wires = _segments(xs, {net: x for net, x in vertical_x.items() if k in spread.get(net, {})}, span)
+        tracks, used = _assign_tracks(wires, parallel)
         channel_wires.append(wires)
         channel_tracks.append(tracks)
         channel_height.append(max(ROW_GAP, used * t.TRACK_PITCH + t.TRACK_PITCH) if used or 0 < k < count else 0)
@@ -141,7 +171,7 @@ def draw(g, name, w, l, rows, ports, res="rppd"):
             y += height
 
     def track_y(k, index):
-        used = max(channel_tracks[k].values()) + 1
+        used = max(i for indices in channel_tracks[k].values() for i in indices) + 1
         first = channel_y[k] + (channel_height[k] - used * t.TRACK_PITCH) // 2 + t.TRACK_PITCH // 2
         return r.snap(first) + index * t.TRACK_PITCH
 
@@ -163,27 +193,33 @@ def draw(g, name, w, l, rows, ports, res="rppd"):
 
     # stripes from the pads to their wires, and the wires
     routes = {}
+    body_wires = []
     for k, nets in enumerate(terms):
         for net, heads in nets.items():
-            y_track = track_y(k, channel_tracks[k][net])
+            ys = [track_y(k, index) for index in sorted(channel_tracks[k][net])]
             for c, side in heads:
                 pad = pads[(k, c, "H0")] if side == "upper" else pads[(k - 1, c, "H1")]
                 x = stripe_x(c, side)
                 if side == "upper":
-                    y0, y1 = y_track - VIA1_REACH, pad[1][1]
+                    y0, y1 = min(ys) - VIA1_REACH, pad[1][1]
                 else:
-                    y0, y1 = pad[0][1], y_track + VIA1_REACH
+                    y0, y1 = pad[0][1], max(ys) + VIA1_REACH
                 design.append(Rect(xy=np.array([[x - t.SD_WIDTH // 2, y0], [x + t.SD_WIDTH // 2, y1]]),
                                    layer=["Metal1", "drawing"], netname=net))
-                gr.place_via(design, gr.VIA1, (x, y_track))
+                for y_track in ys:
+                    gr.place_via(design, gr.VIA1, (x, y_track))
             x0, x1 = channel_wires[k][net]
-            box = [[x0, y_track - gr.M2_WIDTH // 2], [x1, y_track + gr.M2_WIDTH // 2]]
-            design.append(Rect(xy=np.array(box), layer=["Metal2", "drawing"], netname=net))
-            routes.setdefault(net, {"wires": [], "column": None})["wires"].append({"channel": k, "box": box})
+            for y_track in ys:
+                box = [[x0, y_track - gr.M2_WIDTH // 2], [x1, y_track + gr.M2_WIDTH // 2]]
+                if net == BODY:
+                    body_wires.append(y_track)
+                    continue
+                design.append(Rect(xy=np.array(box), layer=["Metal2", "drawing"], netname=net))
+                routes.setdefault(net, {"wires": [], "column": None})["wires"].append({"channel": k, "box": box})
 
     # Metal3 links between the channels of one net
     for net, c in verticals.items():
-        ys = [track_y(k, channel_tracks[k][net]) for k in spread[net]]
+        ys = [track_y(k, index) for k in spread[net] for index in channel_tracks[k][net]]
         x = vertical_x[net]
         half = gr.M3_WIDTH // 2
         box = [[x - half, min(ys) - 95 - r.M2_C1], [x + half, max(ys) + 95 + r.M2_C1]]
@@ -200,16 +236,19 @@ def draw(g, name, w, l, rows, ports, res="rppd"):
 
     shapes = export.flatten(design)
     ring, body_box = rowdraw._ring(g, design, shapes, "sg13_lv_nmos", "ptap", (0, 0))
-
-    # dummy heads to the ring sides, through a Metal1 bar over every dummy pad of that row end
     inner = ring["inner"]
+
+    # body wires across their channel onto both ring sides
+    for y_track in body_wires:
+        left, right = inner[0][0] - t.TIE_WIDTH // 2, inner[1][0] + t.TIE_WIDTH // 2
+        box = [[left - gr.M2_ENDCAP, y_track - gr.M2_WIDTH // 2], [right + gr.M2_ENDCAP, y_track + gr.M2_WIDTH // 2]]
+        design.append(Rect(xy=np.array(box), layer=["Metal2", "drawing"], netname=BODY))
+        for x in (left, right):
+            gr.place_via(design, gr.VIA1, (x, y_track))
+
+    # dummy heads at the row ends to the ring sides, through a Metal1 bar over every dummy pad of that end
     for k, units in enumerate(rows):
-        for side, columns in (("left", range(len(units))), ("right", reversed(range(len(units))))):
-            run = []
-            for c in columns:
-                if units[c]["role"] != "dummy":
-                    break
-                run.append(c)
+        for side, run in zip(("left", "right"), tied[k]):
             if not run:
                 continue
             for pin_name in ("H0", "H1"):
@@ -226,7 +265,7 @@ def draw(g, name, w, l, rows, ports, res="rppd"):
     for net in ports:
         if net == BODY:
             continue
-        wire = min(routes[net]["wires"], key=lambda item: (item["channel"], item["box"][0][0]))
+        wire = min(routes[net]["wires"], key=lambda item: (item["channel"], item["box"][0][1], item["box"][0][0]))
         pins[net] = {"layer": "Metal2", "box": wire["box"]}
     pins[BODY] = {"layer": "Metal1", "box": body_box}
     for net, pin in pins.items():
