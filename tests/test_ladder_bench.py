@@ -44,22 +44,28 @@ def leg_high(tmp_path, bit, percent):
 
 # BENCH
 def ngspice(folder, deck, *netlists):
-    run = subprocess.run(["ngspice", "-b", deck, *map(str, netlists)], cwd=folder, env=dict(os.environ, PDK_ROOT=PDK_ROOT, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"),
-                         capture_output=True, text=True, timeout=120)
+    env = dict(os.environ, PDK_ROOT=PDK_ROOT, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    run = subprocess.run(["ngspice", "-b", deck, *map(str, netlists)], cwd=folder, env=env, capture_output=True,
+                         text=True, timeout=120)
     output = run.stdout + run.stderr
     failed = [line for line in output.splitlines() if re.search(r"\berror\b|aborted|not found|fatal", line, re.I)]
     assert run.returncode == 0 and not failed, output[-2000:]
     return output
 
 
-def run_bench(tmp_path, netlist):
-    """The deck on a netlist, then the post script, as signoff runs them. Returns the printed figures."""
+def run_deck(tmp_path, netlist):
+    """The deck in a run folder of its own. The cell's netlist is a second input file, so the deck runs unchanged."""
     folder = tmp_path / ("run_" + netlist.stem)
     folder.mkdir()
     shutil.copy(DECK, folder / DECK.name)
     shutil.copy(SPICEINIT, folder / ".spiceinit")
     ngspice(folder, DECK.name, netlist)
+    return folder
 
+
+def run_bench(tmp_path, netlist):
+    """The deck on a netlist, then the post script, as signoff runs them. Returns the printed figures."""
+    folder = run_deck(tmp_path, netlist)
     post = subprocess.run(["bash", "-e", "-o", "pipefail", "-c", POST], cwd=ROOT,
                           env=dict(os.environ, SIGNOFF_DIR=str(folder)), capture_output=True, text=True)
     assert post.returncode == 0, post.stderr
@@ -94,15 +100,21 @@ def test_deck_instantiates_the_cell_on_its_ports():
 
 
 def test_deck_writes_every_code(tmp_path):
-    folder = tmp_path / "run"
-    folder.mkdir()
-    shutil.copy(DECK, folder / DECK.name)
-    shutil.copy(SPICEINIT, folder / ".spiceinit")
-    ngspice(folder, DECK.name, SCHEMATIC)
+    folder = run_deck(tmp_path, SCHEMATIC)
     voltages = ladder_dnl.read_codes((folder / ladder_dnl.CODES_FILE).read_text())
     assert len(voltages) == 256
     assert voltages[0] == pytest.approx(0, abs=1e-9)
     assert voltages[255] == pytest.approx(1.2 * 255 / 256, rel=1e-6)
+
+
+def test_deck_without_the_cell_gives_no_figure(tmp_path):
+    shutil.copy(DECK, tmp_path / DECK.name)
+    shutil.copy(SPICEINIT, tmp_path / ".spiceinit")
+    with pytest.raises(AssertionError, match=r"(?i)lad_rppd_w1p4u_l20p2u_b8_d1"):
+        ngspice(tmp_path, DECK.name)
+    post = subprocess.run(["bash", "-e", "-o", "pipefail", "-c", POST], cwd=ROOT,
+                          env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)), capture_output=True, text=True)
+    assert post.returncode != 0 and post.stdout == ""
 
 
 def test_ideal_ladder_reads_under_a_thousandth(tmp_path):
