@@ -82,7 +82,10 @@ def test_ladder_divides_by_its_code(drawn_ladder, code):
 
 def test_ladder_output_resistance_is_one_unit(drawn_ladder):
     _, units = units_of(drawn_ladder["files"][1])
-    grounded = [(label, "GND" if a.startswith("B") or a == "TERM" else a, b) for label, a, b in units]
+    def ground(net):
+        return "GND" if net.startswith("B") or net == "TERM" else net
+
+    grounded = [(label, ground(a), ground(b)) for label, a, b in units]
     assert resistance(grounded, "OUT", "GND") == pytest.approx(1.0, abs=1e-12)
 
 
@@ -92,12 +95,28 @@ def test_ladder_legs_stand_mirrored_about_the_centre(drawn_ladder):
     assert row[0] == row[-1] == "dummy" and row[1] != "dummy" and row[-2] != "dummy"
     active = row[1:-1]
     centre = (len(active) - 1) / 2
-    for role in set(active) - {"series"}:
+    for role in set(active) - {"series", "dummy"}:
         columns = [k for k, item in enumerate(active) if item == role]
         assert len(columns) == 2 and sum(columns) / 2 == centre, role
     distance = {role: abs(next(k for k, item in enumerate(active) if item == role) - centre)
-                for role in set(active) - {"series"}}
+                for role in set(active) - {"series", "dummy"}}
     assert sorted(distance, key=distance.get) == ["leg%d" % bit for bit in range(7, -1, -1)] + ["term"]
+
+    # the series units stand between the legs on the right, and dummies in their mirror places on the left
+    series = [k for k, item in enumerate(active) if item == "series"]
+    fillers = [k for k, item in enumerate(active) if item == "dummy"]
+    assert len(series) == 7 and min(series) > centre
+    assert sorted(len(active) - 1 - k for k in series) == fillers
+
+
+def test_ladder_series_units_join_neighbouring_nodes(drawn_ladder):
+    """Every node is on heads one pitch apart at most, so no node wire crosses the row."""
+    units = [u for u in drawn_ladder["record"]["units"] if u["role"] != "dummy"]
+    for node in ["N%d" % bit for bit in range(7)] + ["OUT"]:
+        heads = [(u["column"], head) for u in units for head in ("bottom", "top") if u[head] == node]
+        assert len({head for _, head in heads}) == 1, node
+        columns = sorted(column for column, _ in heads)
+        assert columns[-1] - columns[0] <= 2 and len(columns) == (2 if node == "OUT" else 3), node
 
 
 def test_ladder_record_holds_every_unit_with_its_nets(drawn_ladder):

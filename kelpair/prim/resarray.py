@@ -41,15 +41,11 @@ def _segments(channel_terms, verticals, span):
     return wires
 
 
-def _assign_tracks(wires, parallel):
-    """Left-edge packing: {net: [track indices]}, track 0 nearest the lower row.
-
-    A net in parallel takes that many tracks, which its stripes join with a via on each.
-    """
+def _assign_tracks(wires):
+    """Left-edge packing: {net: [track indices]}, track 0 nearest the lower row."""
     ends = []
     tracks = {}
-    copies = [(net, box) for net, box in wires.items() for _ in range(parallel.get(net, 1))]
-    for net, (x0, x1) in sorted(copies, key=lambda item: (item[1][0], item[1][1], item[0])):
+    for net, (x0, x1) in sorted(wires.items(), key=lambda item: (item[1][0], item[1][1], item[0])):
         for k, end in enumerate(ends):
             if end + TRACK_GAP <= x0:
                 ends[k] = x1
@@ -101,17 +97,15 @@ def end_runs(units):
     return runs
 
 
-def draw(g, name, w, l, rows, ports, res="rppd", parallel=None):
+def draw(g, name, w, l, rows, ports, res="rppd"):
     """Rows of rppd units (bottom row first) wired through Metal2 channels between the rows.
 
     Each unit is {"name", "role", "bottom", "top"}, the nets of its two heads; a dummy has role "dummy" and
     both heads on the body. Every head is taken by a Metal1 stripe to its net's Metal2 wire in the channel
     beside it, and a net wired in several channels is joined by one Metal3 column over the array. The
     dummies at the row ends are tied to the ring by Metal1 bars, and any other dummy through a body wire across
-    its channel. parallel gives the nets that run on several tracks at once, to cut their resistance. ports
-    lists the nets that get a pin on their lowest wire.
+    its channel. ports lists the nets that get a pin on their lowest wire.
     """
-    parallel = parallel or {}
     design = Design(name=name, libname=t.LIBNAME)
     template = g.templates[res]
     step = pitch(w)
@@ -155,7 +149,7 @@ def draw(g, name, w, l, rows, ports, res="rppd", parallel=None):
     for k, nets in enumerate(terms):
         xs = {net: [stripe_x(c, side) for c, side in heads] for net, heads in nets.items()}
         wires = _segments(xs, {net: x for net, x in vertical_x.items() if k in spread.get(net, {})}, span)
-        tracks, used = _assign_tracks(wires, parallel)
+        tracks, used = _assign_tracks(wires)
         channel_wires.append(wires)
         channel_tracks.append(tracks)
         channel_height.append(max(ROW_GAP, used * t.TRACK_PITCH + t.TRACK_PITCH) if used or 0 < k < count else 0)

@@ -3,9 +3,6 @@ from . import resarray
 from . import resistor as unit
 
 BITS_MAX = 10           # 31 units in a row at 10 bits; the offset-trim DAC of the next release needs 8
-# The joins of the legs cross the centre on Metal2, and their resistance enters the weights of the bits,
-# so each runs on several tracks at once.
-JOIN_TRACKS = 1
 
 
 def check_res_dummies(dummies):
@@ -97,9 +94,7 @@ def ladder(g, res="rppd", bits=8, dummies=1, w=unit.UNIT_W, l=unit.UNIT_L, out="
 
     active = ladder_units(bits)
     row = resarray.dummy_row(active, dummies)
-    joins = {"L%d" % bit: JOIN_TRACKS for bit in range(bits)}
-    joins["T"] = JOIN_TRACKS
-    drawing = resarray.draw(g, name, w_nm, l_nm, [row], ports, res, parallel=joins)
+    drawing = resarray.draw(g, name, w_nm, l_nm, [row], ports, res)
     record = resarray.record("ladder", name, request, res, w_nm, l_nm, dummies, drawing)
     devices = [unit.device_line(item["name"], item["top"], item["bottom"], res, w_nm, l_nm) for item in active
                if item["role"] != "dummy"]
