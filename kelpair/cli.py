@@ -36,6 +36,14 @@ def _mos(args):
     return prim.transistor(grid.sg13g2(), dev=args.dev, w=args.w, l=args.l, nf=args.nf, out=args.o)
 
 
+def _res(args):
+    return prim.resistor(grid.sg13g2(), res=args.res, w=args.w, l=args.l, out=args.o)
+
+
+def _mim(args):
+    return prim.capacitor(grid.sg13g2(), cap=args.cap, w=args.w, l=args.l, out=args.o)
+
+
 def _check(args):
     """One line for each finding of each cell; exit 1 on any finding, 2 when a cell cannot be judged."""
     status = 0
@@ -57,7 +65,7 @@ def parser():
     top = Parser(prog="kelpair", description="Matched-layout primitives for IHP SG13G2.")
     groups = top.add_subparsers(dest="group", metavar="{prim,check}", required=True)
     prim_parser = groups.add_parser("prim", help="draw a primitive")
-    kinds = prim_parser.add_subparsers(dest="kind", metavar="{diffpair,mirror,mos}", required=True)
+    kinds = prim_parser.add_subparsers(dest="kind", metavar="{diffpair,mirror,mos,res,mim}", required=True)
 
     pair = kinds.add_parser("diffpair", help="common-centroid differential pair")
     pair.add_argument("--dev", required=True, help="sg13_lv_nmos or sg13_lv_pmos")
@@ -91,6 +99,20 @@ def parser():
     mos.add_argument("--nf", default="1", help="fingers")
     mos.add_argument("-o", default="build/mos", help="output folder")
     mos.set_defaults(run=_mos)
+
+    res = kinds.add_parser("res", help="one resistor unit in its own ptap ring")
+    res.add_argument("--res", default="rppd", help="the kit's resistor, rppd")
+    res.add_argument("--w", default="1.4u", help="body width, as 1.4u")
+    res.add_argument("--l", default="20.2u", help="body length between the heads, as 20.2u")
+    res.add_argument("-o", default="build/res", help="output folder")
+    res.set_defaults(run=_res)
+
+    mim = kinds.add_parser("mim", help="one MIM capacitor")
+    mim.add_argument("--cap", default="cap_cmim", help="the kit's capacitor, cap_cmim")
+    mim.add_argument("--w", default="32.6u", help="MIM width, as 32.6u")
+    mim.add_argument("--l", default="32.6u", help="MIM length, as 32.6u")
+    mim.add_argument("-o", default="build/cap", help="output folder")
+    mim.set_defaults(run=_mim)
 
     checker = groups.add_parser("check", help="judge primitives from their placement records and GDS")
     checker.add_argument("records", nargs="+", metavar="CELL.json", help="placement record")

@@ -13,10 +13,22 @@ M3_WIDTH = 240
 M3_PITCH = 480
 M2_ENDCAP = r.V1_A // 2 + r.M2_C1   # Metal2 track end beyond the centre of its last via
 PLATE_PITCH = r.VN_A + r.VN_B1   # via arrays between plates
+M4_WIDTH = 240
+M5_WIDTH = 240
+UPPER_PITCH = 480                   # Metal3 to Metal5 tracks at 240 + 480 n
+VN_ENDCAP = r.VN_A // 2 + r.VN_C1   # metal beyond the centre of a Via3 or Via4 along its track
+# TopVia1 sits on a Metal5 track wide enough for TV1.c and under a TopMetal1 track of TM1.a, so the TopMetal1
+# pad of a via is as long as its track is wide. The Metal5 tracks of m5tm1 fall on every other m4m5 track.
+M5_TV1_WIDTH = r.TV1_A + 2 * r.TV1_C
+M5_TV1_PITCH = 2 * UPPER_PITCH
+TM1_WIDTH = r.TM1_A
+TM1_PITCH = r.TM1_A + r.TM1_B
+TV1_M5_ENDCAP = r.TV1_A // 2 + r.TV1_C
+TV1_TM1_ENDCAP = TM1_WIDTH // 2
 
 
-def _via_template(cut, lower, upper, lower_box, upper_box):
-    half = r.V1_A // 2
+def _via_template(cut, lower, upper, lower_box, upper_box, size=r.V1_A):
+    half = size // 2
 
     def rects():
         return {
@@ -42,6 +54,19 @@ VIA1 = _via_template("Via1", "Metal1", "Metal2",
 VIA2 = _via_template("Via2", "Metal2", "Metal3",
                      [[-95 - r.M2_C1, -M2_WIDTH // 2], [95 + r.M2_C1, M2_WIDTH // 2]],
                      [[-M3_WIDTH // 2, -95 - r.M2_C1], [M3_WIDTH // 2, 95 + r.M2_C1]])
+
+# Via3 joins a vertical Metal3 track and a horizontal Metal4 track
+VIA3 = _via_template("Via3", "Metal3", "Metal4",
+                     [[-M3_WIDTH // 2, -VN_ENDCAP], [M3_WIDTH // 2, VN_ENDCAP]],
+                     [[-VN_ENDCAP, -M4_WIDTH // 2], [VN_ENDCAP, M4_WIDTH // 2]], size=r.VN_A)
+# Via4 joins a horizontal Metal4 track and a vertical Metal5 track
+VIA4 = _via_template("Via4", "Metal4", "Metal5",
+                     [[-VN_ENDCAP, -M4_WIDTH // 2], [VN_ENDCAP, M4_WIDTH // 2]],
+                     [[-M5_WIDTH // 2, -VN_ENDCAP], [M5_WIDTH // 2, VN_ENDCAP]], size=r.VN_A)
+# TopVia1 joins a vertical Metal5 track and a horizontal TopMetal1 track
+TOPVIA1 = _via_template("TopVia1", "Metal5", "TopMetal1",
+                        [[-M5_TV1_WIDTH // 2, -TV1_M5_ENDCAP], [M5_TV1_WIDTH // 2, TV1_M5_ENDCAP]],
+                        [[-TV1_TM1_ENDCAP, -TM1_WIDTH // 2], [TV1_TM1_ENDCAP, TM1_WIDTH // 2]], size=r.TV1_A)
 
 
 def place_via(design, template, xy):
@@ -115,6 +140,41 @@ class SG13G2Grids:
             viamap=CMA(elements=[[VIA2]], dtype=object),
             primary_grid="vertical",
             vextension0=CM([95 + r.M2_C1]), hextension0=CM([95 + r.M2_C1]))
+
+    def _upper(self, name, vertical, horizontal, via):
+        """A grid of vertical and horizontal tracks; each side is (layer, pitch, offset, width, extension)."""
+        vlayer, vpitch, voffset, vwidth, vext = vertical
+        hlayer, hpitch, hoffset, hwidth, hext = horizontal
+        return RoutingGrid(
+            name=name,
+            vgrid=OneDimGrid(name=name + "_x", scope=[0, vpitch], elements=[voffset]),
+            hgrid=OneDimGrid(name=name + "_y", scope=[0, hpitch], elements=[hoffset]),
+            vwidth=CM([vwidth]), hwidth=CM([hwidth]),
+            vextension=CM([vext]), hextension=CM([hext]),
+            vlayer=CM(elements=[[vlayer, "drawing"]], dtype=object),
+            hlayer=CM(elements=[[hlayer, "drawing"]], dtype=object),
+            pin_vlayer=CM(elements=[[vlayer, "pin"]], dtype=object),
+            pin_hlayer=CM(elements=[[hlayer, "pin"]], dtype=object),
+            viamap=CMA(elements=[[via]], dtype=object),
+            primary_grid="vertical",
+            vextension0=CM([vext]), hextension0=CM([hext]))
+
+    def m3m4(self):
+        """Metal3 tracks at x = 240 + 480 n, Metal4 tracks at y = 240 + 480 m."""
+        half = UPPER_PITCH // 2
+        return self._upper("m3m4", ("Metal3", M3_PITCH, half, M3_WIDTH, VN_ENDCAP),
+                           ("Metal4", UPPER_PITCH, half, M4_WIDTH, VN_ENDCAP), VIA3)
+
+    def m4m5(self):
+        """Metal5 tracks at x = 240 + 480 n, Metal4 tracks at y = 240 + 480 m."""
+        half = UPPER_PITCH // 2
+        return self._upper("m4m5", ("Metal5", UPPER_PITCH, half, M5_WIDTH, VN_ENDCAP),
+                           ("Metal4", UPPER_PITCH, half, M4_WIDTH, VN_ENDCAP), VIA4)
+
+    def m5tm1(self):
+        """Metal5 tracks at x = 240 + 960 n, TopMetal1 tracks at y = 1640 + 3280 m."""
+        return self._upper("m5tm1", ("Metal5", M5_TV1_PITCH, UPPER_PITCH // 2, M5_TV1_WIDTH, TV1_M5_ENDCAP),
+                           ("TopMetal1", TM1_PITCH, TM1_PITCH // 2, TM1_WIDTH, TV1_TM1_ENDCAP), TOPVIA1)
 
 
 def sg13g2():

@@ -55,6 +55,31 @@ RPPD_C = 200            # Rppd.c SalBlock space to Cont, both least and most
 RPPD_D = 180            # Rppd.d EXTBlock enclosure of GatPoly
 RPPD_E = 500            # Rppd.e SalBlock length
 
+# upper metals, SG13G2 layout rules sections 5.17 Metal(n), 5.20 Via(n), 5.21 TopVia1 and 5.22 TopMetal1
+MN_A = 200              # Mn.a   Metal(n) width, Metal2 to Metal5
+MN_B = 210              # Mn.b   Metal(n) space or notch
+MN_C = 5                # Mn.c   Metal(n) enclosure of Via(n-1)
+MN_C1 = 50              # Mn.c1  Metal(n) endcap enclosure of Via(n-1)
+MN_D = 144000           # Mn.d   Metal(n) area, nm2 (0.144 um2)
+VN_B = 220              # Vn.b   Via(n) space
+VN_C = 5                # Vn.c   Metal(n) enclosure of Via(n)
+VN_C1 = 50              # Vn.c1  Metal(n) endcap enclosure of Via(n)
+TV1_A = 420             # TV1.a  TopVia1 size
+TV1_B = 420             # TV1.b  TopVia1 space
+TV1_C = 100             # TV1.c  Metal5 enclosure of TopVia1
+TV1_D = 420             # TV1.d  TopMetal1 enclosure of TopVia1
+TM1_A = 1640            # TM1.a  TopMetal1 width
+TM1_B = 1640            # TM1.b  TopMetal1 space or notch
+
+# cmim, SG13G2 layout rules section 6.11 MIM; Vmim stands in for TopVia1 inside a MIM and keeps its rules
+MIM_A = 1140            # MIM.a  MIM width
+MIM_B = 600             # MIM.b  MIM space
+MIM_C = 600             # MIM.c  Metal5 enclosure of MIM
+MIM_D = 360             # MIM.d  MIM enclosure of TopVia1
+MIM_E = 600             # MIM.e  TopMetal1 space to MIM
+MIM_F = 1300000         # MIM.f  least MIM area of a device, nm2 (1.3 um2)
+MIM_G = 5625000000      # MIM.g  largest MIM area of a device, nm2 (5625 um2)
+
 # The kit's PSP cards give 1 um as the reference distance of the well edge (scref), and a well edge more than
 # five reference distances from a channel is taken as out of sight. The checker's well rule and the ring of a
 # PMOS row both use it.

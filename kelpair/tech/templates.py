@@ -321,6 +321,72 @@ def _res_template(res):
     return UserDefinedTemplate(name=res, bbox_func=bbox_func, pins_func=pins_func, generate_func=generate_func)
 
 
+# MIM CAPACITOR
+# The MIM plate sits MIM.c inside a Metal5 bottom plate that starts at the origin. Vmim cuts stand in for TopVia1
+# inside the MIM (section 6.11), so they keep the TopVia1 size, space and TopMetal1 enclosure and stay MIM.d
+# inside the MIM edge. The TopMetal1 plate encloses the cuts by TV1.d, which takes it up to 60 nm past the MIM
+# edge, and a narrow MIM gets a plate of TM1.a. MINUS is the Metal5 rim below the MIM, where no other metal of
+# the cell lies over it.
+
+CAPACITORS = {"cap_cmim": {}}
+CAP_CUT_PITCH = r.TV1_A + r.TV1_B
+
+
+def _cut_positions(span):
+    """Lower edges of the Vmim cuts across a MIM side of span nm, centred."""
+    count = (span - 2 * r.MIM_D - r.TV1_A) // CAP_CUT_PITCH + 1
+    used = count * CAP_CUT_PITCH - r.TV1_B
+    start = r.snap((span - used) // 2)
+    return [start + k * CAP_CUT_PITCH for k in range(count)]
+
+
+def _plate_span(low, high, least):
+    """The span low..high widened on both sides to at least least nm."""
+    extra = max(0, least - (high - low))
+    below = r.snap(extra // 2)
+    return low - below, high + extra - below
+
+
+def cap_geometry(params):
+    """Rectangles of one cmim: params w, l (nm) of the MIM plate. Returns (rects, pins, bbox)."""
+    w, l = params["w"], params["l"]
+    m = r.MIM_C
+    rects = [("MIM", ((m, m), (m + w, m + l)), None),
+             ("Metal5", ((0, 0), (w + 2 * m, l + 2 * m)), "MINUS")]
+    xs, ys = _cut_positions(w), _cut_positions(l)
+    for y in ys:
+        for x in xs:
+            rects.append(("Vmim", ((m + x, m + y), (m + x + r.TV1_A, m + y + r.TV1_A)), None))
+    x0, x1 = _plate_span(m + xs[0] - r.TV1_D, m + xs[-1] + r.TV1_A + r.TV1_D, r.TM1_A)
+    y0, y1 = _plate_span(m + ys[0] - r.TV1_D, m + ys[-1] + r.TV1_A + r.TV1_D, r.TM1_A)
+    top = ((x0, y0), (x1, y1))
+    rects.append(("TopMetal1", top, "PLUS"))
+    pins = {"PLUS": ("TopMetal1", top), "MINUS": ("Metal5", ((0, 0), (w + 2 * m, m)))}
+    return rects, pins, ((0, 0), (w + 2 * m, l + 2 * m))
+
+
+def _cap_template(cap):
+    def pin_objects(pins):
+        return {net: Pin(xy=np.array(box), layer=[layer, "pin"], netname=net) for net, (layer, box) in pins.items()}
+
+    def bbox_func(params):
+        return np.array(cap_geometry(params)[2])
+
+    def pins_func(params):
+        return pin_objects(cap_geometry(params)[1])
+
+    def generate_func(name=None, shape=None, pitch=None, transform="R0", params=None):
+        rects, pins, bbox = cap_geometry(params)
+        elements = {"r%d" % k: Rect(xy=np.array(xy), layer=[layer, "drawing"], netname=net)
+                    for k, (layer, xy, net) in enumerate(rects)}
+        size = np.array([bbox[1][0] - bbox[0][0], bbox[1][1] - bbox[0][1]])
+        return VirtualInstance(name=name, libname=LIBNAME, cellname=cap, xy=np.array([0, 0]),
+                               native_elements=elements, unit_size=size, pins=pin_objects(pins),
+                               transform=transform, params=dict(params, cap=cap))
+
+    return UserDefinedTemplate(name=cap, bbox_func=bbox_func, pins_func=pins_func, generate_func=generate_func)
+
+
 def load_templates():
     return {
         "sg13_lv_nmos": _mos_template("sg13_lv_nmos"),
@@ -328,4 +394,5 @@ def load_templates():
         "ptap_segment": _tap_template("ptap"),
         "ntap_segment": _tap_template("ntap"),
         "rppd": _res_template("rppd"),
+        "cap_cmim": _cap_template("cap_cmim"),
     }
