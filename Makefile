@@ -33,10 +33,15 @@ prims: $(STAMP)
 	$(KELPAIR) prim mirror --dev sg13_lv_pmos --w 750u --l 4u --ratio 1:1 --nf 80 --order ABBA --dummies 2 --ring ntap --rows 8 -o $(PRIM)
 	$(KELPAIR) prim mos --dev sg13_lv_nmos --w 2u --l 0.13u --nf 2 -o $(PRIM)
 	$(KELPAIR) prim mos --dev sg13_lv_pmos --w 0.3u --l 0.135u --nf 2 -o $(PRIM)
+	$(KELPAIR) prim res --res rppd --w 1.4u --l 20.2u -o $(PRIM)
+	$(KELPAIR) prim mim --w 32.6u --l 32.6u -o $(PRIM)
 
-# every listed primitive through the layout checker
+# every listed pair, mirror and transistor through the layout checker; a lone rppd unit or MIM has no A and B
+# to match, and the checker has no rules for their records yet
+CHECKED = $(filter-out res_% cap_%,$(LISTED))
+
 check: prims
-	$(KELPAIR) check $(LISTED:%=$(PRIM)/%.json)
+	$(KELPAIR) check $(CHECKED:%=$(PRIM)/%.json)
 
 unit: $(STAMP)
 	$(BIN)/python -m pytest -q tests
