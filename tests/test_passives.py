@@ -1,5 +1,6 @@
 import json
 import subprocess
+import tomllib
 from pathlib import Path
 
 import klayout.db as kdb
@@ -265,7 +266,11 @@ def test_mim_plates_are_reached_on_the_grids(tmp_path, g):
 
 
 def test_listed_passives_are_in_the_makefile():
-    makefile = (Path(__file__).resolve().parents[1] / "Makefile").read_text()
+    root = Path(__file__).resolve().parents[1]
+    with open(root / "signoff" / "ia.toml", "rb") as config:
+        listed = tomllib.load(config)["library"]["cells"]
+    assert {"res_rppd_w1p4u_l20p2u", "cap_cmim_w32p6u_l32p6u"} <= set(listed)
+    makefile = (root / "Makefile").read_text()
     assert "prim res --res rppd --w 1.4u --l 20.2u -o $(PRIM)" in makefile
     assert "prim mim --w 32.6u --l 32.6u -o $(PRIM)" in makefile
 
