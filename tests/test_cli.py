@@ -77,11 +77,11 @@ MALFORMED = [
     ("unknown option", PAIR + ["--bogus", "1"], 2, "kelpair: error: unrecognized arguments: --bogus 1"),
     ("stray value", MOS + ["extra"], 2, "kelpair: error: unrecognized arguments: extra"),
     ("missing primitive", ["prim"], 2,
-     "kelpair prim: error: the following arguments are required: {diffpair,mirror,mos,res,mim}"),
+     "kelpair prim: error: the following arguments are required: {diffpair,mirror,mos,res,mim,ladder,string,ratio}"),
     ("missing group", [], 2, "kelpair: error: the following arguments are required: {prim,check}"),
     ("unknown primitive", ["prim", "ring"], 2,
-     "kelpair prim: error: argument {diffpair,mirror,mos,res,mim}: invalid choice: 'ring' "
-     "(choose from 'diffpair', 'mirror', 'mos', 'res', 'mim')"),
+     "kelpair prim: error: argument {diffpair,mirror,mos,res,mim,ladder,string,ratio}: invalid choice: 'ring' "
+     "(choose from 'diffpair', 'mirror', 'mos', 'res', 'mim', 'ladder', 'string', 'ratio')"),
     ("unknown group", ["block"], 2,
      "kelpair: error: argument {prim,check}: invalid choice: 'block' (choose from 'prim', 'check')"),
     ("finger over the maximum", with_option(MOS, "--w", "20.01u"), 2,

@@ -3,7 +3,7 @@ from .capacitor import capacitor
 from .diffpair import diff_pair
 from .currentmirror import mirror
 from .mos import transistor
-from .resistor import resistor
+from .resunit import resistor
 from .resladder import ladder
 from .gain import resistor_ratio, resistor_string
 

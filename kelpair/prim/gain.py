@@ -2,7 +2,7 @@ import math
 
 from . import common as c
 from . import resarray
-from . import resistor as unit
+from . import resunit as unit
 from .resladder import check_res_dummies
 
 UNITS_MAX = 512         # units of one string or of one ratio cell

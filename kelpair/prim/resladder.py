@@ -1,6 +1,6 @@
 from . import common as c
 from . import resarray
-from . import resistor as unit
+from . import resunit as unit
 
 BITS_MAX = 10           # 31 units in a row at 10 bits; the offset-trim DAC of the next release needs 8
 
