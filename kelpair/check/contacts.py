@@ -8,15 +8,15 @@ RING_KINDS = ("ptap", "ntap", "none")
 BAR_WORDS = {"bottom": "below", "top": "above"}
 
 
-def contact_findings(record, layers, ties=None):
+def contact_findings(record, layers, ties=None, tie=None):
     """The contacts of every ring side, ring-none tie bar and inner tie row against what the generator draws.
 
-    ties is the validated list of the record's inner tie rows, or None. Raises CheckError when the ring
-    record is missing or garbled.
+    ties is the validated list of the record's inner tie rows, or None. tie names the ring's tie of a cell
+    without a transistor device. Raises CheckError when the ring record is missing or garbled.
     """
     if record["kind"] == "transistor":
         return []
-    tie, sides = ring_sides(record)
+    tie, sides = ring_sides(record, tie)
     found = []
     for name, box, axis in sides:
         count, length = contacted(layers, tie, box, axis)
@@ -37,7 +37,7 @@ def contact_findings(record, layers, ties=None):
     return found
 
 
-def ring_sides(record):
+def ring_sides(record, tie=None):
     """The tie of the ring and its sides as (name, box, axis along the side).
 
     A closed ring has four sides: the bottom and top run across the whole outline and the left and right
@@ -63,14 +63,17 @@ def ring_sides(record):
     if ring.get("kind") not in RING_KINDS:
         raise CheckError("%s: the record's ring kind %r is not one of %s" % (cell, ring.get("kind"),
                                                                           ", ".join(RING_KINDS)))
-    device = templates.DEVICES.get(record["device"].get("dev"))
-    if device is None:
-        raise CheckError("%s: the record's device %r is not one the checker knows, so its body tie cannot be "
-                         "told" % (cell, record["device"].get("dev")))
-    tie = common.RING_FOR[device["kind"]]
+    owner = "the cell"
+    if tie is None:
+        device = templates.DEVICES.get(record["device"].get("dev"))
+        if device is None:
+            raise CheckError("%s: the record's device %r is not one the checker knows, so its body tie cannot be "
+                             "told" % (cell, record["device"].get("dev")))
+        tie = common.RING_FOR[device["kind"]]
+        owner = record["device"]["dev"]
     if ring.get("tie") != tie:
         raise CheckError("%s: the record's ring has the tie %r, not %s, the body tie of %s"
-                         % (cell, ring.get("tie"), tie, record["device"]["dev"]))
+                         % (cell, ring.get("tie"), tie, owner))
 
     sides = [("bottom", [ox0, oy0, ox1, iy0], 0), ("top", [ox0, iy1, ox1, oy1], 0)]
     if ring["kind"] != "none":

@@ -7,10 +7,10 @@ import klayout.db as kdb
 from ..prim import common, currentmirror
 from ..tech import grids
 from ..tech.templates import DEVICES
-from . import contacts, edges, latchup, wells
+from . import contacts, edges, latchup, resistors, wells
 from .edges import EdgeCheckError
 
-KINDS = ("diff_pair", "mirror", "transistor")
+KINDS = ("diff_pair", "mirror", "transistor") + resistors.KINDS
 ORDERS = ("ABBA", "ABAB")
 TIE_LAYERS = {"ptap": "Activ with pSD, outside NWell", "ntap": "Activ in NWell, without pSD"}
 LABEL_LAYERS = ("Metal1", "Metal2")
@@ -46,6 +46,7 @@ class LayoutReport:
     cell: str
     kind: str
     channels: list = field(default_factory=list)
+    units: list = field(default_factory=list)       # resistor bodies, with their roles from the wiring
     centroids: dict = field(default_factory=dict)   # role -> (x, y) in nm, exact
     findings: list = field(default_factory=list)
 
@@ -73,6 +74,8 @@ def check_layout(record_path):
         if not isinstance(record.get(key), dict):
             raise CheckError("%s: the record has no %s" % (record_path, key))
     report = LayoutReport(record["cell"], kind)
+    if kind in resistors.KINDS:
+        return resistors.check(record_path, record, report)
     report.findings += request_findings(record)
 
     try:
@@ -563,9 +566,12 @@ def dummy_findings(record, channels, diffusions, pitch, array=False):
 
 # RING
 
-def ring_findings(record, layers, kind, holes=1):
-    """Closure of the ring's diffusion and of its Metal1, each with holes holes (None: any number)."""
-    channels = layers["Activ"] & layers["GatPoly"]
+def ring_findings(record, layers, kind, holes=1, devices=None):
+    """Closure of the ring's diffusion and of its Metal1, each with holes holes (None: any number).
+
+    The holes must hold every device, the channels unless devices gives another region.
+    """
+    channels = layers["Activ"] & layers["GatPoly"] if devices is None else devices
     tie = latchup.tie_diffusion(layers, kind)
     found = []
     for subject, shapes in (("%s ring diffusion (%s)" % (kind, TIE_LAYERS[kind]), tie.merged()),
