@@ -192,6 +192,8 @@ def request_findings(record, device):
                       "dummies": (dummies, device["dummies"])}
     except common.Refused as error:
         return ["the request's %s" % error]
+    except ValueError as error:
+        return ["the request cannot be drawn by the generator (%s)" % error]
 
     found = []
 
@@ -289,7 +291,7 @@ def _describe(net, labelled):
         return "no head"
     names = sorted(labelled.get(net, ()))
     if not names:
-        return "a net of no pin"
+        return "a net without a pin label"
     return "pin%s %s" % ("s" if len(names) > 1 else "", _and(names))
 
 
@@ -379,7 +381,7 @@ def chain_roles(units, recorded, labelled, named):
         for unit in backward[0]:
             reached.setdefault(id(unit), set()).add(role)
         found.append("roles: the %s chain does not run from %s to %s: from %s it %s, and from %s it %s"
-                     % (role, first, last, first, _stop(*forward), last, _stop(*backward)))
+                     % (role, first, last, first, _stop(*forward), last, _stop(*backward, first)))
 
     for unit in units:
         roles = reached.get(id(unit), set())
@@ -414,10 +416,11 @@ def walk(on, labelled, starts, ends, pin):
             return units, None
         here = [(unit, side) for unit, side in on.get(net, []) if unit is not came]
         where = ("pin", pin) if came is None else ("head", came, far)
+        other = "" if came is None else " other"
         if not here:
-            return units, where + ("joins no other unit",)
+            return units, where + ("joins no%s unit" % other,)
         if len(here) > 1:
-            return units, where + ("joins %d other units" % len(here),)
+            return units, where + ("joins %d%s units" % (len(here), other),)
         unit, side = here[0]
         if any(unit is seen for seen in units):
             return units, where + ("loops back to %s" % _subject(unit),)
@@ -430,8 +433,10 @@ def walk(on, labelled, starts, ends, pin):
             return units, ("head", unit, far, "is on %s" % _describe(net, labelled))
 
 
-def _stop(units, reason):
+def _stop(units, reason, pin=None):
     count = "%d unit%s" % (len(units), "" if len(units) == 1 else "s")
+    if reason is None:
+        return "reaches %s through %s" % (pin, count)
     if reason[0] == "pin":
         return "stops after %s, as pin %s %s" % (count, reason[1], reason[2])
     return "stops after %s, as the %s head of %s %s" % (count, reason[2], _subject(reason[1]), reason[3])
@@ -454,7 +459,7 @@ def expected_rows(record):
         _, _, a, b, rows, _ = gain.check_ratio(a=request.get("a"), b=request.get("b"), rows=request.get("rows"),
                                                dummies=request.get("dummies"), **asked)
         return gain.ratio_rows(a, b, rows), "a %d b %d in %d row%s" % (a, b, rows, "" if rows == 1 else "s")
-    except common.Refused:
+    except ValueError:      # a refusal, which the request rule reports
         return None, None
 
 

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Writes the layout checker's cases: cells drawn by the generator, then edited as each case needs."""
+import contextlib
 import copy
 import json
 import sys
@@ -9,6 +10,8 @@ from pathlib import Path
 import klayout.db as kdb
 
 from kelpair import grid, prim
+from kelpair.prim import gain
+from kelpair.prim.resistor import resistor
 from kelpair.tech import rules, templates
 from kelpair.tech.layers import gds
 
@@ -21,6 +24,8 @@ LAYERS = ("Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "pSD", "NWell"
 TEXTS = ("Metal1", "Metal2")
 ARRAY_LAYERS = LAYERS + ("Via2", "Metal3")
 ARRAY_TEXTS = TEXTS + ("Metal3",)
+RES_LAYERS = ARRAY_LAYERS + ("PolyRes", "SalBlock")
+RES_KINDS = ("resistor", "ladder", "resistor_string", "resistor_ratio")
 BASES = {
     "islands": ("diff_pair", dict(dev="sg13_lv_pmos", w="0.8u", l="0.465u", nf=4, order="ABBA", dummies=2,
                                   ring="ntap")),
@@ -42,6 +47,18 @@ BASES = {
     "mirror_1x3_rows2": ("mirror", dict(dev="sg13_lv_nmos", w="1.6u", l="0.13u", ratio="1:3", order="ABAB",
                                         dummies=1, ring="ptap", rows=2)),
     "pair_none": ("diff_pair", dict(dev="sg13_lv_pmos", w="8u", l="2u", nf=4, order="ABBA", dummies=2, ring="none")),
+
+    # resistors, with the library's unit
+    "ladder3": ("ladder", dict(bits=3, dummies=1)),
+    "ladder8": ("ladder", dict(bits=8, dummies=1)),
+    "string12": ("resistor_string", dict(units=12, taps=(4,), dummies=2)),
+    "string118": ("resistor_string", dict(units=118, taps=(4, 8, 16, 32), dummies=1)),
+    "ratio2": ("resistor_ratio", dict(a=4, b=12, rows=2, dummies=1)),
+    "ratio_row": ("resistor_ratio", dict(a=2, b=6, rows=1, dummies=1)),
+    "ratio_r3r4": ("resistor_ratio", dict(a=32, b=256, dummies=1)),
+    "resistor": ("resistor", {}),
+    # the A unit at column 2 of row 0 changes places with the B unit at column 7, in the drawing and the record
+    "ratio2_swapped": ("resistor_ratio", dict(a=4, b=12, rows=2, dummies=1, swap=(0, 2, 7))),
 }
 
 
@@ -55,8 +72,8 @@ class Cell:
         self.record = copy.deepcopy(result["record"])
         self.boxes = []
         self.texts = []
-        array = "rows" in self.record
-        for name in ARRAY_LAYERS if array else LAYERS:
+        array = "rows" in self.record or self.record["kind"] in RES_KINDS
+        for name in (RES_LAYERS if self.record["kind"] in RES_KINDS else ARRAY_LAYERS) if array else LAYERS:
             for item in top.begin_shapes_rec(layout.layer(*gds(name))).each():
                 box = item.shape().box.transformed(item.trans())
                 self.boxes.append([name, box.left, box.bottom, box.right, box.top])
@@ -439,6 +456,121 @@ def cut_well(cell, hole):
                    ["NWell", x0, bottom, x1, y0], ["NWell", x0, y1, x1, top]]
 
 
+# RESISTOR EDITS
+
+def res_unit(cell, name):
+    return next(u for u in cell.record["units"] if u["name"] == name)
+
+
+def res_footprint(cell, unit):
+    """x extent of a unit's poly and y extent of its heads and body."""
+    x0, _, x1, _ = unit["body"]
+    y0 = unit["y_nm"]
+    return x0, y0, x1, y0 + cell.record["device"]["unit_height_nm"]
+
+
+def res_shapes(cell, unit):
+    """Body, heads, their contacts and Metal1 pads of one unit."""
+    x0, y0, x1, y1 = res_footprint(cell, unit)
+    margin = 200
+    return [b for b in cell.boxes if b[0] in ("PolyRes", "GatPoly", "Cont", "Metal1")
+            and x0 - margin <= b[1] and b[3] <= x1 + margin and y0 <= b[2] and b[4] <= y1]
+
+
+def remove_res_unit(cell, name):
+    """Take a unit out of the drawing and the record: its body, heads, contacts and pads."""
+    unit = res_unit(cell, name)
+    for box in res_shapes(cell, unit):
+        cell.boxes.remove(box)
+    cell.record["units"].remove(unit)
+    del cell.record["rows"][unit["row"]][unit["column"]]
+
+
+def cut_dummy_bars(cell, row=0):
+    """Take out the Metal1 bars from the ring's left side to the dummy pads of one row, leaving the pads."""
+    left = cell.record["ring"]["inner"][0][0]
+    unit = next(u for u in cell.record["units"] if u["row"] == row and u["column"] == 0)
+    _, y0, _, y1 = res_footprint(cell, unit)
+    bars = [b for b in cell.boxes if b[0] == "Metal1" and b[1] == left and y0 <= b[2] and b[4] <= y1]
+    assert len(bars) == 2, bars
+    for bar in bars:
+        cell.boxes.remove(bar)
+
+
+def head_stripes(cell, unit, side):
+    """The Metal1 stripes from one head's pad out to its channel."""
+    x0, y0, x1, y1 = res_footprint(cell, unit)
+    pads = [b for b in res_shapes(cell, unit) if b[0] == "Metal1"]
+    pad = min(pads, key=lambda b: b[2]) if side == "bottom" else max(pads, key=lambda b: b[2])
+    if side == "bottom":
+        return [b for b in cell.boxes if b[0] == "Metal1" and x0 <= b[1] and b[3] <= x1 and b[4] == pad[4]
+                and b[2] < y0]
+    return [b for b in cell.boxes if b[0] == "Metal1" and x0 <= b[1] and b[3] <= x1 and b[2] == pad[2]
+            and b[4] > y1]
+
+
+def cut_head(cell, name, side):
+    """Take out the stripe of one head, so that the head no longer reaches its net."""
+    stripes = head_stripes(cell, res_unit(cell, name), side)
+    assert len(stripes) == 1, stripes
+    cell.boxes.remove(stripes[0])
+
+
+def move_res_unit(cell, name, amount):
+    """Move a unit along y by amount with its SalBlock, keeping its stripes on its pads; the record follows."""
+    unit = res_unit(cell, name)
+    x0, y0, x1, y1 = res_footprint(cell, unit)
+    stripes = {side: head_stripes(cell, unit, side) for side in ("bottom", "top")}
+    assert all(len(found) == 1 for found in stripes.values()), stripes
+    stripes["bottom"][0][4] += amount
+    stripes["top"][0][2] += amount
+    for box in res_shapes(cell, unit):
+        box[2] += amount
+        box[4] += amount
+
+    # the row's SalBlock band is split about the unit, half way to its neighbours
+    body_y = unit["body"][1]
+    band = [b for b in cell.boxes if b[0] == "SalBlock" and b[1] < x0 and x1 < b[3] and b[2] <= body_y < b[4]]
+    assert len(band) == 1, band
+    _, left, bottom, right, top = band[0]
+    half = (cell.record["device"]["pitch_nm"] - (x1 - x0)) // 2
+    cell.boxes.remove(band[0])
+    cell.boxes += [["SalBlock", left, bottom, x0 - half, top], ["SalBlock", x1 + half, bottom, right, top],
+                   ["SalBlock", x0 - half, bottom + amount, x1 + half, top + amount]]
+    unit["y_nm"] += amount
+    unit["body"][1] += amount
+    unit["body"][3] += amount
+
+
+@contextlib.contextmanager
+def swapped_ratio_rows(row, one, other):
+    """The generator's ratio rows with two units of one row changing places."""
+    drawn = gain.ratio_rows
+
+    def ratio_rows(a, b, rows):
+        roles = drawn(a, b, rows)
+        roles[row][one], roles[row][other] = roles[row][other], roles[row][one]
+        return roles
+
+    gain.ratio_rows = ratio_rows
+    try:
+        yield
+    finally:
+        gain.ratio_rows = drawn
+
+
+def draw_base(g, folder, call, request):
+    request = dict(request)
+    swap = request.pop("swap", None)
+    if call == "resistor":
+        return resistor(g, out=folder, **request)
+    if swap:
+        # the same cell name as the unswapped drawing, so it gets a folder of its own
+        with swapped_ratio_rows(*swap):
+            return getattr(prim, call)(g, out=Path(folder) / "swapped", **request)
+    return getattr(prim, call)(g, out=folder, **request)
+
+
 # CASES
 
 def cases(draw):
@@ -584,6 +716,33 @@ def cases(draw):
          "where BAAB is asked for; fails on the order", lambda c: copy_row(c, 2, 3))
     case("array_dummy_missing", "array4", "the outer dummy gate at the left end of row 2 is left out; fails on the "
          "dummies", lambda c: remove_gate(c, "R2DL", 0))
+
+    # resistors
+    case("clean_ladder", "ladder3", "the drawn 3-bit R-2R ladder passes")
+    case("clean_ladder_b8", "ladder8", "the drawn 8-bit R-2R ladder, as listed, passes")
+    case("clean_string", "string12", "the drawn string of 12 units with taps 4 units apart passes")
+    case("clean_string_u118", "string118", "the drawn gain string of 118 units, as listed, passes")
+    case("clean_ratio", "ratio2", "the drawn 2-row ratio array of 4 A and 12 B units passes")
+    case("clean_ratio_row", "ratio_row", "the drawn 1-row ratio array of 2 A and 6 B units passes")
+    case("clean_ratio_a32_b256", "ratio_r3r4", "the drawn R3/R4 array of 32 A and 256 B units, as listed, passes")
+    case("clean_resistor", "resistor", "the drawn single rppd unit passes")
+    case("ladder_dummy_missing", "ladder3", "the left dummy unit is left out, its body, heads and pads; fails on "
+         "the dummies", lambda c: remove_res_unit(c, "DL0"))
+    case("ratio_dummy_missing", "ratio2", "the right dummy unit of row 1 is left out, its body, heads and pads; "
+         "fails on the dummies", lambda c: remove_res_unit(c, "DR0_1"))
+    case("ladder_dummy_floating", "ladder3", "the Metal1 bars from the ring to the left dummy's pads are left out, "
+         "so its heads float; fails on the roles and the dummies", cut_dummy_bars)
+    case("ratio_centroid_swapped", "ratio2_swapped", "the A unit at column 2 of row 0 is drawn and recorded at "
+         "column 7, where a B unit was; fails on the order and the centroids")
+    case("ratio_chain_cut", "ratio2", "the stripe from the top head of RA1 to A_1 is left out, so the A chain is "
+         "open between RA0 and RA1; fails on the roles", lambda c: cut_head(c, "RA1", "top"))
+
+    # both A units move by s, so the A centroid moves by s; the limit is 2000 / 4 = 500 nm
+    for amount, words in ((505, "past_up"), (495, "inside_up"), (-505, "past_down"), (-495, "inside_down")):
+        verdict = "fails on the centroids" if abs(amount) > 500 else "passes"
+        case("ratio_centroid_y_" + words, "ratio_row", "both A units move %+d nm with their heads and SalBlock, so A "
+             "lies %d nm %s B; %s" % (amount, abs(amount), "above" if amount > 0 else "below", verdict),
+             lambda c, amount=amount: [move_res_unit(c, u["name"], amount) for u in c.units("A")])
     return found
 
 
@@ -591,9 +750,22 @@ def main(names):
     commit = generator_commit('make_cases')
     g = grid.sg13g2()
     with tempfile.TemporaryDirectory() as folder:
-        drawn = {name: getattr(prim, call)(g, out=folder, **request) for name, (call, request) in BASES.items()}
+        drawn = {name: draw_base(g, folder, call, request) for name, (call, request) in BASES.items()}
         found = cases(lambda base: Cell(drawn[base]))
-        unknown = sorted(set(names) - set(found))
+
+        # records without a drawing of their own
+        header = "Generated by tests/cases/check/make_cases.py, do not edit"
+        clean = copy.deepcopy(drawn["islands"]["record"])
+        files = {
+            "missing_gds.json": dict(clean, files={"gds": "missing_gds.gds", "spice": "missing_gds.spice"},
+                                     note=header),
+            "unknown_kind.json": dict(clean, kind="nokit", note=header),
+        }
+        texts = {name: json.dumps(record, indent=1, sort_keys=True) + "\n" for name, record in files.items()}
+        text = json.dumps(dict(clean, note=header), indent=1, sort_keys=True)
+        texts["truncated.json"] = text[: len(text) // 2]
+
+        unknown = sorted(set(names) - set(found) - set(texts))
         if unknown:
             sys.exit("make_cases: no case named %s" % ", ".join(unknown))
         for name, (cell, about) in found.items():
@@ -602,21 +774,11 @@ def main(names):
             target = HERE / (name + ".case")
             target.write_text(cell.text(commit, about))
             print(target.relative_to(ROOT))
-
-    if names:
-        return
-    header = "Generated by tests/cases/check/make_cases.py, do not edit"
-    clean = copy.deepcopy(drawn["islands"]["record"])
-    files = {
-        "missing_gds.json": dict(clean, files={"gds": "missing_gds.gds", "spice": "missing_gds.spice"}, note=header),
-        "unknown_kind.json": dict(clean, kind="ladder", note=header),
-    }
-    for name, record in files.items():
-        (HERE / name).write_text(json.dumps(record, indent=1, sort_keys=True) + "\n")
-        print((HERE / name).relative_to(ROOT))
-    text = json.dumps(dict(clean, note=header), indent=1, sort_keys=True)
-    (HERE / "truncated.json").write_text(text[: len(text) // 2])
-    print((HERE / "truncated.json").relative_to(ROOT))
+        for name, text in texts.items():
+            if names and name not in names:
+                continue
+            (HERE / name).write_text(text)
+            print((HERE / name).relative_to(ROOT))
 
 
 if __name__ == "__main__":
