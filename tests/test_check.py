@@ -176,7 +176,8 @@ def run_check(*paths):
 # CASES
 
 def test_every_case_is_expected():
-    assert sorted(p.stem for p in CASES.glob("*.case")) == sorted(EXPECTED)
+    from test_rescheck import EXPECTED as RESISTORS     # the resistor cases, checked there
+    assert sorted(p.stem for p in CASES.glob("*.case")) == sorted(list(EXPECTED) + list(RESISTORS))
 
 
 @pytest.mark.parametrize("name", sorted(EXPECTED))
@@ -295,7 +296,7 @@ def test_finding_fails_in_either_order(tmp_path):
 @pytest.mark.parametrize("name, message", [
     ("missing_gds", "missing_gds.gds does not exist"),
     ("truncated", "is not valid JSON"),
-    ("unknown_kind", "record kind 'ladder' is not one the checker knows"),
+    ("unknown_kind", "record kind 'nokit' is not one the checker knows"),
 ])
 def test_unreadable_record(name, message, tmp_path):
     path = tmp_path / (name + ".json")
