@@ -39,9 +39,8 @@ prims: $(STAMP)
 	$(KELPAIR) prim res --res rppd --w 1.4u --l 20.2u -o $(PRIM)
 	$(KELPAIR) prim mim --w 32.6u --l 32.6u -o $(PRIM)
 
-# every listed pair, mirror and transistor through the layout checker; a lone rppd unit or MIM has no A and B
-# to match, and the checker has no rules for their records yet
-CHECKED = $(filter-out res_% cap_% lad_% str_% rr_%,$(LISTED))
+# every listed cell through the layout checker but the MIM, which has no units to match
+CHECKED = $(filter-out cap_%,$(LISTED))
 
 check: prims
 	$(KELPAIR) check $(CHECKED:%=$(PRIM)/%.json)

@@ -4,8 +4,9 @@ from fractions import Fraction
 
 import klayout.db as kdb
 
-from ..prim import common, gain, resarray, resistor
-from ..prim.ladder import check_request as check_ladder, check_res_dummies, leg_order
+from ..prim import common, gain, resarray
+from ..prim import resunit as resistor
+from ..prim.resladder import check_request as check_ladder, check_res_dummies, leg_order
 from . import contacts, edges
 from .edges import EdgeCheckError
 
@@ -445,7 +446,8 @@ def _stop(units, reason, pin=None):
 # ORDER
 
 def expected_rows(record):
-    """Roles of every row, left to right without dummies, that the request draws; None when it is refused."""
+    """Roles of every row, left to right without its end dummies, that the request draws; None when it is
+    refused."""
     request = record["request"]
     asked = dict(res=request.get("res"), w=request.get("w"), l=request.get("l"))
     try:
@@ -476,6 +478,13 @@ def _read(roles):
     return " ".join(role if count == 1 else "%s x%d" % (role, count) for role, count in runs)
 
 
+def _inside_ends(roles):
+    """Roles of a row without the dummies at its two ends; the ladder keeps dummies between its units."""
+    first = next((k for k, role in enumerate(roles) if role != "dummy"), len(roles))
+    last = next((k for k in range(len(roles) - 1, -1, -1) if roles[k] != "dummy"), -1)
+    return roles[first:last + 1]
+
+
 def order_findings(record, units):
     wanted, words = expected_rows(record)
     if wanted is None:
@@ -486,7 +495,7 @@ def order_findings(record, units):
         by_row.setdefault(unit.row, []).append(unit)
     found = []
     for row in sorted(set(range(len(wanted))) | set(by_row)):
-        run = [u.role for u in sorted(by_row.get(row, []), key=lambda u: u.box[0]) if u.role != "dummy"]
+        run = _inside_ends([u.role for u in sorted(by_row.get(row, []), key=lambda u: u.box[0])])
         if row >= len(wanted):
             found.append("order: the record places units in row %d, but %s asks for %d row%s"
                          % (row, words, len(wanted), "" if len(wanted) == 1 else "s"))
