@@ -11,7 +11,7 @@ import klayout.db as kdb
 
 from kelpair import grid, prim
 from kelpair.prim import gain
-from kelpair.prim.resistor import resistor
+from kelpair.prim.resunit import resistor
 from kelpair.tech import rules, templates
 from kelpair.tech.layers import gds
 
