@@ -6,7 +6,7 @@ import pytest
 
 from kelpair import prim
 from kelpair.check import CheckError, check_layout
-from kelpair.prim.resistor import resistor
+from kelpair.prim.resunit import resistor
 from kelpair.tech.layers import gds
 from test_check import load_case, run_check
 
@@ -83,12 +83,12 @@ def _unit(name, **values):
     return lambda record: next(u for u in record["units"] if u["name"] == name).update(values)
 
 
-LADDER_ORDER = "term leg0 leg1 leg2 series leg2 leg1 leg0 term series"
+LADDER_ORDER = "term leg0 dummy leg1 dummy leg2 x2 series leg1 series leg0 term"
 RECORD_EDITS = [
     ("clean_ladder", _request(bits=4),
      ["the request asks for bits 4 but the record's drawing holds 3",
-      "order: the units read %s, but bits 4 asks for series term leg0 leg1 leg2 leg3 series leg3 leg2 leg1 leg0 term "
-      "series" % LADDER_ORDER]),
+      "order: the units read %s, but bits 4 asks for term leg0 dummy leg1 dummy leg2 dummy leg3 x2 series leg2 "
+      "series leg1 series leg0 term" % LADDER_ORDER]),
     ("clean_ladder", _request(bits=0), ["the request's bits=0 must be at least 1"]),
     ("clean_ladder", _request(res="nokit_res"), ["the request's unknown resistor 'nokit_res' (known: rppd)"]),
     ("clean_ladder", _request(w="1.5u"), ["the request asks for w 1.5u but the record's drawing holds 1400 nm"]),
@@ -127,13 +127,16 @@ RECORD_EDITS = [
     # the record's nets against the wiring
     ("clean_ladder", _unit("R1", top="B1"),
      ["roles: the top head of unit R1 is on pin B0 in the GDS, but the record puts it on pin B1",
-      "order: the units read term leg1 leg2 series leg2 leg1 leg0 term series, but bits 3 asks for %s" % LADDER_ORDER]),
+      "order: the units read term dummy leg1 dummy leg2 x2 series leg1 series leg0 term, but bits 3 asks for "
+      "%s" % LADDER_ORDER]),
     ("clean_ladder", _unit("R1", bottom="L1"),
      ["roles: the bottom head of unit R1 is on a net without a pin label in the GDS, apart from the other heads of L1",
-      "order: the units read term leg1 leg2 series leg2 leg1 leg0 term series, but bits 3 asks for %s" % LADDER_ORDER]),
+      "order: the units read term dummy leg1 dummy leg2 x2 series leg1 series leg0 term, but bits 3 asks for "
+      "%s" % LADDER_ORDER]),
     ("clean_ladder", _unit("R1", bottom="N7"),
      ["roles: the record's nets L0 and N7 are one net in the GDS",
-      "order: the units read term leg1 leg2 series leg2 leg1 term series, but bits 3 asks for %s" % LADDER_ORDER]),
+      "order: the units read term dummy leg1 dummy leg2 x2 series leg1 series term, but bits 3 asks for %s"
+      % LADDER_ORDER]),
     ("clean_string", _unit("R0", bottom="n5"),
      ["roles: the bottom head of unit R0 is on pin E1 in the GDS, apart from the other heads of n5",
       "order: the units read unit x11, but units 12 with taps 4 asks for unit x12"]),
@@ -218,19 +221,19 @@ GDS_EDITS = [
      ["roles: the A chain does not run from A1 to A2: from A1 it stops after 1 unit, as the top head of unit RA0 is "
       "not drawn, and from A2 it stops after 3 units, as the top head of unit RA1 joins no other unit"]),
     # the left dummy's body 100 nm right of its place, and 100 nm narrower
-    ("clean_ladder", [("PolyRes", 100, 3310, 1500, 23510)], [("PolyRes", 0, 3310, 1400, 23510)],
-     ["recorded body [0, 3310, 1400, 23510] of unit DL0 (dummy) has no drawn body of that box",
-      "body [100, 3310, 1500, 23510] is drawn but not in the record",
-      "dummies: bodies [100, 3310, 1500, 23510] and [2000, 3310, 3400, 23510] at the left end of the row are 1900 nm "
+    ("clean_ladder", [("PolyRes", 100, 2830, 1500, 23030)], [("PolyRes", 0, 2830, 1400, 23030)],
+     ["recorded body [0, 2830, 1400, 23030] of unit DL0 (dummy) has no drawn body of that box",
+      "body [100, 2830, 1500, 23030] is drawn but not in the record",
+      "dummies: bodies [100, 2830, 1500, 23030] and [2000, 2830, 3400, 23030] at the left end of the row are 1900 nm "
       "apart, not the unit pitch of 2000 nm"]),
-    ("clean_ladder", [("PolyRes", 0, 3310, 1300, 23510)], [("PolyRes", 0, 3310, 1400, 23510)],
-     ["recorded body [0, 3310, 1400, 23510] of unit DL0 (dummy) has no drawn body of that box",
-      "body [0, 3310, 1300, 23510] is drawn but not in the record",
-      "dummies: the dummy body [0, 3310, 1300, 23510] is 1300 by 20200 nm, not the unit's 1400 by 20200 nm"]),
+    ("clean_ladder", [("PolyRes", 0, 2830, 1300, 23030)], [("PolyRes", 0, 2830, 1400, 23030)],
+     ["recorded body [0, 2830, 1400, 23030] of unit DL0 (dummy) has no drawn body of that box",
+      "body [0, 2830, 1300, 23030] is drawn but not in the record",
+      "dummies: the dummy body [0, 2830, 1300, 23030] is 1300 by 20200 nm, not the unit's 1400 by 20200 nm"]),
     # an L-shaped body
-    ("clean_ladder", [("PolyRes", 1400, 3310, 1500, 4000)], [],
-     ["body with bounding box [0, 3310, 1500, 23510] is not a rectangle",
-      "recorded body [0, 3310, 1400, 23510] of unit DL0 (dummy) has no drawn body of that box",
+    ("clean_ladder", [("PolyRes", 1400, 2830, 1500, 4000)], [],
+     ["body with bounding box [0, 2830, 1500, 23030] is not a rectangle",
+      "recorded body [0, 2830, 1400, 23030] of unit DL0 (dummy) has no drawn body of that box",
       "dummies: the left end of the row has 0 dummy units, 1 requested"]),
     # a gap of 600 nm in the Metal1 of the ring's right side
     ("clean_string", [("Metal1", 32200, -265, 32600, 11000), ("Metal1", 32200, 11600, 32600, 23245)],
@@ -267,12 +270,12 @@ DAMAGED = [
     ("pins missing", _pop("pins"), "the record's pins are not a list of nets that holds SUB"),
     ("ring none", lambda r: r["ring"].update(kind="none"), "the record's ring is not a ptap ring"),
     ("ring garbled", lambda r: r["ring"].update(inner=[[0, 0], [1, "1"]]), "the record's ring outline"),
-    ("body garbled", _unit("R0", body=[2000, 3310, 3400]), "unit R0 has a body [2000, 3310, 3400] that is not"),
+    ("body garbled", _unit("R0", body=[2000, 2830, 3400]), "unit R0 has a body [2000, 2830, 3400] that is not"),
     ("body missing", lambda r: r["units"][1].pop("body"), "unit R0 has a body None that is not"),
     ("net missing", lambda r: r["units"][1].pop("top"), "unit R0 names no net for its top head"),
     ("row missing", lambda r: r["units"][1].pop("row"), "unit R0 has row None, not a whole number"),
     ("role missing", lambda r: r["units"][1].pop("role"), "unit R0 has no role"),
-    ("body twice", _unit("R1", body=[2000, 3310, 3400, 23510]), "body [2000, 3310, 3400, 23510] is recorded twice"),
+    ("body twice", _unit("R1", body=[2000, 2830, 3400, 23030]), "body [2000, 2830, 3400, 23030] is recorded twice"),
     ("no units", lambda r: r.update(units=[]), "the record holds no unit"),
     ("units missing", _pop("units"), "has no list of units"),
     ("cell unknown", lambda r: r.update(cell="nokit_cell"), "has no cell named nokit_cell"),
