@@ -156,6 +156,7 @@ def test_ladders_of_other_sizes_divide_by_their_code(g, tmp_path, bits):
     ({"w": "0.495u"}, "w=0.495u is under the kit's minimum rppd width of 0.5u (Rppd.a)"),
     ({"l": "0.495u"}, "l=0.495u is under the kit's minimum rppd length of 0.5u (Rppd.e)"),
     ({"l": "200.005u"}, "l=200.005u is over the bound of 200u a unit"),
+    ({"w": "20.005u"}, "w=20.005u is over the bound of 20u a unit"),
 ])
 def test_ladder_refusals_write_nothing(g, tmp_path, request_, message):
     out = tmp_path / "out"
@@ -164,7 +165,8 @@ def test_ladder_refusals_write_nothing(g, tmp_path, request_, message):
     assert not out.exists()
 
 
-@pytest.mark.parametrize("request_", [{"bits": 10}, {"bits": 1}, {"dummies": 16}, {"w": "0.5u", "l": "0.5u"}])
+@pytest.mark.parametrize("request_", [{"bits": 10}, {"bits": 1}, {"dummies": 16}, {"w": "0.5u", "l": "0.5u"},
+                                      {"bits": 1, "w": "20u", "l": "200u"}])
 def test_ladder_bounds_are_drawn(g, tmp_path, request_):
     assert prim.ladder(g, out=tmp_path, **request_)["files"][0].exists()
 

@@ -9,6 +9,7 @@ PORTS = ("PLUS", "MINUS", resarray.BODY)
 UNIT_W = 1.4e-6
 UNIT_L = 20.2e-6
 L_MAX = 200000          # a longer body is drawn as several units
+W_MAX = 20000           # the units of a matched array are narrow; the kit's PCell allows 1 mm
 
 
 def check_unit(res, w, l):
@@ -21,6 +22,8 @@ def check_unit(res, w, l):
     if l_nm < t.r.RPPD_E:
         raise c.Refused("l=%s is under the kit's minimum rppd length of %s (Rppd.e)"
                         % (c.format_nm(l_nm), c.format_nm(t.r.RPPD_E)))
+    if w_nm > W_MAX:
+        raise c.Refused("w=%s is over the bound of %s a unit" % (c.format_nm(w_nm), c.format_nm(W_MAX)))
     if l_nm > L_MAX:
         raise c.Refused("l=%s is over the bound of %s a unit; draw it as units in series"
                         % (c.format_nm(l_nm), c.format_nm(L_MAX)))

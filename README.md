@@ -1,6 +1,6 @@
 # kelpair
 
-kelpair is a Python library of matched-layout primitives for IHP SG13G2 1.2 V CMOS (sg13_lv_nmos, sg13_lv_pmos), drawn with our own laygo2 technology module, and of the blocks built from them. The first block is a chopper-stabilised three-op-amp instrumentation amplifier for a hot-wire air-flow bridge.
+kelpair is a Python library of matched-layout primitives for IHP SG13G2 1.2 V CMOS (sg13_lv_nmos, sg13_lv_pmos, rppd, cap_cmim), drawn with our own laygo2 technology module, and of the blocks built from them. The first block is a chopper-stabilised three-op-amp instrumentation amplifier for a hot-wire air-flow bridge.
 
 ## Set-up
 
@@ -149,6 +149,92 @@ The record adds `rows` (the order of each row), `ties` (the box of each inner ti
 
 The areas are from the sign-off run of `signoff/ia.toml` on commit 322d691, and the drawing times are wall-clock times of one `kelpair prim` call on this machine.
 
+### Passive templates
+
+```
+kelpair prim res --res rppd --w 1.4u --l 20.2u -o build/res
+kelpair prim mim --w 32.6u --l 32.6u -o build/cap
+```
+
+The technology module holds native templates for the kit's rppd resistor and cap_cmim capacitor, drawn from rectangles on the kit's layers. `prim.resistor(g, res="rppd", w=1.4e-6, l=20.2e-6)` draws one rppd unit in its own ptap ring as `res_rppd_w1p4u_l20p2u`, and `prim.capacitor(g, cap="cap_cmim", w=32.6e-6, l=32.6e-6)` draws one MIM capacitor as `cap_cmim_w32p6u_l32p6u`, the size of the amplifier's 1.6 pF lead capacitor. Both are listed cells. Their netlists hold one kit device each, `XR0 PLUS MINUS SUB rppd w=1.4u l=20.2u` and `XC0 PLUS MINUS cap_cmim w=32.6u l=32.6u`, with the MIM's top plate first as signoff's LVS expects.
+
+The rppd body is PolyRes under SalBlock, w wide and l long, and the kit's model takes l as the SalBlock length. Each end carries a GatPoly head of 430 nm with one row of Cont, held exactly 200 nm from the SalBlock edge (Rppd.c), under a Metal1 pad. pSD and EXTBlock enclose the whole poly by 200 nm (Rppd.b, Rppd.d, 180 nm), and SalBlock runs 200 nm past its sides (Sal.c). The rules are taken from the SG13G2 layout rules, sections 5.12 (EXTBlock), 5.13 (SalBlock) and 6.3 (Rppd). The library's unit is 1.4 um by 20.2 um, 3.77 kohm at the typical corner, with 28 um2 of body for the ratio matching of the gain network.
+
+The MIM plate of w by l sits 0.6 um inside a Metal5 bottom plate (MIM.c). Vmim cuts of 0.42 um at 0.42 um spacing are centred over it, at least 0.36 um inside the MIM edge (MIM.d). Inside a MIM, Vmim stands in for TopVia1 (SG13G2 layout rules, section 6.11), so the cuts keep the TopVia1 rules of section 5.21. The TopMetal1 plate encloses them by 0.42 um (TV1.d), and a narrow MIM gets a plate of 1.64 um (TM1.a).
+
+| Port | Resistor | Capacitor |
+|---|---|---|
+| PLUS | top head (Metal1 pad) | TopMetal1 plate |
+| MINUS | bottom head (Metal1 pad) | Metal5 rim beside the MIM |
+| SUB | the ptap ring (Metal1) | |
+
+The routing grids `g.m3m4()`, `g.m4m5()` and `g.m5tm1()` carry 240 nm tracks at 240 + 480 n on Metal3, Metal4 and Metal5. On m5tm1, Metal5 tracks are 620 nm wide at 240 + 960 n and TopMetal1 tracks 1.64 um wide at 1640 + 3280 m. The MINUS rim is reached through Via4 from Metal4, and the PLUS plate by a TopMetal1 track. The plate of the listed capacitor lies 730 nm inside the cell edge, so two capacitors placed side by side need 180 nm between their cells to keep 1.64 um of TopMetal1 space (TM1.b), and their Metal5 plates must not touch. The kit's deck checks neither MIM.b nor MIM.e, so that spacing is the placer's to keep.
+
+| Request | Refusal names |
+|---|---|
+| `--res nokit_res`, `--cap nokit_cap` | the kit's resistors or capacitors |
+| rppd w or l under 0.5u | Rppd.a, Rppd.e |
+| rppd w over 20u or l over 200u | the bound of a unit (a longer body is drawn as units in series) |
+| MIM w or l under 1.14u | MIM.a |
+| MIM area under 1.3 um2 or over 5625 um2 | MIM.f, MIM.g |
+| MIM side over 1000u | cmim_maxLW of the kit's PCells |
+
+We check both templates against the kit's model cards (`tests/test_passive_figures.py`). Each cell is extracted with `signoff extract` and simulated with ngspice, and every model figure is read from the kit's model files.
+
+| Cell | Extracted | Hand value | Difference |
+|---|---|---|---|
+| rppd 1.4u x 20.2u, 1 V at res_typ | 3769.56 ohm | 260 ohm/sq x 20.2/1.4 + 2 x 25 ohm = 3801.43 ohm | -0.84 % |
+| rppd at half length | 1909.80 ohm | 3801.43 ohm | -49.8 %, must fail |
+| cap_cmim 32.6u x 32.6u, 1 MHz at cap_typ | 1.6018 pF | 1.5 fF/um2 x 1062.76 um2 + 40 aF/um x 130.4 um = 1.5994 pF | +0.15 % |
+| cap_cmim at half length | 0.8029 pF | 1.5994 pF | -49.8 %, must fail |
+
+The head resistance is rzspec/w with rzspec = 35e-6 ohm m. The rppd hand value lies 0.84 % above the simulation because the model widens w by 12 nm in all. The extracted MIM adds 2.4 fF of wiring between the plates. Each comparison must hold within 2 %, and the half-length cells must fail it.
+
+### Resistor arrays
+
+```
+kelpair prim ladder --res rppd --bits 8 --dummies 1 -o build/ladder
+kelpair prim string --res rppd --units 118 --taps 4,8,16,32 --dummies 1 -o build/gain
+kelpair prim ratio --res rppd --a 32 --b 256 --dummies 1 -o build/gain
+```
+
+```python
+prim.ladder(g, res="rppd", bits=8, dummies=1)
+prim.resistor_string(g, units=118, taps=(4, 8, 16, 32), dummies=1)
+prim.resistor_ratio(g, a=32, b=256, dummies=1)
+```
+
+Every resistor is one rppd unit of the same w and l (`--w` and `--l`, 1.4u and 20.2u by default), and every row carries `--dummies` dummy units at both ends, with both heads on the ring. The units of a row stand 2 um apart (600 nm between bodies) and share one pSD, one EXTBlock and one SalBlock band. Each head is taken by a Metal1 stripe to its net's Metal2 wire in the channel above or below the row, and a net wired in several channels is joined by one Metal3 column over the array. A ptap ring ties the substrate, which is the rppd's body terminal, and its bottom side is the pin SUB.
+
+| Cell | Units | Ports | Area |
+|---|---|---|---|
+| lad_rppd_w1p4u_l20p2u_b8_d1 | 25, 7 dummies inside, 2 at the ends | B0 to B7 (B7 the most significant), OUT, TERM, SUB | 2,052 um2 |
+| str_rppd_w1p4u_l20p2u_u118_t4x8x16x32_d1 | 118, 2 dummies | E1, E2, T4A, T4B, T8A, T8B, T16A, T16B, T32A, T32B, SUB | 5,931 um2 |
+| rr_rppd_w1p4u_l20p2u_a32_b256_rows4_d1 | 32 + 256 in 4 rows, 8 dummies | A1, A2, B1, B2, SUB | 14,306 um2 |
+
+The areas are from the sign-off run of `signoff/ia.toml` on commit 4f6a8e9. The ladder's 25 units hold 707 um2 of body, and its 34 drawn units 962 um2, so the wiring, the ring and the dummies take a little over half its area.
+
+The ladder is R-2R, and every 2R is two units in series. Bit i drives the leg from Bi to node Ni, the series unit from Ni to Ni+1 is R, the termination is a 2R leg from TERM to N0, and the most significant node is OUT. With TERM at 0 V and the bits at VREF or 0 V, V(OUT) = VREF code / 2^bits, and the output resistance is one unit. Each leg's two units stand mirror-wise about the centre of the row, the most significant leg nearest it, so that every leg's centroid is the row's centre. The series units stand between the legs on the right and a dummy fills the mirror place of each on the left. The node of even legs is on their top heads and that of odd legs on their bottom heads, so that every series unit reaches both of its nodes one pitch away.
+
+Note that the wiring enters the bit weights directly. A 2R leg 1 % high moves the DNL at the most significant step by -1.27 LSB (Ladder bench), so about 6 ohm of wiring that one leg has and the others lack costs 0.1 LSB. The ladder is therefore extracted with "rc". A first drawing, with the series units at the ends and the centre of the row, read +0.644 LSB on its rc extraction, because its node wires crossed the row, against +0.039 LSB as drawn now (a DC sweep of the extracted netlist of commit c6b0cf0 outside the bench, and the sign-off run on commit 4f6a8e9).
+
+The string runs from E1 to E2 in one row, each unit joined to the next in the channel that the two share. A tap span s brings out the nodes s/2 units either side of the centre as TsA (towards E1) and TsB, so the four codes of the first stage take R1 between the taps as 4, 8, 16 and 32 units, and 1 + 2 R2/R1 is 29.5, 14.75, 7.375 and 3.6875. The centre of the string is the centre of the row, so R1 and the two halves of R2 share one centroid.
+
+The ratio array holds two strings, A of a units from A1 to A2 and B of b units from B1 to B2, in rows of a/rows A units and b/rows B units. The A units are spread evenly and mirror-symmetric about the centre of every row (BBBBABBBBBBBBABBBB... for 8 in 72), every row is the same, and each string runs left to right in even rows and back in odd ones. The centroids of A and B then coincide in both axes. Without `--rows` the row count that keeps the array nearest to square is taken (4 for 32 and 256).
+
+| Request | Refusal ends with |
+|---|---|
+| --bits 0, --bits 11 | must be at least 1, use bits=10 |
+| --bits eight | is not a whole number |
+| --res nokit_res | (known: rppd) |
+| --dummies=-1, --dummies 0, --dummies 17 | must be at least 1, use dummies=16 |
+| string --units 117 | use units=116 or units=118 |
+| string --taps 3, --taps 4,4 or a span of the whole string | odd, holds a span twice, needs more than its units |
+| ratio --rows 3 for 32 and 256 | use rows=1 or rows=2 or rows=4 or rows=8 |
+| ratio a=6, b=10 in 2 rows | cannot stand symmetric about the centre of a row of 8; use rows=1 |
+
+Note that SPICE and netgen fold case, so a net named a1 inside a cell whose port is A1 would short them in LVS. The drawer refuses nets that differ in case only.
+
 ### Refusals and failures
 
 Every request is checked before anything is drawn. A request outside the kit's limits is refused with one line on stderr that starts with `kelpair: refused:` and names the limit. The finger width w/nf must lie between 0.15 um and 10 um on the 5 nm grid (10 um is nmos_maxW and pmos_maxW of the kit's PCells), and the length between 0.13 um and 10 um. When a finger is too wide, the refusal names the smallest nf that the command accepts (for the pair a multiple of 4), or says that there is none. The search for it stops at the nf bound below.
@@ -195,7 +281,7 @@ A removed dummy or an opened ring leaves every netlist simulation unchanged, and
 kelpair check build/prim/dp_nlv_w40u_l4u_nf8_abba_d2_ptap.json
 ```
 
-A cell without findings prints nothing. The exit status is 0 when no cell has a finding, 1 when one has, and 2 when a cell cannot be judged at all: a missing or unreadable record or GDS, a GDS without the record's cell, a missing or garbled ring record, or a record of a kind the checker does not know (it knows `diff_pair`, `mirror` and `transistor`). `make test` runs it on every cell listed in `signoff/ia.toml` before the unit tests.
+A cell without findings prints nothing. The exit status is 0 when no cell has a finding, 1 when one has, and 2 when a cell cannot be judged at all: a missing or unreadable record or GDS, a GDS without the record's cell, a missing or garbled ring record, or a record of a kind the checker does not know (it knows `diff_pair`, `mirror`, `transistor`, `resistor`, `ladder`, `resistor_string` and `resistor_ratio`). `make test` runs it on every cell listed in `signoff/ia.toml` but the MIM capacitor, which has no units to match, before the unit tests.
 
 The role of each gate is read from the wiring in the GDS, not from the record. Starting from the pin labels on Metal1 and Metal2 (and Metal3 in an array), each net is followed through Metal3, Via2, Metal2, Via1, Metal1 and Cont into the poly and into the diffusion beside the channels. In a pair, an A gate has its poly on GA and a side on DA, a B gate has GB and DB, and a dummy has neither. In a mirror, A and B gates have their poly on DA and a side on DA or DB.
 
@@ -222,6 +308,22 @@ A transistor has no ring to test, and a pair or mirror with ring none has only i
 The contacts rule takes each side from the record's ring outline and inner box. The bottom and top run across the whole outline and the left and right lie between them, as the generator draws its segments. A contact counts only when it lies wholly inside the side, its tie diffusion and its Metal1, and the contacted length adds up the contacts' extents along the side. The count and the length must equal those of the generator's own tie segment of that length, which keeps 120 nm free of contacts at each end (`TIE_CONTACT_MARGIN`), so a side one contact short or one contact over fails. Contacts are read merged, so two that touch count as one, with their length still added up.
 
 The latch-up rule holds the kit's LU.a and LU.b as the layout rules state them, for every part of the diffusion. The kit's KLayout deck as installed, which signoff runs, implements LU.b as `nact_fet.not_interacting` with the ptaps grown by 20 um, so it reports an n+ diffusion only when no part of it comes within 20 um of a ptap, while the SG13G2 layout rules (section 7.2.2) hold any portion of it. IHP-Open-PDK pull request 949 replaces the rule with a region subtraction upstream. The installed deck passed the four-row input pair with its inner tie row left out, although parts of two rows were 22.6 um from every tie. That weakness is listed in signoff/pending as `kelpair:tool:lu_b`, and the fault tie_row_removed plants the same drawing for the checker. The ties are grown with corners cut inside the circle, so the rule can report a part near a tie's corner a little early but never late.
+
+### Resistor cells
+
+`kelpair check` also reads the records of the resistor cells (kinds `resistor`, `ladder`, `resistor_string` and `resistor_ratio`). A body is PolyRes under SalBlock, one rectangle a unit, and its heads are the GatPoly beyond its two ends. The nets are extracted from the GDS through Metal3, Via2, Metal2, Via1, Metal1 and Cont into the heads, and are named by the pin labels on Metal1 and Metal2. A dummy has both heads on SUB, the ring. In a ratio array the roles come from the two series chains, A from A1 to A2 and B from B1 to B2, which are followed head to head across each body. In a ladder, a string or a single unit, each head must be on the net that the record gives it. A pin net is known by its label, and each internal net of the record must be one GDS net of its own, the one that most of its heads are on.
+
+| Rule | Finding when |
+|---|---|
+| request | the request, read as the generator reads it, is refused or differs from the record's drawing in res, w, l, bits, units, taps, a, b, rows or dummies, or the record's unit pitch is not w + 600 nm |
+| positions | a body is drawn that the record does not hold or that is not a rectangle, or a recorded body has no drawn body of exactly its box |
+| roles | two pins are one net. In a ratio array, a chain does not run from its first pin to its last, or a unit is wired as another role than the record gives it, or as neither A, B nor a dummy. In a ladder, a string or a unit, a head is not on the net that the record gives it, or two internal nets of the record are one net |
+| order | the units of a row between its end dummies, left to right, differ from what the request draws (the ladder's legs with the dummies between them, the string's units, the ratio array's rows) |
+| dummies | an end of any row holds another number of dummy units than requested, a dummy's body is not w by l, or the dummies and the active unit beside them are not one unit pitch apart |
+| centroids | in a ratio array, the body-area-weighted centroids of A and B lie more than a quarter of the unit pitch apart in x or in y |
+| ring | the ptap ring's diffusion or, on its own, its Metal1 is not one polygon with one hole that holds every body, or a side holds another number or added-up length of contacts than the generator draws |
+
+The latch-up, edge-stress and well-proximity rules do not apply to the resistor cells, because their only Activ is the ring. The resistor cases are drawn from a 3-bit ladder, a string of 12 units, ratio arrays of 4:12 in two rows and 2:6 in one row, and the three listed arrays. The centroid cases move both A units of the one-row array by 495 or 505 nm in y, with their heads and SalBlock, against the limit of 500 nm (a quarter of the 2 um pitch). Note that the ladder's and the string's record nets are held against the wiring but not rebuilt from the request's topology, so a generator that drew the record and the wiring wrong in the same way would pass. The unit tests of the networks (`tests/test_resistors.py`) solve each netlist for its codes and resistances instead. On this machine `kelpair check` takes 1.1 to 1.3 s wall clock on each listed resistor cell, almost all of it Python start-up.
 
 ### Edge-stress rule
 
@@ -325,3 +427,27 @@ The input pair and load mirror arrays are measured by the same benches on their 
 At tt the pair's gates read 401.1035 fF each and its cross couplings 15.5985 fF each. The two gate nets and the two drain nets are drawn alike about the array, with their trunks in swapped slots, so the extraction gives them the same capacitance to the last printed digit.
 
 The benches run ngspice with reltol 1e-5, abstol 1e-12 and vntol 1e-8. With the earlier abstol of 1e-14, ngspice found no operating point of the input pair's schematic at ss_hot with the gates 10 uV apart, although the points beside it and the extracted netlist solved. In a run outside CI on commit 74f9cc1, against reltol 1e-8 on every listed cell at every corner, the present tolerances move vos_uv by at most 6e-6 uV and ratio_err_pct by at most 1e-6 % on the extracted netlists. The eight-row mirror's schematic converges slowly, and its ratio_err_pct moves by up to 2e-5 % between tolerance settings, as it did with the earlier ones.
+
+## Ladder bench
+
+The ladder bench (`benches/ladder.sp`) holds TERM and SUB of the 8-bit ladder at 0 V and drives each bit at vdd or 0 V. It solves one DC point at each of the 256 codes, with the bits decoded by behavioural sources from one swept source. The deck writes the output at every code to `ladder_codes.txt` in its run folder, and `benches/ladder_dnl.py`, its post script, turns that file into two figures in LSB of the end-point line, LSB = (V(255) - V(0)) / 255. signoff runs it on the ladder's netlist extracted with "rc" for the stretch row ladder_dnl at tt.
+
+| Figure | Definition |
+|---|---|
+| dnl_lsb | the step DNL (step / LSB - 1) of largest magnitude, with its sign |
+| inl_lsb | (V(code) - V(0) - code LSB) / LSB of largest magnitude, with its sign |
+
+A code file with a missing, repeated, out-of-order, garbled or non-finite entry, or an output that does not rise from code 0 to code 255, gives no figure and a non-zero exit. A step that falls while the ladder still rises end to end is measured, as a DNL below -1. The deck runs at reltol 1e-6, because at ngspice's default Newton stops with outputs up to 2 uV off, which moved the schematic's DNL by 0.00045 LSB.
+
+We compare the bench with a nodal solve of an ideal ladder (`benches/ladder_nodal.py`). The unit tests make one 2R leg high by giving both of its units m = 1/1.01. On the schematic at tt (commit 0040a1f):
+
+| Netlist | dnl_lsb, bench | dnl_lsb, nodal solve |
+|---|---|---|
+| as drawn | -0.000014 | 0 |
+| B7 leg 1 % high | -1.268676 | -1.268662 |
+| B0 leg 1 % high | 0.008293 | 0.008291 |
+| B7 leg 2 % high | -2.524826 | -2.524812 |
+
+The bench and the solve must agree within 0.01 LSB, and the B0 and 2 % rows show that a swapped bit order or a factor of 2 would not. With the MSB leg off alone, INL(127) = -INL(128), so the sign of inl_lsb is then decided by the last digits, and the comparison holds INL by magnitude only.
+
+On the extracted ladder the sign-off run on commit 4f6a8e9 read dnl_lsb = +0.039 and inl_lsb = -0.022 at tt, against the stretch bound of 0.5 LSB. Over 40 mismatch samples at tt, outside CI, the DNL spread with a sigma of 0.474 LSB and 12 samples lay beyond 0.5 LSB (doc/ladder.rst).
