@@ -77,6 +77,16 @@ def _check(args):
     return status
 
 
+def _unit_options(parser, out, dummies=True):
+    """The options of every primitive drawn from rppd units."""
+    parser.add_argument("--res", default="rppd", help="the kit's resistor, rppd")
+    if dummies:
+        parser.add_argument("--dummies", default="1", help="dummy units at each row end")
+    parser.add_argument("--w", default="1.4u", help="unit width, as 1.4u")
+    parser.add_argument("--l", default="20.2u", help="unit length between the heads, as 20.2u")
+    parser.add_argument("-o", default=out, help="output folder")
+
+
 def parser():
     top = Parser(prog="kelpair", description="Matched-layout primitives for IHP SG13G2.")
     groups = top.add_subparsers(dest="group", metavar="{prim,check}", required=True)
@@ -118,10 +128,7 @@ def parser():
     mos.set_defaults(run=_mos)
 
     res = kinds.add_parser("res", help="one resistor unit in its own ptap ring")
-    res.add_argument("--res", default="rppd", help="the kit's resistor, rppd")
-    res.add_argument("--w", default="1.4u", help="body width, as 1.4u")
-    res.add_argument("--l", default="20.2u", help="body length between the heads, as 20.2u")
-    res.add_argument("-o", default="build/res", help="output folder")
+    _unit_options(res, "build/res", dummies=False)
     res.set_defaults(run=_res)
 
     mim = kinds.add_parser("mim", help="one MIM capacitor")
@@ -132,33 +139,21 @@ def parser():
     mim.set_defaults(run=_mim)
 
     ladder = kinds.add_parser("ladder", help="R-2R ladder of rppd units")
-    ladder.add_argument("--res", default="rppd", help="the kit's resistor, rppd")
     ladder.add_argument("--bits", default="8", help="bits, B0 to B(bits-1)")
-    ladder.add_argument("--dummies", default="1", help="dummy units at each row end")
-    ladder.add_argument("--w", default="1.4u", help="unit width")
-    ladder.add_argument("--l", default="20.2u", help="unit length")
-    ladder.add_argument("-o", default="build/ladder", help="output folder")
+    _unit_options(ladder, "build/ladder")
     ladder.set_defaults(run=_ladder)
 
     string = kinds.add_parser("string", help="string of rppd units with taps symmetric about its centre")
-    string.add_argument("--res", default="rppd", help="the kit's resistor, rppd")
     string.add_argument("--units", default="118", help="units from E1 to E2")
     string.add_argument("--taps", default="4,8,16,32", help="tap spans in units, as 4,8,16,32")
-    string.add_argument("--dummies", default="1", help="dummy units at each row end")
-    string.add_argument("--w", default="1.4u", help="unit width")
-    string.add_argument("--l", default="20.2u", help="unit length")
-    string.add_argument("-o", default="build/gain", help="output folder")
+    _unit_options(string, "build/gain")
     string.set_defaults(run=_string)
 
     ratio = kinds.add_parser("ratio", help="two interleaved common-centroid strings of a and b rppd units")
-    ratio.add_argument("--res", default="rppd", help="the kit's resistor, rppd")
     ratio.add_argument("--a", default="32", help="units of the string A1 to A2")
     ratio.add_argument("--b", default="256", help="units of the string B1 to B2")
     ratio.add_argument("--rows", default=None, help="rows (default: the count that keeps the array nearest square)")
-    ratio.add_argument("--dummies", default="1", help="dummy units at each row end")
-    ratio.add_argument("--w", default="1.4u", help="unit width")
-    ratio.add_argument("--l", default="20.2u", help="unit length")
-    ratio.add_argument("-o", default="build/gain", help="output folder")
+    _unit_options(ratio, "build/gain")
     ratio.set_defaults(run=_ratio)
 
     checker = groups.add_parser("check", help="judge primitives from their placement records and GDS")

@@ -1,3 +1,4 @@
+import json
 import os
 import shutil
 import sys
@@ -58,17 +59,24 @@ def shapes_by_layer(path):
     return result
 
 
-def env_with_pdk():
-    env = dict(os.environ)
-    env.setdefault("PDK_ROOT", "/opt/pdk")
-    env.setdefault("PDK", "ihp-sg13g2")
-    return env
-
-
 def corners():
     """The corners of the locked limits, by name."""
     with open(ROOT / "signoff" / "ia.limits.toml", "rb") as limits:
         return {corner["name"]: corner for corner in tomllib.load(limits)["corner"]}
+
+
+def signoff_config(folder, name, cells, files, parasitics=None):
+    """signoff/NAME.toml in folder, with the locked corners and the cells in folder/FILES; returns its path."""
+    lines = ['kind = "analog"', 'kit = "ihp-sg13g2"', ""]
+    for corner in corners().values():
+        lines += ["[[corner]]"] + ["%s = %s" % (key, json.dumps(value)) for key, value in corner.items()] + [""]
+    lines += ["[library]", "cells = %s" % json.dumps(sorted(cells)), 'layout = "%s/{cell}.gds"' % files,
+              'schematic = "%s/{cell}.spice"' % files]
+    if parasitics:
+        lines.append('parasitics = "%s"' % parasitics)
+    (Path(folder) / "signoff").mkdir(exist_ok=True)
+    (Path(folder) / "signoff" / (name + ".toml")).write_text("\n".join(lines + [""]))
+    return "signoff/%s.toml" % name
 
 
 def corner_header(folder, name):

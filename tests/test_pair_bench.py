@@ -12,7 +12,7 @@ import numpy as np
 import pytest
 
 import pair
-from conftest import ROOT, corner_header, corners
+from conftest import ROOT, corner_header, signoff_config
 from kelpair import prim
 from test_tech import kit_layers
 
@@ -68,14 +68,8 @@ def draw(g, folder):
 
 def extract(folder, cells):
     """Extract cells from folder/gds with rc, through a configuration of the folder's own."""
-    lines = ['kind = "analog"', 'kit = "ihp-sg13g2"', ""]
-    for corner in corners().values():
-        lines += ["[[corner]]"] + ["%s = %s" % (key, json.dumps(value)) for key, value in corner.items()] + [""]
-    lines += ["[library]", "cells = %s" % json.dumps(sorted(cells)), 'layout = "gds/{cell}.gds"',
-              'schematic = "gds/{cell}.spice"', 'parasitics = "rc"', ""]
-    (folder / "signoff").mkdir(exist_ok=True)
-    (folder / "signoff" / "case.toml").write_text("\n".join(lines))
-    run = subprocess.run(["signoff", "extract", "signoff/case.toml"] + sorted(cells), cwd=folder,
+    config = signoff_config(folder, "case", cells, "gds", parasitics="rc")
+    run = subprocess.run(["signoff", "extract", config] + sorted(cells), cwd=folder,
                          capture_output=True, text=True, timeout=600)
     assert run.returncode == 0, run.stdout + run.stderr
     netlists = {cell: folder / "build" / "extracted" / (cell + ".spice") for cell in cells}

@@ -1,4 +1,3 @@
-import json
 import os
 import re
 import shutil
@@ -8,7 +7,7 @@ from pathlib import Path
 import pytest
 
 import spicebench
-from conftest import corners
+from conftest import signoff_config
 from kelpair import prim
 
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
@@ -101,16 +100,10 @@ def agrees(measured, hand, tolerance=TOLERANCE):
 
 def extract(folder, cells):
     """build/extracted/CELL.spice of each cell in folder/gds, through a configuration of the folder's own."""
-    lines = ['kind = "analog"', 'kit = "ihp-sg13g2"', ""]
-    for corner in corners().values():
-        lines += ["[[corner]]"] + ["%s = %s" % (key, json.dumps(value)) for key, value in corner.items()] + [""]
-    lines += ["[library]", "cells = %s" % json.dumps(sorted(cells)), 'layout = "gds/{cell}.gds"',
-              'schematic = "gds/{cell}.spice"', ""]
-    (folder / "signoff").mkdir(exist_ok=True)
-    (folder / "signoff" / "case.toml").write_text("\n".join(lines))
+    config = signoff_config(folder, "case", cells, "gds")
     if shutil.which("signoff") is None:
         pytest.fail("signoff is not on PATH")
-    run = subprocess.run(["signoff", "extract", "signoff/case.toml"] + sorted(cells), cwd=folder,
+    run = subprocess.run(["signoff", "extract", config] + sorted(cells), cwd=folder,
                          capture_output=True, text=True, timeout=600)
     assert run.returncode == 0, run.stdout + run.stderr
     netlists = {cell: folder / "build" / "extracted" / (cell + ".spice") for cell in cells}

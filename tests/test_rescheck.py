@@ -8,7 +8,7 @@ from kelpair import prim
 from kelpair.check import CheckError, check_layout
 from kelpair.prim.resunit import resistor
 from kelpair.tech.layers import gds
-from test_check import load_case, run_check
+from test_check import edited, load_case, run_check
 
 PASS = []
 CHAIN_CUT = "roles: the A chain does not run from A1 to A2: from A1 it stops after 1 unit, as the top head of unit " \
@@ -66,14 +66,6 @@ def test_roles_read_from_wiring(tmp_path):
 
 
 # REQUEST AGAINST DRAWING
-
-def edited(name, tmp_path, edit):
-    path = load_case(name, tmp_path)
-    record = json.loads(path.read_text())
-    edit(record)
-    path.write_text(json.dumps(record))
-    return path
-
 
 def _request(**values):
     return lambda record: record["request"].update(values)

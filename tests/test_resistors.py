@@ -1,17 +1,14 @@
-import json
 import re
 import subprocess
-import tomllib
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from conftest import signoff_config
 from kelpair import grid, prim
 from kelpair.cli import main
-from kelpair.prim import gain, resarray, resladder
-
-ROOT = Path(__file__).resolve().parents[1]
+from kelpair.prim import gain, resarray
 
 
 @pytest.fixture(scope="module")
@@ -314,16 +311,8 @@ def test_other_sizes_pass_drc_and_lvs(g, tmp_path):
              prim.resistor_string(g, units=12, taps=(2, 6), dummies=2, out=tmp_path / "now"),
              prim.resistor_ratio(g, a=3, b=8, rows=1, out=tmp_path / "now"),
              prim.resistor_ratio(g, a=4, b=12, rows=2, dummies=2, out=tmp_path / "now")]
-    with open(ROOT / "signoff" / "ia.limits.toml", "rb") as limits:
-        corners = tomllib.load(limits)["corner"]
-    lines = ['kind = "analog"', 'kit = "ihp-sg13g2"', ""]
-    for corner in corners:
-        lines += ["[[corner]]"] + ["%s = %s" % (key, json.dumps(value)) for key, value in corner.items()] + [""]
-    lines += ["[library]", "cells = %s" % json.dumps(sorted(result["cell"] for result in cells)),
-              'layout = "now/{cell}.gds"', 'schematic = "now/{cell}.spice"', ""]
-    (tmp_path / "signoff").mkdir()
-    (tmp_path / "signoff" / "other.toml").write_text("\n".join(lines))
-    run = subprocess.run(["signoff", "run", "signoff/other.toml", "--only", "drc,lvs"], cwd=tmp_path,
+    config = signoff_config(tmp_path, "other", [result["cell"] for result in cells], "now")
+    run = subprocess.run(["signoff", "run", config, "--only", "drc,lvs"], cwd=tmp_path,
                          capture_output=True, text=True, timeout=300)
     assert run.returncode == 0, run.stdout + run.stderr
     for check in ("lvs", "drc"):

@@ -1,13 +1,12 @@
 import json
 import re
 import subprocess
-import tomllib
 from fractions import Fraction
 
 import klayout.db as kdb
 import pytest
 
-from conftest import ROOT
+from conftest import signoff_config
 from kelpair import prim
 from kelpair.check import CheckError, WellCheckError, check_layout, well_rule
 from kelpair.check import edges, wells
@@ -286,16 +285,8 @@ def test_unwidened_cells_fail_the_rule(widened):
 
 def test_widened_cells_pass_drc_and_lvs(widened):
     folder, cells = widened
-    with open(ROOT / "signoff" / "ia.limits.toml", "rb") as limits:
-        corners = tomllib.load(limits)["corner"]
-    lines = ['kind = "analog"', 'kit = "ihp-sg13g2"', ""]
-    for corner in corners:
-        lines += ["[[corner]]"] + ["%s = %s" % (key, json.dumps(value)) for key, value in corner.items()] + [""]
-    lines += ["[library]", "cells = %s" % json.dumps(sorted(result["cell"] for result, _ in cells)),
-              'layout = "now/{cell}.gds"', 'schematic = "now/{cell}.spice"', ""]
-    (folder / "signoff").mkdir(exist_ok=True)
-    (folder / "signoff" / "widened.toml").write_text("\n".join(lines))
-    run = subprocess.run(["signoff", "run", "signoff/widened.toml", "--only", "drc,lvs"], cwd=folder,
+    config = signoff_config(folder, "widened", [result["cell"] for result, _ in cells], "now")
+    run = subprocess.run(["signoff", "run", config, "--only", "drc,lvs"], cwd=folder,
                          capture_output=True, text=True, timeout=300)
     assert run.returncode == 0, run.stdout + run.stderr
     for check in ("lvs", "drc"):

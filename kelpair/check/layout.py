@@ -1,5 +1,4 @@
 from dataclasses import dataclass, field
-from fractions import Fraction
 from pathlib import Path
 
 import klayout.db as kdb
@@ -7,7 +6,7 @@ import klayout.db as kdb
 from ..prim import common, currentmirror
 from ..tech import grids
 from ..tech.templates import DEVICES
-from . import contacts, edges, latchup, resistors, wells
+from . import centroids, contacts, edges, latchup, resistors, wells
 from .edges import EdgeCheckError
 
 KINDS = ("diff_pair", "mirror", "transistor") + resistors.KINDS
@@ -502,22 +501,9 @@ def _request_words(record):
 # CENTROIDS
 
 def centroid_findings(report, channels, pitch):
-    for role in ("A", "B"):
-        boxes = [c.box for c in channels if c.role == role]
-        area = sum((b[2] - b[0]) * (b[3] - b[1]) for b in boxes)
-        if not area:
-            return ["device %s has no gate wired as %s, so the centroids cannot be compared" % (role, role)]
-        report.centroids[role] = tuple(
-            Fraction(sum((b[axis] + b[axis + 2]) * (b[2] - b[0]) * (b[3] - b[1]) for b in boxes), 2 * area)
-            for axis in (0, 1))
-    limit = Fraction(pitch, 4)
-    found = []
-    for axis, name, words in ((0, "x", ("left of", "right of")), (1, "y", ("below", "above"))):
-        offset = report.centroids["A"][axis] - report.centroids["B"][axis]
-        if abs(offset) > limit:
-            found.append("centroids: A lies %.2f nm %s B in %s (%.3f gate pitches), over the quarter-pitch limit "
-                         "of %.2f nm" % (abs(offset), words[offset > 0], name, abs(offset) / pitch, limit))
-    return found
+    return centroids.centroid_findings(
+        report, channels, pitch, "gate",
+        lambda role: "device %s has no gate wired as %s, so the centroids cannot be compared" % (role, role))
 
 
 # DUMMIES

@@ -1,13 +1,12 @@
 from collections import Counter
 from dataclasses import dataclass
-from fractions import Fraction
 
 import klayout.db as kdb
 
 from ..prim import common, gain, resarray
 from ..prim import resunit as resistor
 from ..prim.resladder import check_request as check_ladder, check_res_dummies, leg_order
-from . import contacts, edges
+from . import centroids, contacts, edges
 from .edges import EdgeCheckError
 
 KINDS = ("resistor", "ladder", "resistor_string", "resistor_ratio")
@@ -512,22 +511,9 @@ def order_findings(record, units):
 # CENTROIDS
 
 def centroid_findings(report, units, pitch):
-    for role in ("A", "B"):
-        boxes = [u.box for u in units if u.role == role]
-        area = sum((b[2] - b[0]) * (b[3] - b[1]) for b in boxes)
-        if not area:
-            return ["%s has no unit wired as %s, so the centroids cannot be compared" % (role, role)]
-        report.centroids[role] = tuple(
-            Fraction(sum((b[axis] + b[axis + 2]) * (b[2] - b[0]) * (b[3] - b[1]) for b in boxes), 2 * area)
-            for axis in (0, 1))
-    limit = Fraction(pitch, 4)
-    found = []
-    for axis, name, words in ((0, "x", ("left of", "right of")), (1, "y", ("below", "above"))):
-        offset = report.centroids["A"][axis] - report.centroids["B"][axis]
-        if abs(offset) > limit:
-            found.append("centroids: A lies %.2f nm %s B in %s (%.3f unit pitches), over the quarter-pitch limit "
-                         "of %.2f nm" % (abs(offset), words[offset > 0], name, abs(offset) / pitch, limit))
-    return found
+    return centroids.centroid_findings(
+        report, units, pitch, "unit",
+        lambda role: "%s has no unit wired as %s, so the centroids cannot be compared" % (role, role))
 
 
 # DUMMIES

@@ -6,7 +6,7 @@ from ..tech import export
 from ..tech import grids as gr
 from ..tech import rules as r
 from ..tech import templates as t
-from . import common as c
+from . import common
 from . import row as rowdraw
 
 RES_SPACE = 600             # poly to poly between the units of a row
@@ -296,7 +296,7 @@ def record(kind, name, request, res, w_nm, l_nm, dummies, drawing, **extra):
     rows = {}
     for unit in drawing["units"]:
         rows.setdefault(unit["row"], []).append(unit)
-    return {"kind": kind, "cell": name, "generator": c.generator_info(), "request": request,
+    return {"kind": kind, "cell": name, "generator": common.generator_info(), "request": request,
             "device": {"res": res, "w_nm": w_nm, "l_nm": l_nm, "pitch_nm": drawing["pitch"],
                        "unit_height_nm": drawing["height"], "dummies": dummies},
             "rows": [[u["role"] for u in sorted(rows[k], key=lambda u: u["column"])] for k in sorted(rows)],
