@@ -450,4 +450,4 @@ We compare the bench with a nodal solve of an ideal ladder (`benches/ladder_noda
 
 The bench and the solve must agree within 0.01 LSB, and the B0 and 2 % rows show that a swapped bit order or a factor of 2 would not. With the MSB leg off alone, INL(127) = -INL(128), so the sign of inl_lsb is then decided by the last digits, and the comparison holds INL by magnitude only.
 
-On the extracted ladder the sign-off run on commit 4f6a8e9 read dnl_lsb = +0.039 and inl_lsb = -0.022 at tt, against the stretch bound of 0.5 LSB. Over 40 mismatch samples at tt, outside CI, the DNL spread with a sigma of 0.474 LSB and 12 samples lay beyond 0.5 LSB (doc/ladder.rst).
+On the extracted ladder the sign-off run on commit 4f6a8e9 read dnl_lsb = +0.039 and inl_lsb = -0.022 at tt, against the stretch bound of 0.5 LSB. Over 40 mismatch samples at tt, outside CI, the DNL spread with a sigma of 0.474 LSB and 12 samples lay beyond 0.5 LSB (the note "Ladder DNL under mismatch", which names the command).
