@@ -3,6 +3,8 @@ import klayout.db as kdb
 from ..prim import common
 from ..tech import templates
 from . import latchup
+from .records import CheckError
+from .records import whole as _whole
 
 RING_KINDS = ("ptap", "ntap", "none")
 BAR_WORDS = {"bottom": "below", "top": "above"}
@@ -43,7 +45,6 @@ def ring_sides(record, tie=None):
     A closed ring has four sides: the bottom and top run across the whole outline and the left and right
     between them, as the generator draws its segments. A ring none has only its bottom and top tie bars.
     """
-    from .layout import CheckError     # layout imports this module
 
     cell = record["cell"]
     ring = record.get("ring")
@@ -113,10 +114,6 @@ def _um(nm):
     """nm in um with two decimals, or three when the last is not zero."""
     text = "%.3f" % (nm / 1000)
     return text[:-1] if text.endswith("0") else text
-
-
-def _whole(value):
-    return isinstance(value, int) and not isinstance(value, bool)
 
 
 def _show(box):

@@ -8,6 +8,9 @@ from ..tech import grids
 from ..tech.templates import DEVICES
 from . import centroids, contacts, edges, latchup, resistors, wells
 from .edges import EdgeCheckError
+from .records import CheckError
+from .records import box as _box
+from .records import whole as _whole
 
 KINDS = ("diff_pair", "mirror", "transistor") + resistors.KINDS
 ORDERS = ("ABBA", "ABAB")
@@ -25,10 +28,6 @@ WIRED = {   # (gate net, source or drain net) -> role
     "mirror": {("DA", "DA"): "A", ("DA", "DB"): "B"},
     "transistor": {("G", "D"): "A"},
 }
-
-
-class CheckError(Exception):
-    """A cell that the checker cannot judge: its record or GDS is missing, unreadable or of an unknown kind."""
 
 
 @dataclass
@@ -244,15 +243,6 @@ def recorded_routes(record, kind):
         if not _whole(route.get("length_nm")):
             raise CheckError("%s: the route of %s gives no length_nm in whole nm" % (cell, net))
     return routes
-
-
-def _whole(value):
-    return isinstance(value, int) and not isinstance(value, bool)
-
-
-def _box(value):
-    return isinstance(value, list) and len(value) == 4 and all(_whole(v) for v in value) \
-        and value[0] < value[2] and value[1] < value[3]
 
 
 def _either(names):

@@ -8,6 +8,9 @@ from ..prim import resunit as resistor
 from ..prim.resladder import check_request as check_ladder, check_res_dummies, leg_order
 from . import centroids, contacts, edges
 from .edges import EdgeCheckError
+from .records import CheckError
+from .records import box as _box
+from .records import whole as _whole
 
 KINDS = ("resistor", "ladder", "resistor_string", "resistor_ratio")
 TIE = "ptap"                # the body of an rppd unit is the substrate
@@ -32,7 +35,7 @@ class Unit:
 
 def check(record_path, record, report):
     """The resistor rules on one record already loaded; fills report and returns it."""
-    from .layout import CheckError, ring_findings, read_labels
+    from .layout import ring_findings, read_labels     # layout imports this module
 
     cell = record["cell"]
     recorded = recorded_units(record)
@@ -99,18 +102,7 @@ def check(record_path, record, report):
 
 # RECORD
 
-def _whole(value):
-    return isinstance(value, int) and not isinstance(value, bool)
-
-
-def _box(value):
-    return isinstance(value, list) and len(value) == 4 and all(_whole(v) for v in value) \
-        and value[0] < value[2] and value[1] < value[3]
-
-
 def recorded_device(record):
-    from .layout import CheckError
-
     device = record["device"]
     keys = ("w_nm", "l_nm", "pitch_nm", "unit_height_nm") + (("dummies",) if record["kind"] != "resistor" else ())
     for key in keys:
@@ -123,8 +115,6 @@ def recorded_device(record):
 
 def recorded_units(record):
     """Recorded body box -> unit. A missing or garbled unit, pin list or ring kind cannot be judged."""
-    from .layout import CheckError
-
     cell = record["cell"]
     pins = record.get("pins")
     if not isinstance(pins, dict) or not pins or resarray.BODY not in pins:
