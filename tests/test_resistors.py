@@ -2,6 +2,7 @@ import re
 import subprocess
 from pathlib import Path
 
+import klayout.db as kdb
 import numpy as np
 import pytest
 
@@ -9,6 +10,7 @@ from conftest import signoff_config
 from kelpair import grid, prim
 from kelpair.cli import main
 from kelpair.prim import gain, resarray
+from kelpair.tech.layers import gds
 
 
 @pytest.fixture(scope="module")
@@ -296,6 +298,22 @@ def test_ratio_refusals(g, tmp_path, request_, message):
     with pytest.raises(prim.Refused, match=re.escape(message)):
         prim.resistor_ratio(g, out=tmp_path / "out", **request_)
     assert not (tmp_path / "out").exists()
+
+
+@pytest.mark.parametrize("drawn", ["drawn_ladder", "drawn_string", "drawn_ratio"])
+def test_no_metal_lies_over_a_body(request, drawn):
+    """Links run in the gaps between units, so every unit of a matched set has the same metal above it."""
+    result = request.getfixturevalue(drawn)
+    layout = kdb.Layout()
+    layout.read(str(result["files"][0]))
+    top = layout.top_cell()
+    metals = kdb.Region()
+    for layer in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5"):
+        index = layout.find_layer(*gds(layer))
+        if index is not None:
+            metals += kdb.Region(top.begin_shapes_rec(index))
+    covered = [u["name"] for u in result["record"]["units"] if not (kdb.Region(kdb.Box(*u["body"])) & metals).is_empty()]
+    assert covered == []
 
 
 def test_nets_that_differ_in_case_only_are_refused(g):

@@ -57,28 +57,27 @@ def _assign_tracks(wires):
     return tracks, len(ends)
 
 
-def _choose_verticals(terms, columns_x, taken):
-    """One Metal3 column for every net but the body that is wired in more than one channel.
+def _choose_verticals(terms, width):
+    """One Metal3 link for every net but the body that is wired in more than one channel.
 
-    terms[channel][net] holds the columns of the net's heads in that channel. A net takes one of its own head
-    columns when one is free, else the nearest free column that no dummy holds.
+    terms[channel][net] holds the columns of the net's heads in that channel. A link runs in the gap between
+    two units, never over a body, so that every unit of a matched set has the same metal above it. Gap g lies
+    between the columns g and g + 1. A net takes the free gap nearest the middle of its own heads.
     """
     spread = {}
     for channel, nets in enumerate(terms):
         for net, cols in nets.items():
             spread.setdefault(net, {})[channel] = cols
-    taken = set(taken)
+    taken = set()
     chosen = {}
     for net in sorted(spread, key=lambda n: (min(spread[n]), n)):
         if len(spread[net]) < 2 or net == BODY:
             continue
-        own = sorted({c for cols in spread[net].values() for c in cols})
-        free = [c for c in own if c not in taken]
+        own = [c for cols in spread[net].values() for c in cols]
+        middle = sum(own) / len(own) - 0.5
+        free = sorted((gap for gap in range(width - 1) if gap not in taken), key=lambda gap: (abs(gap - middle), gap))
         if not free:
-            centre = sum(own) / len(own)
-            free = sorted((c for c in range(len(columns_x)) if c not in taken), key=lambda c: (abs(c - centre), c))
-        if not free:
-            raise ValueError("no free column for the Metal3 link of %s" % net)
+            raise ValueError("no free gap for the Metal3 link of %s" % net)
         chosen[net] = free[0]
         taken.add(free[0])
     return chosen, spread
@@ -102,7 +101,7 @@ def draw(g, name, w, l, rows, ports, res="rppd"):
 
     Each unit is {"name", "role", "bottom", "top"}, the nets of its two heads; a dummy has role "dummy" and
     both heads on the body. Every head is taken by a Metal1 stripe to its net's Metal2 wire in the channel
-    beside it, and a net wired in several channels is joined by one Metal3 column over the array. The
+    beside it, and a net wired in several channels is joined by one Metal3 link in a gap between units. The
     dummies at the row ends are tied to the ring by Metal1 bars, and any other dummy through a body wire across
     its channel. ports lists the nets that get a pin on their lowest wire.
     """
@@ -127,19 +126,15 @@ def draw(g, name, w, l, rows, ports, res="rppd"):
     # heads in each channel: channel k lies below row k
     terms = [dict() for _ in range(count + 1)]
     tied = [end_runs(units) for units in rows]
-    tied_columns = {c for runs in tied for run in runs for c in run}
-    dummy_columns = set()
     for k, units in enumerate(rows):
         for c, unit in enumerate(units):
-            if unit["role"] == "dummy":
-                dummy_columns.add(c)
-                if c in tied[k][0] or c in tied[k][1]:
-                    continue
+            if c in tied[k][0] or c in tied[k][1]:
+                continue
             terms[k].setdefault(unit["bottom"], []).append((c, "upper"))
             terms[k + 1].setdefault(unit["top"], []).append((c, "lower"))
     columns_only = [{net: [c for c, _ in heads] for net, heads in nets.items()} for nets in terms]
-    verticals, spread = _choose_verticals(columns_only, columns_x, dummy_columns | tied_columns)
-    vertical_x = {net: centre_x[c] for net, c in verticals.items()}
+    verticals, spread = _choose_verticals(columns_only, width)
+    vertical_x = {net: columns_x[gap] + w + RES_SPACE // 2 for net, gap in verticals.items()}
 
     def stripe_x(c, side):
         return centre_x[c] + (STRIPE_SHIFT if side == "upper" else -STRIPE_SHIFT)
@@ -209,10 +204,10 @@ def draw(g, name, w, l, rows, ports, res="rppd"):
                     body_wires.append(y_track)
                     continue
                 design.append(Rect(xy=np.array(box), layer=["Metal2", "drawing"], netname=net))
-                routes.setdefault(net, {"wires": [], "column": None})["wires"].append({"channel": k, "box": box})
+                routes.setdefault(net, {"wires": [], "link": None})["wires"].append({"channel": k, "box": box})
 
     # Metal3 links between the channels of one net
-    for net, c in verticals.items():
+    for net, gap in verticals.items():
         ys = [track_y(k, index) for k in spread[net] for index in channel_tracks[k][net]]
         x = vertical_x[net]
         half = gr.M3_WIDTH // 2
@@ -220,7 +215,7 @@ def draw(g, name, w, l, rows, ports, res="rppd"):
         design.append(Rect(xy=np.array(box), layer=["Metal3", "drawing"], netname=net))
         for y_track in ys:
             gr.place_via(design, gr.VIA2, (x, y_track))
-        routes[net]["column"] = {"column": c, "box": box}
+        routes[net]["link"] = {"gap": gap, "box": box}
 
     # one pSD and one EXTBlock over every unit, SalBlock over the bodies of each row
     poly = ((0, row_y[0]), (columns_x[width - 1] + w, row_y[-1] + height))
