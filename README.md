@@ -204,7 +204,7 @@ prim.resistor_string(g, units=118, taps=(4, 8, 16, 32), dummies=1)
 prim.resistor_ratio(g, a=32, b=256, dummies=1)
 ```
 
-Every resistor is one rppd unit of the same w and l (`--w` and `--l`, 1.4u and 20.2u by default), and every row carries `--dummies` dummy units at both ends, with both heads on the ring. The units of a row stand 2 um apart (600 nm between bodies) and share one pSD, one EXTBlock and one SalBlock band. Each head is taken by a Metal1 stripe to its net's Metal2 wire in the channel above or below the row, and a net wired in several channels is joined by one Metal3 column over the array. A ptap ring ties the substrate, which is the rppd's body terminal, and its bottom side is the pin SUB.
+Every resistor is one rppd unit of the same w and l (`--w` and `--l`, 1.4u and 20.2u by default), and every row carries `--dummies` dummy units at both ends, with both heads on the ring. The units of a row stand 2 um apart (600 nm between bodies) and share one pSD, one EXTBlock and one SalBlock band. Each head is taken by a Metal1 stripe to its net's Metal2 wire in the channel above or below the row, and a net wired in several channels is joined by one Metal3 link in the gap between two units, so that no body has metal above it and every unit of a matched set is covered alike. A ptap ring ties the substrate, which is the rppd's body terminal, and its bottom side is the pin SUB.
 
 | Cell | Units | Ports | Area |
 |---|---|---|---|
