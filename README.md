@@ -210,9 +210,9 @@ Every resistor is one rppd unit of the same w and l (`--w` and `--l`, 1.4u and 2
 |---|---|---|---|
 | lad_rppd_w1p4u_l20p2u_b8_d1 | 25, 7 dummies inside, 2 at the ends | B0 to B7 (B7 the most significant), OUT, TERM, SUB | 2,052 um2 |
 | str_rppd_w1p4u_l20p2u_u118_t4x8x16x32_d1 | 118, 2 dummies | E1, E2, T4A, T4B, T8A, T8B, T16A, T16B, T32A, T32B, SUB | 5,931 um2 |
-| rr_rppd_w1p4u_l20p2u_a32_b256_rows4_d1 | 32 + 256 in 4 rows, 8 dummies | A1, A2, B1, B2, SUB | 14,306 um2 |
+| rr_rppd_w1p4u_l20p2u_a32_b256_rows4_d1 | 32 + 256 in 4 rows, 8 dummies | A1, A2, B1, B2, SUB | 14,162 um2 |
 
-The areas are from the sign-off run of `signoff/ia.toml` on commit 4f6a8e9. The ladder's 25 units hold 707 um2 of body, and its 34 drawn units 962 um2, so the wiring, the ring and the dummies take a little over half its area.
+The areas are from the sign-off run of `signoff/ia.toml` on commit c342d82. The ladder's 25 units hold 707 um2 of body, and its 34 drawn units 962 um2, so the wiring, the ring and the dummies take a little over half its area.
 
 The ladder is R-2R, and every 2R is two units in series. Bit i drives the leg from Bi to node Ni, the series unit from Ni to Ni+1 is R, the termination is a 2R leg from TERM to N0, and the most significant node is OUT. With TERM at 0 V and the bits at VREF or 0 V, V(OUT) = VREF code / 2^bits, and the output resistance is one unit. Each leg's two units stand mirror-wise about the centre of the row, the most significant leg nearest it, so that every leg's centroid is the row's centre. The series units stand between the legs on the right and a dummy fills the mirror place of each on the left. The node of even legs is on their top heads and that of odd legs on their bottom heads, so that every series unit reaches both of its nodes one pitch away.
 
