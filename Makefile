@@ -55,7 +55,11 @@ test: check
 	$(BIN)/python -m pytest -q tests
 	signoff run signoff/ia.toml
 
+# the committed gm/ID tables, which neither make nor make test regenerates
+tables: $(STAMP)
+	$(BIN)/python -m kelpair.sizing.tables --workers 2 -o kelpair/sizing/data
+
 clean:
 	rm -rf build
 
-.PHONY: all venv prims check unit signoff test clean
+.PHONY: all venv prims check unit signoff test tables clean
