@@ -129,16 +129,16 @@ def _weights(x, slopes, value):
     return weights
 
 
-def _limited(y0, y1, m0, m1, h):
-    """Node slopes of one interval, limited as Fritsch and Carlson do so that the curve keeps its sense."""
-    secant = (y1 - y0) / h
-    if secant == 0:
-        return 0.0, 0.0
-    a, b = max(m0 / secant, 0.0), max(m1 / secant, 0.0)
-    if a * a + b * b > 9:
-        scale = 3 / math.hypot(a, b)
-        a, b = a * scale, b * scale
-    return a * secant, b * secant
+def _limited(x, y, slopes):
+    """Left and right node slopes of every interval, limited as Fritsch and Carlson do so that no interval
+    turns back. Only the leakage floor below the gm/ID peak ever needs it."""
+    secant = np.diff(y) / np.diff(x)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        left = np.where(secant != 0, np.maximum(slopes[:-1] / secant, 0.0), 0.0)
+        right = np.where(secant != 0, np.maximum(slopes[1:] / secant, 0.0), 0.0)
+    radius = np.hypot(left, right)
+    scale = np.where(radius > 3, 3 / np.where(radius > 0, radius, 1), 1.0)
+    return left * scale * secant, right * scale * secant
 
 
 class Table:
@@ -174,30 +174,45 @@ class Table:
 
     @functools.lru_cache(maxsize=4096)
     def _line(self, l, vds, vsb):
-        """Every column blended over l, vsb and vds, at the nodes of the vgs grid."""
+        """Every column blended over l, vsb and vds at the nodes of the vgs grid, and the limited slopes of
+        log(id) in each vgs interval."""
         weights = [_weights(self.axes["l"], self.slopes["l"], math.log(l)),
                    _weights(self.axes["vsb"], self.slopes["vsb"], vsb),
                    _weights(self.axes["vds"], self.slopes["vds"], vds)]
-        return {name: np.einsum("a,b,c,abcv->v", *weights, nodes) for name, nodes in self.nodes.items()}
+        line = {name: np.einsum("a,b,c,abcv->v", *weights, nodes) for name, nodes in self.nodes.items()}
+        return line, _limited(self.axes["vgs"], line["id_w"], line["gm_id"])
+
+    def _current(self, line, vgs):
+        """log(id_w) and gm/ID at every vgs of an array."""
+        nodes, (left, right) = line
+        x = self.axes["vgs"]
+        index = np.clip(np.searchsorted(x, vgs, side="right") - 1, 0, len(x) - 2)
+        h = x[index + 1] - x[index]
+        t = (vgs - x[index]) / h
+        y0, y1 = nodes["id_w"][index], nodes["id_w"][index + 1]
+        m0, m1 = left[index], right[index]
+        h00, h10, h01, h11 = _basis(t)
+        log_id = h00 * y0 + h10 * h * m0 + h01 * y1 + h11 * h * m1
+        slope = (6 * t * t - 6 * t) * (y0 - y1) / h + (3 * t * t - 4 * t + 1) * m0 + (3 * t * t - 2 * t) * m1
+        return log_id, slope
 
     def _along(self, line, vgs):
-        x = self.axes["vgs"]
-        index, h, t = _interval(x, vgs)
-        h00, h10, h01, h11 = _basis(t)
-        y0, y1 = line["id_w"][index], line["id_w"][index + 1]
-        m0, m1 = _limited(y0, y1, line["gm_id"][index], line["gm_id"][index + 1], h)
-        log_id = h00 * y0 + h10 * h * m0 + h01 * y1 + h11 * h * m1
-        slope = ((6 * t * t - 6 * t) * (y0 - y1) / h + (3 * t * t - 4 * t + 1) * m0 + (3 * t * t - 2 * t) * m1)
-        weights = _weights(x, self.slopes["vgs"], vgs)
-        values = {name: float(weights @ nodes) for name, nodes in line.items() if name not in ("id_w", "gm_id")}
+        log_id, slope = self._current(line, np.array([vgs]))
+        weights = _weights(self.axes["vgs"], self.slopes["vgs"], vgs)
+        values = {name: float(weights @ nodes) for name, nodes in line[0].items() if name not in ("id_w", "gm_id")}
         for name in LOGGED:
             values[name] = math.exp(values[name])
-        values["id_w"] = math.exp(log_id)
-        values["gm_id"] = slope
+        values["id_w"] = math.exp(log_id[0])
+        values["gm_id"] = float(slope[0])
         return values
 
     def at(self, l, vgs, vds, vsb=0.0):
-        """Per-um figures at length l (um) and the terminal voltages (V)."""
+        """Figures at length l (um) and the terminal voltages (V), per um of width where they scale with it.
+
+        id_w (A/um), gm_id (1/V), gm_w and gds_w (S/um), gm_gds, cgg_w (F/um, with both overlaps), ft (Hz),
+        sid_w and sfl10k_w (drain current noise at 10 kHz, thermal and flicker, A^2/Hz/um), svg_w and
+        svgfl10k_w (the same referred to the gate and multiplied by W, V^2 um/Hz), vth and vdsat (V).
+        """
         l, vgs = self._check("l", l), self._check("vgs", vgs)
         vds, vsb = self._check("vds", vds), self._check("vsb", vsb)
         values = self._along(self._line(l, vds, vsb), vgs)
@@ -211,13 +226,15 @@ class Table:
         line = self._line(l, vds, vsb)
         low, high = self.grid["vgs"][0], self.grid["vgs"][-1]
         points = np.linspace(low, high, int(round((high - low) / SEARCH_STEP)) + 1)
-        return line, points, [self._along(line, vgs) for vgs in points]
+        log_id, slope = self._current(line, points)
+        return line, points, np.exp(log_id), slope
 
-    def _bisect(self, line, low, high, name, target, rising):
-        """The vgs in [low, high] where name crosses target; value(low) is on the near side."""
-        for _ in range(60):
+    def _bisect(self, line, low, high, which, target, rising):
+        """The vgs in [low, high] where id_w (which 0) or gm_id (which 1) crosses target; low is on the
+        near side."""
+        for _ in range(50):
             middle = 0.5 * (low + high)
-            value = self._along(line, middle)[name]
+            value = self._current(line, np.array([middle]))[which][0]
             if (value < target) == rising:
                 low = middle
             else:
@@ -227,15 +244,14 @@ class Table:
     def vgs_for(self, l, gm_id, vds, vsb=0.0):
         """The vgs at which gm/ID is gm_id, on the side of the gm/ID peak where it falls with vgs."""
         l, vds, vsb = self._check("l", l), self._check("vds", vds), self._check("vsb", vsb)
-        line, points, values = self._scan(l, vds, vsb)
-        ratios = [value["gm_id"] for value in values]
+        line, points, _, ratios = self._scan(l, vds, vsb)
         peak = int(np.argmax(ratios))
         if not gm_id <= ratios[peak]:
             raise SizingError("gm/ID %r is above the largest gm/ID %.4g (at vgs %.3f V) at l=%g um, vds=%g V, "
                               "vsb=%g V (%s)" % (gm_id, ratios[peak], points[peak], l, vds, vsb, self))
         for index in range(peak, len(points) - 1):
             if ratios[index + 1] <= gm_id:
-                return self._bisect(line, points[index], points[index + 1], "gm_id", gm_id, rising=False)
+                return self._bisect(line, points[index], points[index + 1], 1, gm_id, rising=False)
         raise SizingError("gm/ID %r is below the smallest gm/ID %.4g (at vgs %.3f V) at l=%g um, vds=%g V, "
                           "vsb=%g V (%s)" % (gm_id, ratios[-1], points[-1], l, vds, vsb, self))
 
@@ -248,13 +264,13 @@ class Table:
     def vgs_for_current(self, l, id_w, vds, vsb=0.0):
         """The vgs at which the drain current is id_w (A/um), on the rising part above the leakage floor."""
         l, vds, vsb = self._check("l", l), self._check("vds", vds), self._check("vsb", vsb)
-        line, points, values = self._scan(l, vds, vsb)
-        currents = [value["id_w"] for value in values]
+        line, points, currents, _ = self._scan(l, vds, vsb)
+        log_target = math.log(id_w) if id_w > 0 else -math.inf
         if not 0 < id_w <= currents[-1]:
             raise SizingError("id_w %r A/um is outside the table's currents up to %.4g A/um at l=%g um, vds=%g V, "
                               "vsb=%g V (%s)" % (id_w, currents[-1], l, vds, vsb, self))
         for index in range(len(points) - 1, 0, -1):
             if currents[index - 1] < id_w:
-                return self._bisect(line, points[index - 1], points[index], "id_w", id_w, rising=True)
+                return self._bisect(line, points[index - 1], points[index], 0, log_target, rising=True)
         raise SizingError("id_w %r A/um is below the smallest current %.4g A/um at l=%g um, vds=%g V, "
                           "vsb=%g V (%s)" % (id_w, currents[0], l, vds, vsb, self))

@@ -131,15 +131,18 @@ def _table(device, corner, temp, table):
     return table
 
 
-def compare_point(device, corner, temp, l, vgs, vds, vsb=0.0, table=None, limit=LIMIT, folder=None):
-    """Relative error of each table figure against a direct operating point of a 40 um, 4-finger device."""
+def compare_point(device, corner, temp, l, vgs, vds, vsb=0.0, table=None, limit=LIMIT, width=WIDTH,
+                  fingers=FINGERS, folder=None):
+    """Relative error of each table figure against a direct operating point (a 40 um, 4-finger device)."""
     values = _table(device, corner, temp, table).at(l, vgs, vds, vsb)
-    return compare(values, direct_point(device, corner, temp, l, vgs, vds, vsb, folder=folder), limit)
+    direct = direct_point(device, corner, temp, l, vgs, vds, vsb, width, fingers, folder)
+    return compare(values, direct, limit)
 
 
-def compare_noise(device, corner, temp, l, vgs, vds, vsb=0.0, table=None, limit=NOISE_LIMIT, folder=None):
+def compare_noise(device, corner, temp, l, vgs, vds, vsb=0.0, table=None, limit=NOISE_LIMIT, width=WIDTH,
+                  fingers=FINGERS, folder=None):
     """Relative error of the table's thermal, flicker and total noise at 10 kHz against .noise."""
     values = dict(_table(device, corner, temp, table).at(l, vgs, vds, vsb))
     values["total10k_w"] = values["sid_w"] + values["sfl10k_w"]
-    return compare(values, direct_noise(device, corner, temp, l, vgs, vds, vsb, folder=folder), limit,
-                   NOISE_QUANTITIES)
+    direct = direct_noise(device, corner, temp, l, vgs, vds, vsb, width, fingers, folder)
+    return compare(values, direct, limit, NOISE_QUANTITIES)
