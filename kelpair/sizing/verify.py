@@ -1,7 +1,6 @@
 import math
 import re
 import tempfile
-from pathlib import Path
 
 from . import SizingError, spice
 from .lookup import load
