@@ -206,7 +206,7 @@ def commit():
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Time the stand-in's 300 us chop transient, one ngspice thread.")
-    parser.add_argument("settings", nargs="*", choices=SETTINGS, default=list(SETTINGS))
+    parser.add_argument("settings", nargs="*", choices=SETTINGS)
     parser.add_argument("--folder", type=Path, default=ROOT / "build" / "standin")
     parser.add_argument("--repeat", type=int, default=1)
     parser.add_argument("--a3-lead", action="store_true", help="with a lead capacitor across each R4")
@@ -214,10 +214,11 @@ def main(argv=None):
     if arguments.repeat < 1:
         parser.error("--repeat must be at least 1")
 
+    settings = arguments.settings or list(SETTINGS)
     print("commit %s%s" % (commit(), ", lead capacitor across each R4" if arguments.a3_lead else ""))
     results = {}
     try:
-        for setting in arguments.settings:
+        for setting in settings:
             for number in range(1, arguments.repeat + 1):
                 result = run(setting, arguments.folder, arguments.a3_lead)
                 results.setdefault(setting, []).append(result)
