@@ -206,13 +206,16 @@ def commit():
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Time the stand-in's 300 us chop transient, one ngspice thread.")
-    parser.add_argument("settings", nargs="*", choices=SETTINGS)
+    parser.add_argument("settings", nargs="*", help="reference, fast or both (the default)")
     parser.add_argument("--folder", type=Path, default=ROOT / "build" / "standin")
     parser.add_argument("--repeat", type=int, default=1)
     parser.add_argument("--a3-lead", action="store_true", help="with a lead capacitor across each R4")
     arguments = parser.parse_args(argv)
     if arguments.repeat < 1:
         parser.error("--repeat must be at least 1")
+    unknown = [setting for setting in arguments.settings if setting not in SETTINGS]
+    if unknown:
+        parser.error("no setting %s, only reference and fast" % " or ".join(unknown))
 
     settings = arguments.settings or list(SETTINGS)
     print("commit %s%s" % (commit(), ", lead capacitor across each R4" if arguments.a3_lead else ""))
