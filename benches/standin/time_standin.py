@@ -223,10 +223,11 @@ def main(argv=None):
     try:
         for setting in settings:
             for number in range(1, arguments.repeat + 1):
+                load = os.getloadavg()[0]
                 result = run(setting, arguments.folder, arguments.a3_lead)
                 results.setdefault(setting, []).append(result)
-                print("%s run %d: wall %.1f s, cpu %.1f s, %d time points"
-                      % (setting, number, result["wall_s"], result["cpu_s"], result["points"]))
+                print("%s run %d: wall %.1f s, cpu %.1f s, %d time points, machine load %.2f before"
+                      % (setting, number, result["wall_s"], result["cpu_s"], result["points"], load))
                 print("  " + ", ".join("%s = %s" % (name, DIGITS[name] % result[name]) for name in DIGITS))
                 print("  settling after each edge: " + ", ".join(
                     "%g us: %.3f us" % (edge, value) for edge, value in result["edges_us"].items()))
