@@ -119,8 +119,9 @@ def figures(vectors, edges=standin.EDGES, half=standin.HALF, stop=standin.STOP):
 
     outputs = [average(t, output, *window) for window in WINDOWS]
     bridges = [average(t, bridge, *window) for window in WINDOWS]
-    if bridges[0] == bridges[1]:
-        raise StandinError("the bridge did not step between the windows")
+    if abs(bridges[0] - bridges[1]) < 1e-6:
+        raise StandinError("the bridge moved by %g V between the windows, not by the 1 %% step"
+                           % (bridges[0] - bridges[1]))
     gain = (outputs[0] - outputs[1]) / (bridges[0] - bridges[1])
     if not gain > 0:
         raise StandinError("the gain is %g, not positive" % gain)
