@@ -7,7 +7,7 @@ STAMP := $(VENV)/.installed
 PRIM := build/prim
 LISTED = $(shell $(PYTHON) -c "import tomllib; print(' '.join(tomllib.load(open('signoff/ia.toml', 'rb'))['library']['cells']))")
 
-all: prims
+all: prims opamp
 
 $(STAMP): pyproject.toml
 	test -x $(BIN)/python || $(PYTHON) -m venv $(VENV)
@@ -39,6 +39,10 @@ prims: $(STAMP)
 	$(KELPAIR) prim res --res rppd --w 1.4u --l 20.2u -o $(PRIM)
 	$(KELPAIR) prim mim --w 32.6u --l 32.6u -o $(PRIM)
 
+# A1/A2 FROM THE SIZING TARGETS
+opamp: $(STAMP)
+	$(BIN)/python -m kelpair.blocks.opamp -o build/opamp
+
 # every listed cell through the layout checker but the MIM, which has no units to match
 CHECKED = $(filter-out cap_%,$(LISTED))
 
@@ -48,10 +52,10 @@ check: prims
 unit: $(STAMP)
 	$(BIN)/python -m pytest -q tests
 
-signoff: prims
+signoff: prims opamp
 	signoff run signoff/ia.toml
 
-test: check
+test: check opamp
 	$(BIN)/python -m pytest -q tests
 	signoff run signoff/ia.toml
 
@@ -62,4 +66,4 @@ tables: $(STAMP)
 clean:
 	rm -rf build
 
-.PHONY: all venv prims check unit signoff test tables clean
+.PHONY: all venv prims opamp check unit signoff test tables clean

@@ -1,0 +1,168 @@
+import copy
+import math
+import re
+from pathlib import Path
+
+import pytest
+
+from kelpair.blocks import opamp as generator
+from kelpair.sizing import SizingError, opamp, spice
+
+ROOT = Path(__file__).resolve().parents[1]
+LOAD = 1 / (1 / (59 * 3769.56) + 1 / (32 * 3769.56))
+
+
+@pytest.fixture(scope="module")
+def record():
+    return opamp.size_a1a2()
+
+
+def test_sizes_hold_the_budgets(record):
+    pair = record["devices"]["M1A"]
+    assert pair["w_um"] * pair["l_um"] >= 1600
+    for device in record["devices"].values():
+        assert device["w_um"] / device["nf"] <= opamp.FINGER_MAX + 1e-9, device["name"]
+    assert record["currents_ua"]["fold"] == record["currents_ua"]["pair"] + record["currents_ua"]["cascode"]
+    assert record["estimates"]["pair_vds_v"] >= 0.2
+
+
+def test_mirrors_are_whole_fingers_of_their_reference(record):
+    unit = record["devices"]["MB1"]
+    finger = unit["w_um"] / unit["nf"]
+    for name in ("M0", "M7", "MNPB", "MNPC"):
+        device = record["devices"][name]
+        assert device["w_um"] / device["nf"] == pytest.approx(finger, abs=1e-6), name
+        assert device["id_ua"] == pytest.approx(record["currents_ua"]["bias"] * device["nf"] / unit["nf"])
+
+
+def _margin(targets, shift):
+    """Targets whose fold margin leaves the pair shift volts above its 0.2 V."""
+    record = opamp.size_a1a2(targets)
+    changed = copy.deepcopy(targets)
+    changed["fold_margin_v"] += opamp.pair_vds(targets, record) - targets["pair_vds_min_v"] - shift
+    return changed
+
+
+def test_pair_vds_just_past_the_limit_is_refused():
+    targets = opamp.read_targets()
+    with pytest.raises(SizingError, match="input-pair Vds 0.19"):
+        opamp.size_a1a2(_margin(targets, -0.002))
+
+
+def test_pair_vds_just_inside_the_limit_is_sized():
+    targets = opamp.read_targets()
+    record = opamp.size_a1a2(_margin(targets, 0.002))
+    assert record["estimates"]["pair_vds_v"] == pytest.approx(0.202, abs=1e-3)
+
+
+def test_missing_or_garbled_targets_fail(tmp_path):
+    with pytest.raises(SizingError, match="missing"):
+        opamp.read_targets(tmp_path / "none.toml")
+    bad = tmp_path / "bad.toml"
+    bad.write_text("[a1a2\nnoise = 1\n")
+    with pytest.raises(SizingError):
+        opamp.read_targets(bad)
+    other = tmp_path / "other.toml"
+    other.write_text("[a3]\nnoise = 1\n")
+    with pytest.raises(SizingError, match="no \\[a1a2\\]"):
+        opamp.read_targets(other)
+
+
+def test_netlist_holds_only_kit_devices(record):
+    text = generator.netlist(record)
+    for line in text.splitlines():
+        if line.startswith("X"):
+            assert re.search(r" (sg13_lv_nmos|sg13_lv_pmos|rppd|cap_cmim) ", line), line
+            assert " m=" not in line
+    assert text == generator.netlist(record)
+
+
+def test_committed_benches_are_current(tmp_path, monkeypatch):
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("make_opamp_benches", ROOT / "benches" / "make_opamp_benches.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    record = opamp.size_a1a2()
+    assert (ROOT / "benches" / "opamp.sp").read_text() == module.ac_deck(record)
+    assert (ROOT / "benches" / "opamp_step.sp").read_text() == module.step_deck(record)
+    assert (ROOT / "benches" / "opamp_offset.sp").read_text() == module.offset_deck(record)
+
+
+# SECOND CALCULATION
+OPEN_LOOP = """open-loop check of A1/A2 at mos_tt, 27 C
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.temp 27
+{cell}
+VDD vdd 0 1.2
+IB 0 ib dc 2u
+VIN inp 0 dc 0.6 ac 1
+X1 vdd 0 inp fbk out ib opamp_a1a2
+RF out fbk 1e9
+CF fbk 0 1
+RL out half {load}
+VH half 0 0.6
+.control
+set num_threads=1
+op
+let vds_m4 = v(x1.mb)
+let vds_m5 = {m5}
+let vds_m1 = {m1}
+let vds_m3 = {m3}
+let vds_m2 = {m2}
+echo vds_m4 = $&vds_m4
+echo vds_m5 = $&vds_m5
+echo vds_m1 = $&vds_m1
+echo vds_m3 = $&vds_m3
+echo vds_m2 = $&vds_m2
+ac lin 1 1 1
+let a0 = mean(db(v(out)))
+echo gain_db = $&a0
+noise v(out) vin lin 1 1e4 1e4
+setplot noise1
+let vn = mean(inoise_spectrum) * 1e9
+echo vn_10k_nv = $&vn
+.endc
+.end
+"""
+
+
+@pytest.fixture(scope="module")
+def simulated(record, tmp_path_factory):
+    folder = spice.prepare(tmp_path_factory.mktemp("openloop"))
+    deck = OPEN_LOOP.format(cell=generator.netlist(record), load=LOAD, m5="v(x1.o1)-v(x1.mb)",
+                            m1="v(x1.fb)-v(x1.ts)", m3="v(x1.fb)-v(x1.o1)", m2="1.2-v(x1.fb)")
+    output = spice.run(folder, deck)
+    values = dict(re.findall(r"^(\w+) = (\S+)$", output, re.MULTILINE))
+    return {key: float(value) for key, value in values.items()}
+
+
+def _operating(record, simulated):
+    changed = copy.deepcopy(record)
+    for name, key in (("M4B", "vds_m4"), ("M5B", "vds_m5"), ("M1B", "vds_m1"), ("M3B", "vds_m3"),
+                      ("M2B", "vds_m2")):
+        changed["devices"][name]["vds_v"] = round(simulated[key], 3)
+    return changed
+
+
+def test_hand_gain_agrees_with_the_simulation(record, simulated):
+    hand = opamp.hand_gain(_operating(record, simulated), LOAD)
+    ratio = hand["gain"] / 10 ** (simulated["gain_db"] / 20)
+    assert 0.8 <= ratio <= 1.2, (hand["gain_db"], simulated["gain_db"])
+
+
+def test_hand_gain_with_half_the_pair_gm_fails(record, simulated):
+    changed = _operating(record, simulated)
+    changed["devices"]["M1B"]["id_ua"] /= 2     # in weak inversion half the current is half the gm
+    hand = opamp.hand_gain(changed, LOAD)
+    ratio = hand["gain"] / 10 ** (simulated["gain_db"] / 20)
+    assert not 0.8 <= ratio <= 1.2
+
+
+def test_hand_noise_agrees_with_the_simulation(record, simulated):
+    hand = opamp.hand_noise(_operating(record, simulated))
+    assert 0.8 <= hand / simulated["vn_10k_nv"] <= 1.2, (hand, simulated["vn_10k_nv"])
+    assert not 0.8 <= 2 * hand / simulated["vn_10k_nv"] <= 1.2
+    assert not 0.8 <= hand / 2 / simulated["vn_10k_nv"] <= 1.2
+    assert math.isfinite(hand)
