@@ -121,7 +121,10 @@ def size_a1a2(targets=None):
         if units > 64:
             raise SizingError("no tail current up to 64 bias units meets %.1f nV/rtHz" % targets["noise_10k_nv"])
         current = units * bias / 2
-        vgs = hot.vgs_for_current(pair_l, current / pair_w, pair_vds_est, 0.3)
+        try:
+            vgs = hot.vgs_for_current(pair_l, current / pair_w, pair_vds_est, 0.3)
+        except SizingError:
+            continue        # under the table's leakage floor, far from any useful current
         point = hot.at(pair_l, vgs, pair_vds_est, 0.3)
         density = 2 * (point["sid_w"] + point["sfl10k_w"]) / (point["gm_w"] ** 2 * pair_w)
         if density <= target:

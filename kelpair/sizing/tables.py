@@ -13,10 +13,12 @@ COMMAND = "python -m kelpair.sizing.tables"
 WIDTH = 10.0            # um, one finger
 
 # GRID
-# Against sweeps at 5 mV and 10 mV steps this grid keeps gm/ID between grid points within 0.8 % (NMOS) and
-# 1.4 % (PMOS) in weak and moderate inversion for L of 0.25 um and over, because lengths are a factor of
-# sqrt(2) apart below 1 um where the threshold moves fastest with L and Vds is closest spaced about the knee.
-LENGTHS = (0.13, 0.18, 0.25, 0.35, 0.5, 0.7, 1.0, 2.0, 4.0, 8.0)               # um
+# Against sweeps at 5 mV and 10 mV steps a grid with lengths a factor of sqrt(2) apart below 1 um kept gm/ID
+# between grid points within 0.8 % (NMOS) and 1.4 % (PMOS) in weak and moderate inversion for L of 0.25 um
+# and over, with Vds closest spaced about the knee. The lengths are now a factor of 2 apart, to keep the files
+# smaller and reach the 16 um mirror and fold sources of A1/A2, and the error between the short lengths has not
+# been measured again on this grid.
+LENGTHS = (0.13, 0.25, 0.5, 1.0, 2.0, 4.0, 8.0, 16.0)                # um
 VSB = (0.0, 0.25, 0.5)
 VDS = (0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.4, 0.5, 0.6, 0.8, 1.0, 1.2)
 VGS = (0.0, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6, 0.65, 0.7, 0.75, 0.8, 0.85, 1.0, 1.2)
