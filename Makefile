@@ -38,6 +38,7 @@ prims: $(STAMP)
 	$(KELPAIR) prim ratio --res rppd --a 32 --b 256 --dummies 1 -o $(PRIM)
 	$(KELPAIR) prim res --res rppd --w 1.4u --l 20.2u -o $(PRIM)
 	$(KELPAIR) prim mim --w 32.6u --l 32.6u -o $(PRIM)
+	$(KELPAIR) prim mim --w 33.7u --l 33.7u -o $(PRIM)
 
 # A1/A2 FROM THE SIZING TARGETS
 opamp: $(STAMP)

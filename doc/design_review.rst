@@ -16,32 +16,32 @@ The plan for the primitives and the amplifier went through a review before any d
      - With R3 at one unit (about 4 kohm), A1's open-loop gain falls to 100 to 150 and the first-stage gain to 21.5 to 25.9 instead of 29.5. That is 1.1 to 2.8 dB low, with a spread of 1.2 to 1.6 dB across corners.
      - high
      - R3 and R4 are 32 and 256 units, so A1 and A2 drive 100 kohm or more. A1, A2 and A3 must reach 75 dB of loaded open-loop gain at every crossing.
-     - Op-amp bench, loaded open-loop gain at every crossing (A1/A2 op-amp part), and the gain row (IA schematic part).
-     - open
+     - The row opamp_gain (``benches/opamp.sp``, loaded open-loop gain with half the gain string and R3 of 32 units as the load) at all 12 crossings, whose schematic item runs in CI; the note "First-stage op-amp A1/A2" gives the figures. The gain row of the amplifier (IA schematic part) is not built yet.
+     - covered for A1/A2 (worst crossing 84.8 dB at tt, 125 C, 1.08 V); open for the gain row
    * - 2
      - The plan took the first-stage offset sigma as Avt/sqrt(WL) instead of 2 Avt/sqrt(WL). At about 380 um2 a device, 3 sigma gives 0.28 V of output ripple against 0.14 V of room at 1.08 V, and the yield row fails with a probability of about 90 %.
      - high
      - Each input device is 1,600 um2 or more, and its 3 to 6 pF of gate capacitance is carried into the gain-bandwidth, chopper RC and feedback-pole budgets. Offset is a sizing target.
-     - A 40-sample run of the first stage's raw offset at mos_ss and 1.08 V (A1/A2 op-amp part), and the yield row (IA schematic part).
-     - open
+     - A recorded 40-sample run of the first stage's raw offset at mos_ss and 1.08 V at both temperatures (``benches/opamp_offset.sp``, the note "First-stage op-amp A1/A2"), outside CI, and the yield row (IA schematic part).
+     - open: the run gave 302 uV sigma at -40 C and 297 uV at 125 C against the 0.2 mV budget, so the loads are not yet sized for offset (listed as ``kelpair:run:opamp_offset``)
    * - 3
      - A long, low-gm PMOS load needs Vsg = 0.70 V at mos_ss, 125 C and 1.08 V, which leaves the input pair 50 mV of Vds. The first-stage gain then falls to 11.8 instead of 29.5.
      - high
      - The loads run in weak inversion with Vsg of 0.4 V or less at that corner. The pair's Vds there must be 0.2 V or more.
-     - Op-amp bench printing the pair's Vds at every crossing, and a sizing unit test holding the 0.2 V limit (A1/A2 op-amp part).
-     - open
+     - The row opamp_pair_vds at all 12 crossings (schematic item in CI), and ``tests/test_opamp.py``, which sizes A1/A2 with the fold margin set 2 mV past and 2 mV inside the 0.2 V limit at mos_ss, 125 C and 1.08 V.
+     - covered (the pair keeps 0.378 V or more, the folded topology puts its drains a fold source's Vsd below VDD)
    * - 4
      - The plan needed 304 chop runs, four 20 ms chopnoise runs and three re-extractions. At 39 to 68 s a chop run on a netlist of the IA's size, that is 3 to 6 CPU hours against the 60-minute limit.
      - high
      - The chopper-short fault is held against offset_nominal, which reruns 12 runs instead of 120. Stretch rows run at tt only, chopnoise runs a short form in CI, and the chop bench aims at 20 s a run. The budget is about 110 CPU minutes (about 60 minutes on 2 cores), and no row, sample count or corner is dropped.
-     - Every issue records the sign-off run's time from signoff's log. The op-amp part times one chop run on a netlist of the IA's size.
-     - open
+     - Every issue records the sign-off run's time from signoff's log. The stand-in timing (the note "Stand-in timing of the chop transient", commits 4938e6a and fcb308f) took 25.3 s a 300 us run on one thread with A3's divider compensated and 39.1 s as specified. At 25.3 s the plan takes about 129 CPU minutes, 64 minutes or more on 2 cores.
+     - open: the budget does not fit 2 cores, so the plan comes back for review (``kelpair:plan:ci_budget``)
    * - 5
      - About 4 pF of gate capacitance at the inverting input meets tap resistances of 26 kohm at code 01 and 44 kohm at code 00, giving feedback poles at 1.6 and 1.0 MHz. With an otherwise ideal 20 MHz op-amp the loop peaks by 6.4 dB at code 01 and 15.9 dB at code 00.
      - medium
      - The compensation follows the gain code (a switched lead capacitor across R2, or a switched Miller capacitor). The peaking row holds every code to 1 dB, and a stretch row holds the lower codes' gain error.
-     - Codes bench, peaking row at every crossing (IA schematic part).
-     - open
+     - The row opamp_dm_peaking, A1 and A2 in their real network at each of the four codes and all 12 crossings (schematic item in CI), and the codes bench's peaking row (IA schematic part, not built yet).
+     - covered for A1/A2 (no code peaks); open for the peaking row
    * - 6
      - Halving A1's tail raises its mostly thermal noise by 1.27 times (23.7 to 30.1 nV/rtHz at mos_ss and 125 C). The budgeted total becomes 47.8 nV/rtHz and still meets the 50 nV/rtHz row.
      - medium
@@ -97,8 +97,8 @@ These cases were found by reading the plan and the specification, and nothing wa
      - R1 carries no current for a common-mode signal, so A1 and A2 act as unity-gain followers fed back through R2 (57 units, about 215 kohm at about 3.8 kohm a unit) into the 3 to 6 pF gate of the input device. That pole lies at 120 to 250 kHz, and with 20 MHz of gain-bandwidth the loop crosses near 2 MHz with under 7 degrees of margin. The codes and chop benches read differential gain and A3 rejects common mode, which lets a ringing first stage meet every row. The case holds for the plan: a probe with a single-pole 20 MHz op-amp in this loop (doc/probes/cm_loop.sp, ngspice) peaks by 38, 41 and 44 dB at the A1 output for 3, 4 and 6 pF.
      - high
      - Common-mode phase margin of A1 and A2 is a design target at every gain code. A lead capacitor across each R2 sets the high-frequency feedback of both loops. The codes bench gets a common-mode drive and prints ``codes.cm_peaking_db``, the largest ratio of the common-mode response at the A1 and A2 outputs to that of the same network around an ideal op-amp (T1 below). Our own binding row cm_peaking holds it to 1 dB and is now in the locked limits.
-     - The codes bench's cm_peaking row (IA schematic part).
-     - open (not built yet, listed in signoff/pending as ``ia:spec:cm_peaking``)
+     - The row opamp_cm_peaking, A1 and A2 in their real network at each code against the same network around a reference op-amp, at all 12 crossings (schematic item in CI), and the codes bench's cm_peaking row (IA schematic part, not built yet).
+     - open: the schematic reads 1.04 dB at mos_ff, 125 C, 1.08 V and code 00 against 1 dB (``ia:spec:opamp_cm_peaking``); the amplifier's row is listed as ``ia:spec:cm_peaking``
    * - S2
      - The offset row applies mismatch only at tt, ss and ff, and at ss_hot (mos_ss, 1.08 V and 125 C) only the yield row does. A residual offset there with zero mean and 8 uV sigma is 24 uV at 3 sigma and misses 20 uV. Yet 98.76 % of samples lie within 20 uV, so 38 or more of 40 pass with a probability of 98.7 % (binomial), which meets the yield row, and offset_nominal sees no mismatch. The case holds for the plan by this hand calculation.
      - medium
@@ -124,14 +124,14 @@ One reviewer probed half of A1 in ngspice with real input devices of 500u/4u, ki
      - With Cf across R2 the common-mode gain rises by design from 1 to 1 + Cin/Cf above about 100 kHz. Taken against the 10 Hz gain this reads as 8.0 to 9.2 dB of peaking with Cf = 1.6 pF, and about 1 dB only at 25 pF, where R2 Cf is 5.4 us.
      - high
      - ``cm_peaking_db`` is the largest ratio of the common-mode response to that of the same network around an ideal op-amp, which is the loop's own peaking T/(1+T). The 1 dB limit stands, and both own rows are in the locked limits.
-     - Op-amp bench in both loops, and the cm_peaking row (A1/A2 op-amp and IA schematic parts).
-     - open
+     - The op-amp bench in both loops (rows opamp_dm_peaking and opamp_cm_peaking), whose reference network keeps the real input pair and tail so that the designed rise of 1 + Cin/Cf divides out, and the cm_peaking row (IA schematic part).
+     - covered by the op-amp bench; the row it feeds misses by 0.04 dB (see S1)
    * - T2
      - R2 Cf adds to the chain's time constant, which came to 0.65 us at tt and 0.79 us at ss_hot. The averaging loss of 2 tau/T_half then takes the top gain to 47.11 dB at ss_hot against a 47.17 dB minimum.
      - high
      - The output chopper has a blanking window of 2 us after each edge (0.022 dB at 0.79 us, 0.047 dB at 1 us). The budget holds the chain tau at 1 us with blanking.
-     - Op-amp bench's settling after a full-scale chopper step, and the gain row (A1/A2 op-amp and IA schematic parts).
-     - open
+     - The rows opamp_tau and opamp_settling (``benches/opamp_step.sp``, a 5.4 mV step at the inputs of the code-11 network) at all 12 crossings (schematic item in CI), and the gain row (IA schematic part, not built yet).
+     - covered for A1/A2 (worst time constant 0.956 us at mos_ss, 125 C, 1.08 V); open for the gain row
    * - T3
      - In one shared-diffusion row the example pair (ABBA, two units a device, 2 dummies) leaves A about 11 % above B in the mean of 1/(SA+L/2)+1/(SB+L/2). A 1:4 mirror (BBABB) is 22 % apart with 1 dummy.
      - medium
@@ -142,8 +142,8 @@ One reviewer probed half of A1 in ngspice with real input devices of 500u/4u, ki
      - The IA holds about 700 rppd units, not the 138 of the timed stand-in. 704 kit rppd alone took 4.6 s a run against 0.8 s for 128.
      - medium
      - Only the pair cells are extracted with rc. One chop-length run on a stand-in with the IA's device and resistor counts is timed before the IA is assembled.
-     - The timed stand-in run (A1/A2 op-amp part) and each issue's sign-off time.
-     - open
+     - The timed stand-in run: 104 PSP devices, 712 rppd, 6 MIM and 16 transmission gates took 22.9 to 25.3 s a 300 us run at a 100 ns step on one thread (37.0 to 39.1 s as specified, with A3 oscillating), commits 4938e6a and fcb308f (the note "Stand-in timing of the chop transient"). The extracted amplifier is to be timed again.
+     - covered
    * - T5
      - cm_peaking and offset_ss_hot stood only in the project's configuration, where they could be loosened or dropped unseen.
      - low

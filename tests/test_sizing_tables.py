@@ -323,7 +323,7 @@ def test_current_outside_the_table_is_refused(nmos, id_w):
         nmos.vgs_for_current(3.0, id_w, 0.27, 0.3)
 
 
-@pytest.mark.parametrize("point, axis", [((0.12, 0.3, 0.3, 0.0), "l"), ((8.5, 0.3, 0.3, 0.0), "l"),
+@pytest.mark.parametrize("point, axis", [((0.12, 0.3, 0.3, 0.0), "l"), ((16.5, 0.3, 0.3, 0.0), "l"),
                                          ((4e-6, 0.3, 0.3, 0.0), "l"), ((1.0, -0.01, 0.3, 0.0), "vgs"),
                                          ((1.0, 1.21, 0.3, 0.0), "vgs"), ((1.0, 0.3, 0.04, 0.0), "vds"),
                                          ((1.0, 0.3, 1.3, 0.0), "vds"), ((1.0, 0.3, 0.3, -0.1), "vsb"),
@@ -336,8 +336,8 @@ def test_point_outside_the_grid_is_refused(nmos, point, axis):
 def test_search_outside_the_grid_is_refused(nmos):
     with pytest.raises(SizingError, match="vds = 1.5 is outside"):
         nmos.vgs_for(1.0, 15.0, 1.5)
-    with pytest.raises(SizingError, match="l = 10 is outside"):
-        nmos.vgs_for_current(10, 1e-6, 0.3)
+    with pytest.raises(SizingError, match="l = 17 is outside"):
+        nmos.vgs_for_current(17, 1e-6, 0.3)
 
 
 # PHYSICAL SANITY

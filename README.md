@@ -9,7 +9,7 @@ make
 make test
 ```
 
-`make` creates the virtual environment in `.venv` when it is missing, installs kelpair into it and builds every layout and netlist into `build/`. `make test` does the same set-up, then runs the layout checker on every listed cell, the unit tests and the whole sign-off, `signoff run signoff/ia.toml`.
+`make` creates the virtual environment in `.venv` when it is missing, installs kelpair into it and builds every layout and netlist into `build/`, the op-amp A1/A2 among them. `make test` does the same set-up, then runs the layout checker on every listed cell, the unit tests and the whole sign-off, `signoff run signoff/ia.toml`.
 
 ## Tools
 
@@ -451,3 +451,36 @@ We compare the bench with a nodal solve of an ideal ladder (`benches/ladder_noda
 The bench and the solve must agree within 0.01 LSB, and the B0 and 2 % rows show that a swapped bit order or a factor of 2 would not. With the MSB leg off alone, INL(127) = -INL(128), so the sign of inl_lsb is then decided by the last digits, and the comparison holds INL by magnitude only.
 
 On the extracted ladder the sign-off run on commit 4f6a8e9 read dnl_lsb = +0.039 and inl_lsb = -0.022 at tt, against the stretch bound of 0.5 LSB. Over 40 mismatch samples at tt, outside CI, the DNL spread with a sigma of 0.474 LSB and 12 samples lay beyond 0.5 LSB (the note "Ladder DNL under mismatch", which names the command).
+## Sizing tables
+
+`kelpair.sizing` holds gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at mos_tt, mos_ss and mos_ff and at -40, 27 and 125 C, one file for each device, corner and temperature in `kelpair/sizing/data` (7.2 MB in all). `make tables` regenerates them with two ngspice runs at a time (`python -m kelpair.sizing.tables --workers 2`, about a minute), and the same inputs give the same bytes. Each table comes from DC sweeps of one 10 um finger and holds, per um of width, the drain current, gm/ID, gds, the whole gate capacitance, the thermal drain-current noise, the flicker noise at 10 kHz, Vth and Vdsat.
+
+| Axis | Grid |
+|---|---|
+| L | 0.13, 0.25, 0.5, 1, 2, 4, 8, 16 um |
+| Vsb | 0, 0.25, 0.5 V |
+| Vds | 0.05 to 0.3 V in 50 mV steps, then 0.4, 0.5, 0.6, 0.8, 1.0, 1.2 V |
+| Vgs | 0 to 0.85 V in 50 mV steps, then 1.0, 1.2 V |
+
+```python
+from kelpair.sizing.lookup import load
+load("sg13_lv_nmos", "mos_ss", 125).by_gm_id(4, 20, 0.3, 0.3)   # l in um, voltages in V
+```
+
+Voltages are magnitudes, so for a PMOS they are Vsg, Vsd and Vbs. A point outside the grid, or a table that is missing or damaged, raises `SizingError`. The figures hold for fingers of about 10 um. Narrower NMOS fingers carry up to 41 % more current per um at the same Vgs, so the sizing draws every mirror from whole fingers of its reference. The unit tests compare one grid point of each device at tt 27 C and ss 125 C with a direct operating point of a 40 um, 4-finger device (within 2 %), and the noise with .noise through a sense source (within 5 %). On an earlier grid with lengths a factor of sqrt(2) apart below 1 um, gm/ID between grid points was within 0.8 % (NMOS) and 1.4 % (PMOS) in weak and moderate inversion for L of 0.25 um and over. The present grid has lengths a factor of 2 apart and was not measured again between lengths.
+
+## First-stage op-amp
+
+```
+make opamp      # python -m kelpair.blocks.opamp -o build/opamp
+```
+
+`kelpair.sizing.opamp.size_a1a2` sizes A1/A2 from the targets in `design/ia_targets.toml` and the gm/ID tables, and `kelpair.blocks.opamp` writes the subcircuit `opamp_a1a2` (ports VDD, VSS, INP, INN, OUT, IB) with its sizing record, `build/opamp/opamp_a1a2.json`, which holds every device's W, L, fingers and current and each branch current. `make` builds both. IB takes 2 uA from the bench until the amplifier has its own bias generator. The topology, the sizes and the figures at every crossing are in the note "First-stage op-amp A1/A2".
+
+| Bench | Deck | Figures |
+|---|---|---|
+| opamp | `benches/opamp.sp` | gain_db (loaded, 1 Hz), pair_vds_v, idd_ua, vn_10k_nv, dm_peaking_db and cm_peaking_db (worst of the four codes), with each code's figure printed beside them |
+| opamp_step | `benches/opamp_step.sp` | tau_us and tsettle_us after a 5.4 mV step at the inputs of the code-11 network |
+| opamp_offset | `benches/opamp_offset.sp` | vos_raw_uv, the first stage's raw offset at code 11, run by hand over mismatch |
+
+The three decks are written by `benches/make_opamp_benches.py` from the sizing, and a unit test holds the committed decks equal to what it writes. The op-amp has no layout yet, so its rows in `signoff/ia.toml` stand in signoff/pending and signoff holds the schematic to them at tt, ss and ff, each at -40 and 125 C and at 1.08 and 1.32 V.
