@@ -94,6 +94,93 @@ def common():
     ]
 
 
+def op_lines():
+    return [
+        "op",
+        "let vds_a = v(xol.fa) - v(xol.ts)",
+        "let vds_b = v(xol.fb) - v(xol.ts)",
+        "let vds = vds_a",
+        "if vds_b < vds_a",
+        "  let vds = vds_b",
+        "end",
+        "echo pair_vds_v = $&vds",
+        "let idd = -i(vddol) * 1e6",
+        "echo idd_ua = $&idd",
+        "",
+    ]
+
+
+def open_loop_lines():
+    return [
+        "* LOADED OPEN-LOOP GAIN AT 1 HZ",
+        "ac lin 1 1 1",
+        "let a0 = mean(db(v(outol)))",
+        "echo gain_db = $&a0",
+        "",
+        "* INPUT NOISE AT 10 KHZ",
+        "noise v(outol) vol lin 1 1e4 1e4",
+        "setplot noise1",
+        "let vn = mean(inoise_spectrum) * 1e9",
+        "echo vn_10k_nv = $&vn",
+        "",
+        "alter vol acmag = 0",
+    ]
+
+
+# The worst code starts far below any figure, so that a response under the reference everywhere is
+# printed as it is and fails the row's lower bound.
+def dm_lines(loop):
+    return [
+        "* DIFFERENTIAL MODE",
+        "foreach c %s" % loop,
+        "  alter vdpr$c acmag = 0.5",
+        "  alter vdnr$c acmag = 0.5",
+        "  alter vdnr$c acphase = 180",
+        "end",
+        "ac dec 20 10 1e8",
+        "let worst = -1000",
+        "foreach c %s" % loop,
+        "  let h = db(v(o1r$c) - v(o2r$c))",
+        "  let low = h[0]",
+        "  let peak = vecmax(h) - low",
+        "  echo dm_gain_db_c$c = $&low",
+        "  echo dm_peaking_db_c$c = $&peak",
+        "  if peak > worst",
+        "    let worst = peak",
+        "  end",
+        "end",
+        "echo dm_peaking_db = $&worst",
+        "",
+    ]
+
+
+def cm_lines(loop):
+    return [
+        "* COMMON MODE, AGAINST THE REFERENCE NETWORK",
+        "foreach c %s" % loop,
+        "  alter vdpr$c acmag = 0",
+        "  alter vdnr$c acmag = 0",
+        "  alter vcr$c acmag = 1",
+        "  alter vci$c acmag = 1",
+        "end",
+        "ac dec 20 10 1e8",
+        "let worst = -1000",
+        "foreach c %s" % loop,
+        "  let r1 = vecmax(db(v(o1r$c)) - db(v(o1i$c)))",
+        "  let r2 = vecmax(db(v(o2r$c)) - db(v(o2i$c)))",
+        "  let peak = r1",
+        "  if r2 > r1",
+        "    let peak = r2",
+        "  end",
+        "  echo cm_peaking_db_c$c = $&peak",
+        "  if peak > worst",
+        "    let worst = peak",
+        "  end",
+        "end",
+        "echo cm_peaking_db = $&worst",
+    ]
+
+
 def ac_deck(record):
     lines = ["A1/A2 op-amp: loaded gain, pair Vds, supply, noise and closed-loop peaking", HEADER, ""]
     lines += common() + bench_cells(record)
@@ -116,77 +203,8 @@ def ac_deck(record):
     for code, _ in CODES:
         lines += network("i" + code, "opamp_ideal", code)
     loop = " ".join(code for code, _ in CODES)
-    lines += [
-        ".control",
-        "set num_threads=1",
-        "op",
-        "let vds_a = v(xol.fa) - v(xol.ts)",
-        "let vds_b = v(xol.fb) - v(xol.ts)",
-        "let vds = vds_a",
-        "if vds_b < vds_a",
-        "  let vds = vds_b",
-        "end",
-        "echo pair_vds_v = $&vds",
-        "let idd = -i(vddol) * 1e6",
-        "echo idd_ua = $&idd",
-        "",
-        "* LOADED OPEN-LOOP GAIN AT 1 HZ",
-        "ac lin 1 1 1",
-        "let a0 = mean(db(v(outol)))",
-        "echo gain_db = $&a0",
-        "",
-        "* INPUT NOISE AT 10 KHZ",
-        "noise v(outol) vol lin 1 1e4 1e4",
-        "setplot noise1",
-        "let vn = mean(inoise_spectrum) * 1e9",
-        "echo vn_10k_nv = $&vn",
-        "",
-        "* DIFFERENTIAL MODE",
-        "alter vol acmag = 0",
-        "foreach c %s" % loop,
-        "  alter vdpr$c acmag = 0.5",
-        "  alter vdnr$c acmag = 0.5",
-        "  alter vdnr$c acphase = 180",
-        "end",
-        "ac dec 20 10 1e8",
-        "let worst = 0",
-        "foreach c %s" % loop,
-        "  let h = db(v(o1r$c) - v(o2r$c))",
-        "  let low = h[0]",
-        "  let peak = vecmax(h) - low",
-        "  echo dm_gain_db_c$c = $&low",
-        "  echo dm_peaking_db_c$c = $&peak",
-        "  if peak > worst",
-        "    let worst = peak",
-        "  end",
-        "end",
-        "echo dm_peaking_db = $&worst",
-        "",
-        "* COMMON MODE, AGAINST THE REFERENCE NETWORK",
-        "foreach c %s" % loop,
-        "  alter vdpr$c acmag = 0",
-        "  alter vdnr$c acmag = 0",
-        "  alter vcr$c acmag = 1",
-        "  alter vci$c acmag = 1",
-        "end",
-        "ac dec 20 10 1e8",
-        "let worst = 0",
-        "foreach c %s" % loop,
-        "  let r1 = vecmax(db(v(o1r$c)) - db(v(o1i$c)))",
-        "  let r2 = vecmax(db(v(o2r$c)) - db(v(o2i$c)))",
-        "  let peak = r1",
-        "  if r2 > r1",
-        "    let peak = r2",
-        "  end",
-        "  echo cm_peaking_db_c$c = $&peak",
-        "  if peak > worst",
-        "    let worst = peak",
-        "  end",
-        "end",
-        "echo cm_peaking_db = $&worst",
-        ".endc",
-        ".end",
-    ]
+    lines += [".control", "set num_threads=1"] + op_lines() + open_loop_lines() + dm_lines(loop)
+    lines += cm_lines(loop) + [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 

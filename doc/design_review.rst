@@ -98,7 +98,7 @@ These cases were found by reading the plan and the specification, and nothing wa
      - high
      - Common-mode phase margin of A1 and A2 is a design target at every gain code. A lead capacitor across each R2 sets the high-frequency feedback of both loops. The codes bench gets a common-mode drive and prints ``codes.cm_peaking_db``, the largest ratio of the common-mode response at the A1 and A2 outputs to that of the same network around an ideal op-amp (T1 below). Our own binding row cm_peaking holds it to 1 dB and is now in the locked limits.
      - The row opamp_cm_peaking, A1 and A2 in their real network at each code against the same network around a reference op-amp, at all 12 crossings (schematic item in CI), and the codes bench's cm_peaking row (IA schematic part, not built yet).
-     - open: the schematic reads 1.04 dB at mos_ff, 125 C, 1.08 V and code 00 against 1 dB (``ia:spec:opamp_cm_peaking``); the amplifier's row is listed as ``ia:spec:cm_peaking``
+     - covered for A1/A2 (worst 0.935 dB at mos_ff, 125 C, 1.08 V and code 00); open for the amplifier's row, listed as ``ia:spec:cm_peaking``
    * - S2
      - The offset row applies mismatch only at tt, ss and ff, and at ss_hot (mos_ss, 1.08 V and 125 C) only the yield row does. A residual offset there with zero mean and 8 uV sigma is 24 uV at 3 sigma and misses 20 uV. Yet 98.76 % of samples lie within 20 uV, so 38 or more of 40 pass with a probability of 98.7 % (binomial), which meets the yield row, and offset_nominal sees no mismatch. The case holds for the plan by this hand calculation.
      - medium
@@ -125,7 +125,7 @@ One reviewer probed half of A1 in ngspice with real input devices of 500u/4u, ki
      - high
      - ``cm_peaking_db`` is the largest ratio of the common-mode response to that of the same network around an ideal op-amp, which is the loop's own peaking T/(1+T). The 1 dB limit stands, and both own rows are in the locked limits.
      - The op-amp bench in both loops (rows opamp_dm_peaking and opamp_cm_peaking), whose reference network keeps the real input pair and tail so that the designed rise of 1 + Cin/Cf divides out, and the cm_peaking row (IA schematic part).
-     - covered by the op-amp bench; the row it feeds misses by 0.04 dB (see S1)
+     - covered for A1/A2; open for the amplifier's cm_peaking row
    * - T2
      - R2 Cf adds to the chain's time constant, which came to 0.65 us at tt and 0.79 us at ss_hot. The averaging loss of 2 tau/T_half then takes the top gain to 47.11 dB at ss_hot against a 47.17 dB minimum.
      - high

@@ -166,3 +166,89 @@ def test_hand_noise_agrees_with_the_simulation(record, simulated):
     assert not 0.8 <= 2 * hand / simulated["vn_10k_nv"] <= 1.2
     assert not 0.8 <= hand / 2 / simulated["vn_10k_nv"] <= 1.2
     assert math.isfinite(hand)
+
+
+# WORST-CASE PICKING OF THE OP-AMP BENCH
+def _bench_module():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("make_opamp_benches", ROOT / "benches" / "make_opamp_benches.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def _lowpass(name, source, node, q):
+    """Second-order low-pass at 1 MHz from source to node with quality factor q."""
+    inductance, capacitance = 1e-6, 1 / ((2 * math.pi * 1e6) ** 2 * 1e-6)
+    resistance = math.sqrt(inductance / capacitance) / q
+    return ["R%s %s %s_m %g" % (name, source, name, resistance), "L%s %s_m %s %g" % (name, name, node, inductance),
+            "C%s %s 0 %g" % (name, node, capacitance)]
+
+
+SWEEP = [10 * 10 ** (k / 20) for k in range(141)]      # the bench's own sweep, 20 points a decade
+
+
+def _gain_db(q, f):
+    x = f / 1e6
+    return -10 * math.log10((1 - x * x) ** 2 + (x / q) ** 2)
+
+
+def _peak_db(q):
+    return max(_gain_db(q, f) for f in SWEEP) - _gain_db(q, SWEEP[0])
+
+
+def _ratio_db(q, reference=0.5):
+    return max(_gain_db(q, f) - _gain_db(reference, f) for f in SWEEP)
+
+
+def _synthetic(quality, fa, fb):
+    """Stand-ins for the bench's nets: each network output is a low-pass of known peaking."""
+    lines = ["synthetic op-amp bench", ".subckt stub vdd", "VFA fa 0 %g" % fa, "VFB fb 0 %g" % fb, "VTS ts 0 0.1",
+             "RL vdd 0 1k", ".ends stub", "VDDOL vddol 0 1.2", "XOL vddol stub",
+             "VOL vol 0 dc 0 ac 1", "ROL vol outol 1k", "ROL2 outol 0 1k"]
+    for code, (dm, cm1, cm2) in quality.items():
+        for tag in ("r", "i"):
+            t = tag + code
+            lines += ["VDP%s pd%s 0 dc 0 ac 0" % (t, t), "VDN%s pn%s 0 dc 0 ac 0" % (t, t),
+                      "VC%s pc%s 0 dc 0 ac 0" % (t, t)]
+            lines += _lowpass("d" + t, "pd" + t, "xd" + t, dm) + _lowpass("n" + t, "pn" + t, "xn" + t, dm)
+            first, second = (cm1, cm2) if tag == "r" else (0.5, 0.5)
+            lines += _lowpass("c" + t, "pc" + t, "xc" + t, first) + _lowpass("e" + t, "pc" + t, "xe" + t, second)
+            lines += ["E1%s o1%s 0 vol='v(xd%s) + v(xc%s)'" % (t, t, t, t),
+                      "E2%s o2%s 0 vol='v(xn%s) + v(xe%s)'" % (t, t, t, t)]
+    return lines
+
+
+def _run_synthetic(tmp_path, quality, fa=0.5, fb=0.4):
+    module = _bench_module()
+    loop = " ".join(quality)
+    lines = _synthetic(quality, fa, fb) + [".control", "set num_threads=1"] + module.op_lines()
+    lines += module.dm_lines(loop) + module.cm_lines(loop) + [".endc", ".end"]
+    folder = spice.prepare(tmp_path / "synthetic")
+    output = spice.run(folder, "\n".join(lines) + "\n")
+    return {key: float(value) for key, value in re.findall(r"^(\w+) = (\S+)$", output, re.MULTILINE)}
+
+
+@pytest.mark.parametrize("order", [("11", "00"), ("00", "11")])
+def test_bench_takes_the_worst_code_in_either_order(tmp_path, order):
+    quality = {order[0]: (2.0, 1.5, 0.8), order[1]: (1.2, 0.9, 3.0)}
+    figures = _run_synthetic(tmp_path, quality)
+    dm_worst = max(_peak_db(quality[c][0]) for c in quality)
+    cm_worst = max(_ratio_db(quality[c][i]) for c in quality for i in (1, 2))
+    assert figures["dm_peaking_db"] == pytest.approx(dm_worst, abs=0.01)
+    assert figures["cm_peaking_db"] == pytest.approx(cm_worst, abs=0.01)
+    assert figures["cm_peaking_db_c" + order[1]] == pytest.approx(_ratio_db(3.0), abs=0.01)
+    assert figures["cm_peaking_db_c" + order[0]] == pytest.approx(_ratio_db(1.5), abs=0.01)
+
+
+@pytest.mark.parametrize("fa, fb, low", [(0.5, 0.4, 0.3), (0.4, 0.5, 0.3)])
+def test_bench_takes_the_smaller_pair_vds_in_either_order(tmp_path, fa, fb, low):
+    figures = _run_synthetic(tmp_path, {"11": (0.5, 0.5, 0.5)}, fa, fb)
+    assert figures["pair_vds_v"] == pytest.approx(low, abs=1e-9)
+    assert figures["idd_ua"] == pytest.approx(1200, rel=1e-6)
+
+
+def test_bench_prints_a_common_mode_response_under_the_reference_as_it_is(tmp_path):
+    figures = _run_synthetic(tmp_path, {"11": (0.5, 0.3, 0.3)})
+    assert figures["cm_peaking_db"] == pytest.approx(_ratio_db(0.3), abs=0.01)
+    assert figures["cm_peaking_db"] < 0
