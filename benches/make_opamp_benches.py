@@ -1,4 +1,4 @@
-"""Writes benches/opamp.sp, opamp_step.sp and opamp_offset.sp from the sizing of A1/A2."""
+"""Writes the op-amp decks in benches (opamp, opamp_loop11 to opamp_loop00, opamp_step, opamp_offset)."""
 import sys
 from pathlib import Path
 
@@ -122,8 +122,6 @@ def open_loop_lines():
         "setplot noise1",
         "let vn = mean(inoise_spectrum) * 1e9",
         "echo vn_10k_nv = $&vn",
-        "",
-        "alter vol acmag = 0",
     ]
 
 
@@ -182,7 +180,7 @@ def cm_lines(loop):
 
 
 def ac_deck(record):
-    lines = ["A1/A2 op-amp: loaded gain, pair Vds, supply, noise and closed-loop peaking", HEADER, ""]
+    lines = ["A1/A2 op-amp: loaded open-loop gain, pair Vds, supply current and input noise", HEADER, ""]
     lines += common() + bench_cells(record)
     lines += [
         "* OPEN LOOP",
@@ -198,13 +196,17 @@ def ac_deck(record):
         "XR3OL outol vgnd r32",
         "",
     ]
-    for code, _ in CODES:
-        lines += network("r" + code, "opamp_a1a2", code)
-    for code, _ in CODES:
-        lines += network("i" + code, "opamp_ideal", code)
-    loop = " ".join(code for code, _ in CODES)
-    lines += [".control", "set num_threads=1"] + op_lines() + open_loop_lines() + dm_lines(loop)
-    lines += cm_lines(loop) + [".endc", ".end"]
+    lines += [".control", "set num_threads=1"] + op_lines() + open_loop_lines() + [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# One deck a code keeps each operating point small: with all four codes in one deck ngspice needed
+# gmin stepping at every analysis and took minutes a run.
+def loop_deck(record, code):
+    lines = ["A1/A2 in the first-stage network at code %s: differential and common-mode peaking" % code, HEADER, ""]
+    lines += common() + bench_cells(record)
+    lines += network("r" + code, "opamp_a1a2", code) + network("i" + code, "opamp_ideal", code)
+    lines += [".control", "set num_threads=1", "op"] + dm_lines(code) + cm_lines(code) + [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -264,6 +266,8 @@ def offset_deck(record):
 def main():
     record = size_a1a2()
     (HERE / "opamp.sp").write_text(ac_deck(record))
+    for code, _ in CODES:
+        (HERE / ("opamp_loop%s.sp" % code)).write_text(loop_deck(record, code))
     (HERE / "opamp_step.sp").write_text(step_deck(record))
     (HERE / "opamp_offset.sp").write_text(offset_deck(record))
 

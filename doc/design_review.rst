@@ -40,7 +40,7 @@ The plan for the primitives and the amplifier went through a review before any d
      - About 4 pF of gate capacitance at the inverting input meets tap resistances of 26 kohm at code 01 and 44 kohm at code 00, giving feedback poles at 1.6 and 1.0 MHz. With an otherwise ideal 20 MHz op-amp the loop peaks by 6.4 dB at code 01 and 15.9 dB at code 00.
      - medium
      - The compensation follows the gain code (a switched lead capacitor across R2, or a switched Miller capacitor). The peaking row holds every code to 1 dB, and a stretch row holds the lower codes' gain error.
-     - The row opamp_dm_peaking, A1 and A2 in their real network at each of the four codes and all 12 crossings (schematic item in CI), and the codes bench's peaking row (IA schematic part, not built yet).
+     - The rows opamp_dm_peaking_c11 to opamp_dm_peaking_c00, A1 and A2 in their real network at each of the four codes and all 12 crossings (schematic item in CI), and the codes bench's peaking row (IA schematic part, not built yet).
      - covered for A1/A2 (no code peaks); open for the peaking row
    * - 6
      - Halving A1's tail raises its mostly thermal noise by 1.27 times (23.7 to 30.1 nV/rtHz at mos_ss and 125 C). The budgeted total becomes 47.8 nV/rtHz and still meets the 50 nV/rtHz row.
@@ -97,7 +97,7 @@ These cases were found by reading the plan and the specification, and nothing wa
      - R1 carries no current for a common-mode signal, so A1 and A2 act as unity-gain followers fed back through R2 (57 units, about 215 kohm at about 3.8 kohm a unit) into the 3 to 6 pF gate of the input device. That pole lies at 120 to 250 kHz, and with 20 MHz of gain-bandwidth the loop crosses near 2 MHz with under 7 degrees of margin. The codes and chop benches read differential gain and A3 rejects common mode, which lets a ringing first stage meet every row. The case holds for the plan: a probe with a single-pole 20 MHz op-amp in this loop (doc/probes/cm_loop.sp, ngspice) peaks by 38, 41 and 44 dB at the A1 output for 3, 4 and 6 pF.
      - high
      - Common-mode phase margin of A1 and A2 is a design target at every gain code. A lead capacitor across each R2 sets the high-frequency feedback of both loops. The codes bench gets a common-mode drive and prints ``codes.cm_peaking_db``, the largest ratio of the common-mode response at the A1 and A2 outputs to that of the same network around an ideal op-amp (T1 below). Our own binding row cm_peaking holds it to 1 dB and is now in the locked limits.
-     - The row opamp_cm_peaking, A1 and A2 in their real network at each code against the same network around a reference op-amp, at all 12 crossings (schematic item in CI), and the codes bench's cm_peaking row (IA schematic part, not built yet).
+     - The rows opamp_cm_peaking_c11 to opamp_cm_peaking_c00, A1 and A2 in their real network at each code against the same network around a reference op-amp, at all 12 crossings (schematic item in CI), and the codes bench's cm_peaking row (IA schematic part, not built yet).
      - covered for A1/A2 (worst 0.935 dB at mos_ff, 125 C, 1.08 V and code 00); open for the amplifier's row, listed as ``ia:spec:cm_peaking``
    * - S2
      - The offset row applies mismatch only at tt, ss and ff, and at ss_hot (mos_ss, 1.08 V and 125 C) only the yield row does. A residual offset there with zero mean and 8 uV sigma is 24 uV at 3 sigma and misses 20 uV. Yet 98.76 % of samples lie within 20 uV, so 38 or more of 40 pass with a probability of 98.7 % (binomial), which meets the yield row, and offset_nominal sees no mismatch. The case holds for the plan by this hand calculation.
@@ -124,7 +124,7 @@ One reviewer probed half of A1 in ngspice with real input devices of 500u/4u, ki
      - With Cf across R2 the common-mode gain rises by design from 1 to 1 + Cin/Cf above about 100 kHz. Taken against the 10 Hz gain this reads as 8.0 to 9.2 dB of peaking with Cf = 1.6 pF, and about 1 dB only at 25 pF, where R2 Cf is 5.4 us.
      - high
      - ``cm_peaking_db`` is the largest ratio of the common-mode response to that of the same network around an ideal op-amp, which is the loop's own peaking T/(1+T). The 1 dB limit stands, and both own rows are in the locked limits.
-     - The op-amp bench in both loops (rows opamp_dm_peaking and opamp_cm_peaking), whose reference network keeps the real input pair and tail so that the designed rise of 1 + Cin/Cf divides out, and the cm_peaking row (IA schematic part).
+     - The op-amp benches in both loops (rows opamp_dm_peaking_c11 to _c00 and opamp_cm_peaking_c11 to _c00), whose reference network keeps the real input pair and tail so that the designed rise of 1 + Cin/Cf divides out, and the cm_peaking row (IA schematic part).
      - covered for A1/A2; open for the amplifier's cm_peaking row
    * - T2
      - R2 Cf adds to the chain's time constant, which came to 0.65 us at tt and 0.79 us at ss_hot. The averaging loss of 2 tau/T_half then takes the top gain to 47.11 dB at ss_hot against a 47.17 dB minimum.

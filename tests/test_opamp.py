@@ -84,6 +84,8 @@ def test_committed_benches_are_current(tmp_path, monkeypatch):
     spec.loader.exec_module(module)
     record = opamp.size_a1a2()
     assert (ROOT / "benches" / "opamp.sp").read_text() == module.ac_deck(record)
+    for code, _ in module.CODES:
+        assert (ROOT / "benches" / ("opamp_loop%s.sp" % code)).read_text() == module.loop_deck(record, code)
     assert (ROOT / "benches" / "opamp_step.sp").read_text() == module.step_deck(record)
     assert (ROOT / "benches" / "opamp_offset.sp").read_text() == module.offset_deck(record)
 
