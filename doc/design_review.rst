@@ -17,19 +17,19 @@ The plan for the primitives and the amplifier went through a review before any d
      - high
      - R3 and R4 are 32 and 256 units, so A1 and A2 drive 100 kohm or more. A1, A2 and A3 must reach 75 dB of loaded open-loop gain at every crossing.
      - The row opamp_gain (``benches/opamp.sp``, loaded open-loop gain with half the gain string and R3 of 32 units as the load) at all 12 crossings, whose schematic item runs in CI; the note "First-stage op-amp A1/A2" gives the figures. The gain row of the amplifier (IA schematic part) is not built yet.
-     - covered for A1/A2 (worst crossing 84.8 dB at tt, 125 C, 1.08 V); open for the gain row
+     - covered for A1/A2 (worst crossing 84.15 dB at mos_ff, 125 C, 1.08 V in the sign-off run on 10a7db6); open for the gain row
    * - 2
      - The plan took the first-stage offset sigma as Avt/sqrt(WL) instead of 2 Avt/sqrt(WL). At about 380 um2 a device, 3 sigma gives 0.28 V of output ripple against 0.14 V of room at 1.08 V, and the yield row fails with a probability of about 90 %.
      - high
      - Each input device is 1,600 um2 or more, and its 3 to 6 pF of gate capacitance is carried into the gain-bandwidth, chopper RC and feedback-pole budgets. Offset is a sizing target.
      - A recorded 40-sample run of the first stage's raw offset at mos_ss and 1.08 V at both temperatures (``benches/opamp_offset.sp``, the note "First-stage op-amp A1/A2"), outside CI, and the yield row (IA schematic part).
-     - open: the run gave 302 uV sigma at -40 C and 297 uV at 125 C against the 0.2 mV budget, so the loads are not yet sized for offset (listed as ``kelpair:run:opamp_offset``)
+     - open: the run gave 300 uV sigma at -40 C and 297 uV at 125 C against the 0.2 mV budget, so the loads are not yet sized for offset (listed as ``kelpair:run:opamp_offset``)
    * - 3
      - A long, low-gm PMOS load needs Vsg = 0.70 V at mos_ss, 125 C and 1.08 V, which leaves the input pair 50 mV of Vds. The first-stage gain then falls to 11.8 instead of 29.5.
      - high
      - The loads run in weak inversion with Vsg of 0.4 V or less at that corner. The pair's Vds there must be 0.2 V or more.
      - The row opamp_pair_vds at all 12 crossings (schematic item in CI), and ``tests/test_opamp.py``, which sizes A1/A2 with the fold margin set 2 mV past and 2 mV inside the 0.2 V limit at mos_ss, 125 C and 1.08 V.
-     - covered (the pair keeps 0.378 V or more, the folded topology puts its drains a fold source's Vsd below VDD)
+     - covered (the pair keeps 0.329 V or more in the sign-off run on 10a7db6, because the folded topology puts its drains a fold source's Vsd below VDD)
    * - 4
      - The plan needed 304 chop runs, four 20 ms chopnoise runs and three re-extractions. At 39 to 68 s a chop run on a netlist of the IA's size, that is 3 to 6 CPU hours against the 60-minute limit.
      - high
@@ -98,7 +98,7 @@ These cases were found by reading the plan and the specification, and nothing wa
      - high
      - Common-mode phase margin of A1 and A2 is a design target at every gain code. A lead capacitor across each R2 sets the high-frequency feedback of both loops. The codes bench gets a common-mode drive and prints ``codes.cm_peaking_db``, the largest ratio of the common-mode response at the A1 and A2 outputs to that of the same network around an ideal op-amp (T1 below). Our own binding row cm_peaking holds it to 1 dB and is now in the locked limits.
      - The rows opamp_cm_peaking_c11 to opamp_cm_peaking_c00, A1 and A2 in their real network at each code against the same network around a reference op-amp, at all 12 crossings (schematic item in CI), and the codes bench's cm_peaking row (IA schematic part, not built yet).
-     - covered for A1/A2 (worst 0.935 dB at mos_ff, 125 C, 1.08 V and code 00); open for the amplifier's row, listed as ``ia:spec:cm_peaking``
+     - covered for A1/A2 (worst 0.947 dB at mos_ff, 125 C, 1.08 V and code 00 in the sign-off run on 10a7db6); open for the amplifier's row, listed as ``ia:spec:cm_peaking``
    * - S2
      - The offset row applies mismatch only at tt, ss and ff, and at ss_hot (mos_ss, 1.08 V and 125 C) only the yield row does. A residual offset there with zero mean and 8 uV sigma is 24 uV at 3 sigma and misses 20 uV. Yet 98.76 % of samples lie within 20 uV, so 38 or more of 40 pass with a probability of 98.7 % (binomial), which meets the yield row, and offset_nominal sees no mismatch. The case holds for the plan by this hand calculation.
      - medium
@@ -131,7 +131,7 @@ One reviewer probed half of A1 in ngspice with real input devices of 500u/4u, ki
      - high
      - The output chopper has a blanking window of 2 us after each edge (0.022 dB at 0.79 us, 0.047 dB at 1 us). The budget holds the chain tau at 1 us with blanking.
      - The rows opamp_tau and opamp_settling (``benches/opamp_step.sp``, a 5.4 mV step at the inputs of the code-11 network) at all 12 crossings (schematic item in CI), and the gain row (IA schematic part, not built yet).
-     - covered for A1/A2 (worst time constant 0.956 us at mos_ss, 125 C, 1.08 V); open for the gain row
+     - covered for A1/A2 (worst time constant 0.976 us at mos_ss, 125 C, 1.08 V in the sign-off run on 10a7db6); open for the gain row
    * - T3
      - In one shared-diffusion row the example pair (ABBA, two units a device, 2 dummies) leaves A about 11 % above B in the mean of 1/(SA+L/2)+1/(SB+L/2). A 1:4 mirror (BBABB) is 22 % apart with 1 dummy.
      - medium

@@ -77,11 +77,8 @@ def test_netlist_holds_only_kit_devices(record):
     assert text == generator.netlist(record)
 
 
-def test_committed_benches_are_current(tmp_path, monkeypatch):
-    import importlib.util
-    spec = importlib.util.spec_from_file_location("make_opamp_benches", ROOT / "benches" / "make_opamp_benches.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
+def test_committed_benches_are_current():
+    module = _bench_module()
     record = opamp.size_a1a2()
     assert (ROOT / "benches" / "opamp.sp").read_text() == module.ac_deck(record)
     for code, _ in module.CODES:
