@@ -55,6 +55,22 @@ def test_pair_vds_just_inside_the_limit_is_sized():
     assert record["estimates"]["pair_vds_v"] == pytest.approx(0.202, abs=1e-3)
 
 
+def test_current_target_just_under_the_branch_currents_is_refused(record):
+    targets = opamp.read_targets()
+    supply = record["estimates"]["supply_ua"]
+    with pytest.raises(SizingError, match="over the"):
+        opamp.size_a1a2(dict(targets, current_ua=supply - 0.01))
+    assert opamp.size_a1a2(dict(targets, current_ua=supply + 0.01))["estimates"]["supply_ua"] == supply
+
+
+def test_gain_target_just_over_the_estimate_is_refused(record):
+    targets = opamp.read_targets()
+    gain = record["estimates"]["gain_db"]
+    with pytest.raises(SizingError, match="loaded gain"):
+        opamp.size_a1a2(dict(targets, gain_db=gain + 0.01))
+    opamp.size_a1a2(dict(targets, gain_db=gain - 0.01))
+
+
 def test_missing_or_garbled_targets_fail(tmp_path):
     with pytest.raises(SizingError, match="missing"):
         opamp.read_targets(tmp_path / "none.toml")

@@ -11,7 +11,7 @@ FINGER_MAX = 10.0      # um, the widest finger the PCells and our templates draw
 GRID = 0.01            # um, widths are rounded to this
 MIM_AREA = 1.5e-15     # F/um2
 MIM_EDGE = 0.04e-15    # F/um
-KT = 1.380649e-23
+PAIR_VGS = 0.17         # V, the pair's Vgs at mos_tt and 27 C, which puts its source this far below VDD/2
 
 
 def read_targets(path=TARGETS):
@@ -200,8 +200,19 @@ def size_a1a2(targets=None):
     if vds < targets["pair_vds_min_v"]:
         raise SizingError("input-pair Vds %.3f V at %s %d C %.2f V is under %.2f V"
                           % ((vds,) + tuple(targets["pair_vds_at"]) + (targets["pair_vds_min_v"],)))
+
+    # SUPPLY CURRENT AND LOADED GAIN
+    supply = 2 * fold_current + second + 2 * branch
+    if supply > targets["current_ua"] * 1e-6:
+        raise SizingError("branch currents add up to %.2f uA, over the %.1f uA target"
+                          % (supply * 1e6, targets["current_ua"]))
+    load_ohm = 1 / sum(1 / (units * targets["unit_ohm"]) for units in targets["load_units"])
+    gain = hand_gain(record, load_ohm)["gain_db"]
+    if gain < targets["gain_db"]:
+        raise SizingError("loaded gain %.1f dB at mos_tt and 27 C is under the %.1f dB target" % (gain, targets["gain_db"]))
     record["estimates"] = {"pair_vds_v": round(float(vds), 4), "gm1_hot_us": round(float(gm1) * 1e6, 3),
-                           "cc_pf_wanted": round(float(cc) * 1e12, 4)}
+                           "cc_pf_wanted": round(float(cc) * 1e12, 4), "supply_ua": round(supply * 1e6, 4),
+                           "gain_db": round(float(gain), 2)}
     return record
 
 
@@ -220,7 +231,7 @@ def _point(record, name, corner, temp, vds, vsb=0.0):
 
 def hand_gain(record, load_ohm, corner="mos_tt", temp=27, vdd=1.2):
     """Loaded open-loop gain from the tables: gm1 (Rp || Rn) times gm6 (RL || ro6 || ro7)."""
-    pair_vsb = vdd / 2 - 0.17
+    pair_vsb = vdd / 2 - PAIR_VGS
     p1 = _point(record, "M1B", corner, temp, record["devices"]["M1B"]["vds_v"], pair_vsb)
     p2 = _point(record, "M2B", corner, temp, record["devices"]["M2B"]["vds_v"])
     p3 = _point(record, "M3B", corner, temp, record["devices"]["M3B"]["vds_v"])
@@ -238,7 +249,7 @@ def hand_gain(record, load_ohm, corner="mos_tt", temp=27, vdd=1.2):
 
 def hand_noise(record, corner="mos_tt", temp=27, vdd=1.2):
     """Input noise at 10 kHz from the tables: the pair, the fold sources and the mirror, in nV/rtHz."""
-    pair_vsb = vdd / 2 - 0.17
+    pair_vsb = vdd / 2 - PAIR_VGS
     p1 = _point(record, "M1B", corner, temp, record["devices"]["M1B"]["vds_v"], pair_vsb)
     power = 0.0
     for name, vsb in (("M1B", pair_vsb), ("M2B", 0.0), ("M4B", 0.0)):
