@@ -49,9 +49,9 @@ def _device(name, role, device, l, w, current, vds, nf=None, **extra):
     return record
 
 
-def _width(targets, role, current, gm_id=None, vsb=0.0):
-    device, l, choice, vds = targets["devices"][role]
-    point = load(device, "mos_tt", 27).by_gm_id(l, gm_id or choice, vds, vsb)
+def _width(targets, role, current):
+    device, l, gm_id, vds = targets["devices"][role]
+    point = load(device, "mos_tt", 27).by_gm_id(l, gm_id, vds)
     return current / point["id_w"], point
 
 
@@ -130,6 +130,7 @@ def size_a1a2(targets=None):
         if density <= target:
             break
     pair_current = units * bias / 2
+    gm1 = point["gm_w"] * pair_w
     devices["M0"] = _mirrored("M0", "tail", "sg13_lv_nmos", bias_l, finger_n, branch, 2 * pair_current, "tail")
     for name in ("M1A", "M1B"):
         devices[name] = _device(name, "pair", "sg13_lv_nmos", pair_l, pair_w, pair_current, pair_vds_est)
@@ -168,14 +169,12 @@ def size_a1a2(targets=None):
 
     # SECOND STAGE
     second = targets["second_ua"] * 1e-6
-    second_w, second_point = _width(targets, "second", second)
+    second_w, _ = _width(targets, "second", second)
     devices["M6"] = _device("M6", "second stage", "sg13_lv_pmos", targets["devices"]["second"][1], second_w,
                             second, targets["devices"]["second"][3])
     devices["M7"] = _mirrored("M7", "second stage sink", "sg13_lv_nmos", bias_l, finger_n, branch, second, "sink")
 
     # COMPENSATION
-    gm1 = hot.at(pair_l, hot.vgs_for_current(pair_l, pair_current / pair_w, pair_vds_est, 0.3),
-                 pair_vds_est, 0.3)["gm_w"] * pair_w
     cc = gm1 / (2 * math.pi * targets["gbw_mhz"] * 1e6)
     side = math.floor(mim_side(cc) * 2) / 2
     rs_units = max(1, round(targets["rs_volts"] / (cascode * targets["unit_ohm"])))
