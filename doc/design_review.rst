@@ -98,7 +98,7 @@ These cases were found by reading the plan and the specification, and nothing wa
      - high
      - Common-mode phase margin of A1 and A2 is a design target at every gain code. A lead capacitor across each R2 sets the high-frequency feedback of both loops. The codes bench gets a common-mode drive and prints ``codes.cm_peaking_db``, the largest ratio of the common-mode response at the A1 and A2 outputs to that of the same network around an ideal op-amp (T1 below). Our own binding row cm_peaking holds it to 1 dB and is now in the locked limits.
      - The rows opamp_cm_peaking_c11 to opamp_cm_peaking_c00, A1 and A2 in their real network at each code against the same network around a reference op-amp, at all 12 crossings (schematic item in CI), and the codes bench's cm_peaking row (IA schematic part, not built yet).
-     - covered for A1/A2 (worst 0.947 dB at mos_ff, 125 C, 1.08 V and code 00 in the sign-off run on 10a7db6); open for the amplifier's row, listed as ``ia:spec:cm_peaking``
+     - covered for A1/A2 at the locked corners (worst 0.947 dB at mos_ff, 125 C, 1.08 V and code 00 in the sign-off run on 10a7db6); over 1 dB at every code at mos_ff, -40 C, 1.32 V with wcs resistors and MIM, outside CI and listed under ``kelpair:run:crossings``; open for the amplifier's row, listed as ``ia:spec:cm_peaking``
    * - S2
      - The offset row applies mismatch only at tt, ss and ff, and at ss_hot (mos_ss, 1.08 V and 125 C) only the yield row does. A residual offset there with zero mean and 8 uV sigma is 24 uV at 3 sigma and misses 20 uV. Yet 98.76 % of samples lie within 20 uV, so 38 or more of 40 pass with a probability of 98.7 % (binomial), which meets the yield row, and offset_nominal sees no mismatch. The case holds for the plan by this hand calculation.
      - medium

@@ -9,7 +9,7 @@ from . import common as c
 PORTS = ("PLUS", "MINUS")     # signoff's LVS takes the MIM's top plate first
 SIDE_MAX = 1000000            # cmim_maxLW of the kit's PCells
 
-# The lead compensation capacitor of the amplifier, 1.6 pF at the typical corner.
+# Default size, 1.6 pF at the typical corner. The lead capacitor of A1/A2 is 33.7 um (1.71 pF).
 UNIT_W = 32.6e-6
 UNIT_L = 32.6e-6
 

@@ -156,7 +156,7 @@ kelpair prim res --res rppd --w 1.4u --l 20.2u -o build/res
 kelpair prim mim --w 32.6u --l 32.6u -o build/cap
 ```
 
-The technology module holds native templates for the kit's rppd resistor and cap_cmim capacitor, drawn from rectangles on the kit's layers. `prim.resistor(g, res="rppd", w=1.4e-6, l=20.2e-6)` draws one rppd unit in its own ptap ring as `res_rppd_w1p4u_l20p2u`, and `prim.capacitor(g, cap="cap_cmim", w=32.6e-6, l=32.6e-6)` draws one MIM capacitor as `cap_cmim_w32p6u_l32p6u`, the size of the amplifier's 1.6 pF lead capacitor. Both are listed cells. Their netlists hold one kit device each, `XR0 PLUS MINUS SUB rppd w=1.4u l=20.2u` and `XC0 PLUS MINUS cap_cmim w=32.6u l=32.6u`, with the MIM's top plate first as signoff's LVS expects.
+The technology module holds native templates for the kit's rppd resistor and cap_cmim capacitor, drawn from rectangles on the kit's layers. `prim.resistor(g, res="rppd", w=1.4e-6, l=20.2e-6)` draws one rppd unit in its own ptap ring as `res_rppd_w1p4u_l20p2u`, and `prim.capacitor(g, cap="cap_cmim", w=32.6e-6, l=32.6e-6)` draws one MIM capacitor as `cap_cmim_w32p6u_l32p6u`. Both are listed cells. Their netlists hold one kit device each, `XR0 PLUS MINUS SUB rppd w=1.4u l=20.2u` and `XC0 PLUS MINUS cap_cmim w=32.6u l=32.6u`, with the MIM's top plate first as signoff's LVS expects. The lead capacitor of A1 and A2 is the 1.71 pF cell `cap_cmim_w33p7u_l33p7u` from the same template.
 
 The rppd body is PolyRes under SalBlock, w wide and l long, and the kit's model takes l as the SalBlock length. Each end carries a GatPoly head of 430 nm with one row of Cont, held exactly 200 nm from the SalBlock edge (Rppd.c), under a Metal1 pad. pSD and EXTBlock enclose the whole poly by 200 nm (Rppd.b, Rppd.d, 180 nm), and SalBlock runs 200 nm past its sides (Sal.c). The rules are taken from the SG13G2 layout rules, sections 5.12 (EXTBlock), 5.13 (SalBlock) and 6.3 (Rppd). The library's unit is 1.4 um by 20.2 um, 3.77 kohm at the typical corner, with 28 um2 of body for the ratio matching of the gain network.
 
