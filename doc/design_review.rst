@@ -151,6 +151,120 @@ One reviewer probed half of A1 in ngspice with real input devices of 500u/4u, ki
      - signoff's lock check, which runs in CI.
      - covered
 
+Fourth review: the amplifier's assembly and benches
+---------------------------------------------------
+
+One reviewer read the specification, the plan, the locked limits, signoff's help and the drafted issues for the amplifier's schematic and benches, and worked cases through them. The cases are the reviewer's, and each fix went into the plan before the issues were filed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - U1
+     - The fast chop settings moved the offset by 0.011 to 0.05 uV, inside a 0.1 uV bar, but read settling 0.6 to 1.3 us short. A check of settling that only asks for the right order passes a deck that times from the end of the blanking window.
+     - high
+     - Fast settings are kept only where offset, gain and settling all agree with the 100 ns run, and the stand-in's settling must be within 0.2 us of tau ln 2000. The fifth review moved settling to a settle bench of its own (V1 and V6 below).
+     - The chop bench's hand check and the agreement check (not built yet).
+     - open, listed as ``kelpair:bench:chop``, ``kelpair:bench:settle`` and ``kelpair:check:agree``
+   * - U2
+     - cap_cmim is defined only through cornerCAP.lib, so a deck that loads cornerMOSlv.lib and cornerRES.lib alone stops at the first MIM, and ``--corner mos_ss`` names no passive corner.
+     - high
+     - ``kelpair sim`` loads cornerCAP.lib too, takes the passive corner that the locked limits pair with the MOS corner and prints it, and one test runs a sample of the amplifier.
+     - That test (not written yet).
+     - open, listed as ``kelpair:cmd:sim_ia``
+   * - U3
+     - Taken literally, the shortest bench at the skipped crossings is noise, codes or ac, so neither chop nor cm_peaking would run at mos_ss, 125 C with bcs passives, where the op-amp probe's common-mode margin was thinnest (0.76 dB).
+     - high
+     - Chop, noise and codes run without mismatch at every crossing the CI corners skip, at both supplies and temperatures. A miss becomes a row or is listed.
+     - The recorded crossings run (not made yet).
+     - open, listed as ``kelpair:run:crossings``
+   * - U4
+     - About 184 chop runs take 18 to 29 minutes on 2 cores on the schematic and 60 to 104 minutes on the extracted netlist. Half the CPU time is the least that a 2-core run can take, not the most.
+     - medium
+     - The budget is restated from a stand-in of extracted size, and ``.ci/run`` is timed once under ``taskset -c 0,1``.
+     - The 2-core runs recorded in doc/ci_time.rst.
+     - open, listed as ``kelpair:plan:ci_budget``
+   * - U5
+     - A Welch estimate over K segments has a sigma of about 4.34/sqrt(K) dB, so a 1 dB bound at three frequencies fails a correct trnoise fit in about 1.4 % of runs at K = 150, and trnoise cannot be seeded.
+     - medium
+     - CI compares the fitted closed form with .noise, and the generated spectrum is checked once outside CI.
+     - The chopnoise bench's trnoise item (not built yet).
+     - open, listed as ``kelpair:bench:chopnoise``
+
+Fifth review: the plan after the op-amp issue
+---------------------------------------------
+
+The CI budget of the op-amp issue was over 60 minutes on 2 cores, so the plan was revised (chop and settle benches, a long R3/R4 unit, one operating point a deck, Debian's python3 in CI) and reviewed again. V1 to V6 are the reviewer's cases, and V7 to V9 come from measurements made for the revision.
+
+.. list-table::
+   :header-rows: 1
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - V1
+     - report.json keeps only each row's worst value and spec/values.csv only the figures that a row names, so the settle bench's gain, offset and supply current would be recorded nowhere, and the agreement check could not run.
+     - high
+     - Own rows gain_settle, offset_settle and supply_settle hold those figures at the same limits and 12 points, and the check reads spec/values.csv. The three rows are in the locked limits.
+     - The agreement check's tests and its run in CI (not written yet).
+     - open, listed as ``kelpair:check:agree`` and ``ia:spec:gain_settle``, ``ia:spec:offset_settle``, ``ia:spec:supply_settle``
+   * - V2
+     - The measured run kept 1.67 cores busy, not 2, and each fault runs in its own copy at one job, so the faults cost at least 17 CPU minutes, not 8. No bench set ``minutes``, so a hung operating point would hold a core for 30 minutes.
+     - high
+     - The budget is 78 CPU minutes at 1.67 cores, about 47 minutes. Every transient bench sets ``minutes``, and the LVS fault names the amplifier's item.
+     - The 2-core runs recorded in doc/ci_time.rst.
+     - open, listed as ``kelpair:plan:ci_budget``
+   * - V3
+     - A3 at 0.15 V from either rail leaves 0.6 mV of raw offset beside the full-scale signal at 1.08 V. A1/A2 reach 0.3 mV sigma, so about 1.7 samples in 40 would clip at mos_ss and 1.08 V, against the two that the yield row allows.
+     - high
+     - A3 swings to within 0.1 V of either rail at mos_ss and 1.08 V. The chop bench prints the raw offset and the closest approach to either rail, and the op-amp's raw offset stays listed until it meets 0.2 mV.
+     - The A3 swing row and the chop bench (not built yet).
+     - open, listed as ``kelpair:cell:opamp_a3`` and ``kelpair:run:opamp_offset``
+   * - V4
+     - With one output-chopper switch shorted the offset reads about a third of the raw offset, which is near zero without mismatch, so offset_nominal would not see the fault.
+     - medium
+     - The fault is held against offset_ss_hot, whose 40 mismatch samples read a third of 0.3 mV sigma against 20 uV.
+     - The fault entry of the layout (not built yet).
+     - open, listed as ``kelpair:fault:chopper_short_offset``
+   * - V5
+     - The gain error terms add to 0.28 dB of the 0.3 dB. Cf sits after the tap switch, so Rsw Cf (1 + 2R2/R1) adds to the chain's time constant, and tap switches of 2 um and 4 um gave 46.79 dB and 26 us of settling at mos_ss, -40 C and 1.08 V.
+     - medium
+     - The tap switches are sized for at most 6 kohm at mid-supply at mos_ss, -40 C, 1.08 V and wcs, and their capacitance is carried into cm_peaking. The loop benches use 10u/0.13u and 20u/0.13u stand-ins until then.
+     - The switch bench's on-resistance row and the chop bench at every crossing (not built yet).
+     - open, listed as ``kelpair:cell:chopper``
+   * - V6
+     - Counting the edge at 150 us, whose half period holds the bridge step at 175 us, reads settling over 25 us everywhere.
+     - low
+     - Settling is read over the edges at 50, 100, 200 and 250 us.
+     - The chop bench's hand check on the settle deck (not built yet).
+     - open, listed as ``kelpair:bench:settle``
+   * - V7
+     - With Debian's python3 3.13 alone on PATH, two command-line tests fail, because they pin the argparse wording of Python 3.11.
+     - high
+     - Own one-line refusals for unknown commands and choices, and ``.ci/run`` builds the environment with Debian's python3.
+     - A clean-clone run with Debian's python3 (not made yet).
+     - open
+   * - V8
+     - Every ``.ac`` and ``.tran`` of the op-amp loop and step decks repeats the gmin-stepping search for the operating point, so they took 17 to 97 s a run and 26 of the 38 CPU minutes of the clean run.
+     - high
+     - One operating point a deck, reused by every analysis.
+     - A before-and-after table of the 72 op-amp figures and a 2-core run (not made yet).
+     - open
+   * - V9
+     - On the full-chain probe klu gave no speed at a 2 us step, refused ``.nodeset`` and found no operating point at mos_ff, -40 C and 1.32 V.
+     - low
+     - The chop bench uses the default solver.
+     - The chop bench at every crossing (not built yet).
+     - open, listed as ``kelpair:bench:chop``
+
 Layout review of the diff pair
 ------------------------------
 
