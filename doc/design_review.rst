@@ -35,7 +35,7 @@ The plan for the primitives and the amplifier went through a review before any d
      - high
      - The chopper-short fault is held against offset_nominal, which reruns 12 runs instead of 120. Stretch rows run at tt only, chopnoise runs a short form in CI, and the chop bench aims at 20 s a run. The budget is about 110 CPU minutes (about 60 minutes on 2 cores), and no row, sample count or corner is dropped.
      - Every issue records the sign-off run's time from signoff's log. The stand-in timing (the note "Stand-in timing of the chop transient", commits 4938e6a and fcb308f) took 25.3 s a 300 us run on one thread with A3's divider compensated and 39.1 s as specified. At 25.3 s the plan takes about 129 CPU minutes, 64 minutes or more on 2 cores.
-     - open: the budget does not fit 2 cores, so the plan comes back for review (``kelpair:plan:ci_budget``)
+     - open: the budget did not fit 2 cores, and the fifth review restates it (V2 and V4 below), listed as ``kelpair:plan:ci_budget``
    * - 5
      - About 4 pF of gate capacitance at the inverting input meets tap resistances of 26 kohm at code 01 and 44 kohm at code 00, giving feedback poles at 1.6 and 1.0 MHz. With an otherwise ideal 20 MHz op-amp the loop peaks by 6.4 dB at code 01 and 15.9 dB at code 00.
      - medium
@@ -154,7 +154,7 @@ One reviewer probed half of A1 in ngspice with real input devices of 500u/4u, ki
 Fourth review: the amplifier's assembly and benches
 ---------------------------------------------------
 
-One reviewer read the specification, the plan, the locked limits, signoff's help and the drafted issues for the amplifier's schematic and benches, and worked cases through them. The cases are the reviewer's, and each fix went into the plan before the issues were filed.
+One reviewer read the specification, the plan, the locked limits, signoff's help and the drafted issues for the amplifier's schematic and benches, and worked cases through them. The cases are the reviewer's figures, not runs of ours, and each fix is written into the plan.
 
 .. list-table::
    :header-rows: 1
@@ -168,7 +168,7 @@ One reviewer read the specification, the plan, the locked limits, signoff's help
    * - U1
      - The fast chop settings moved the offset by 0.011 to 0.05 uV, inside a 0.1 uV bar, but read settling 0.6 to 1.3 us short. A check of settling that only asks for the right order passes a deck that times from the end of the blanking window.
      - high
-     - Fast settings are kept only where offset, gain and settling all agree with the 100 ns run, and the stand-in's settling must be within 0.2 us of tau ln 2000. The fifth review moved settling to a settle bench of its own (V1 and V6 below).
+     - Fast settings are kept only where offset, gain and settling all agree with the 100 ns run, and the stand-in's settling must be within 0.2 us of tau ln 2000. The plan of the fifth review reads settling from a settle bench of its own at a 100 ns step (V1 below).
      - The chop bench's hand check and the agreement check (not built yet).
      - open, listed as ``kelpair:bench:chop``, ``kelpair:bench:settle`` and ``kelpair:check:agree``
    * - U2
@@ -199,7 +199,7 @@ One reviewer read the specification, the plan, the locked limits, signoff's help
 Fifth review: the plan after the op-amp issue
 ---------------------------------------------
 
-The CI budget of the op-amp issue was over 60 minutes on 2 cores, so the plan was revised (chop and settle benches, a long R3/R4 unit, one operating point a deck, Debian's python3 in CI) and reviewed again. V1 to V6 are the reviewer's cases, and V7 to V9 come from measurements made for the revision.
+The CI budget of the op-amp issue was over 60 minutes on 2 cores, so the plan was revised (chop and settle benches, a long R3/R4 unit, one operating point a deck, Debian's python3 in CI) and went to a reviewer. V1 to V6 are the reviewer's cases, and V7 to V9 are measurements reported with the revised plan. None of the figures below is a run of ours.
 
 .. list-table::
    :header-rows: 1
