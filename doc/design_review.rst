@@ -187,7 +187,7 @@ One reviewer read the specification, the plan, the locked limits, signoff's help
      - About 184 chop runs take 18 to 29 minutes on 2 cores on the schematic and 60 to 104 minutes on the extracted netlist. Half the CPU time is the least that a 2-core run can take, not the most.
      - medium
      - The budget is restated from a stand-in of extracted size, and ``.ci/run`` is timed once under ``taskset -c 0,1``.
-     - The 2-core runs recorded in doc/ci_time.rst.
+     - A 2-core run of ``.ci/run`` recorded in doc/ci_time.rst (no such run is recorded yet).
      - open, listed as ``kelpair:plan:ci_budget``
    * - U5
      - A Welch estimate over K segments has a sigma of about 4.34/sqrt(K) dB, so a 1 dB bound at three frequencies fails a correct trnoise fit in about 1.4 % of runs at K = 150, and trnoise cannot be seeded.
@@ -220,7 +220,7 @@ The CI budget of the op-amp issue was over 60 minutes on 2 cores, so the plan wa
      - The measured run kept 1.67 cores busy, not 2, and each fault runs in its own copy at one job, so the faults cost at least 17 CPU minutes, not 8. No bench set ``minutes``, so a hung operating point would hold a core for 30 minutes.
      - high
      - The budget is 78 CPU minutes at 1.67 cores, about 47 minutes. Every transient bench sets ``minutes``, and the LVS fault names the amplifier's item.
-     - The 2-core runs recorded in doc/ci_time.rst.
+     - A 2-core run of ``.ci/run`` recorded in doc/ci_time.rst (no such run is recorded yet).
      - open, listed as ``kelpair:plan:ci_budget``
    * - V3
      - A3 at 0.15 V from either rail leaves 0.6 mV of raw offset beside the full-scale signal at 1.08 V. A1/A2 reach 0.3 mV sigma, so about 1.7 samples in 40 would clip at mos_ss and 1.08 V, against the two that the yield row allows.
